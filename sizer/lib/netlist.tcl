@@ -1,0 +1,208 @@
+namespace eval netlist {
+    variable devices {
+        n   sky130_fd_pr__nfet_01v8
+        nl  sky130_fd_pr__nfet_01v8_lvt
+        p   sky130_fd_pr__pfet_01v8
+        ph  sky130_fd_pr__pfet_01v8_hvt
+        mim sky130_fd_pr__cap_mim_m3_1
+    }
+}
+
+proc netlist::Fmt {value} {
+    set text [format %.3f $value]
+    set text [string trimright [string trimright $text 0] .]
+    return $text
+}
+
+# one transistor line; w is the total width
+proc netlist::Mos {name kind d g s b w l {fingers 1}} {
+    variable devices
+    set line "X$name $d $g $s $b [dict get $devices $kind] w=[Fmt $w] l=[Fmt $l]"
+    if {$fingers > 1} {
+        append line " nf=$fingers"
+    }
+    return $line
+}
+
+proc netlist::Mim {name top bottom w l} {
+    variable devices
+    return "X$name $top $bottom [dict get $devices mim] w=[Fmt $w] l=[Fmt $l]"
+}
+
+proc netlist::Subckt {name ports body} {
+    return "\n.subckt $name $ports\n[join $body \n]\n.ends $name\n"
+}
+
+proc netlist::stack_unit {s} {
+    set w [expr {[dict get $s unit.w] * [dict get $s unit.fingers]}]
+    set body [list [Mos M1 nl D G S VSS $w [dict get $s unit.l] [dict get $s unit.fingers]]]
+    return [Subckt lif_stack_unit "D G S VSS" $body]
+}
+
+proc netlist::integrator {s} {
+    set height [dict get $s M]
+    set body {}
+    set below MEM
+    for {set level 1} {$level <= $height} {incr level} {
+        set gate [expr {$level == 1 ? "PD" : $below}]
+        set source [expr {$level == $height ? "VSS" : "I$level"}]
+        lappend body "XU$level $below $gate $source VSS lif_stack_unit"
+        set below $source
+    }
+    lappend body [Mim C1 VSS MEM [dict get $s mim.w] [dict get $s mim.l]]
+    return [Subckt lif_integrator "MEM PD VSS" $body]
+}
+
+proc netlist::reset_unit {s} {
+    set body [list [Mos M1 p MEM RSTN VDD VDD [dict get $s reset.w] [dict get $s reset.l]]]
+    return [Subckt lif_reset_unit "MEM RSTN VDD" $body]
+}
+
+proc netlist::converter {s} {
+    set bw [dict get $s bias.w]
+    set bl [dict get $s bias.l]
+    set body {}
+
+    # bias from IBIAS
+    for {set i 1} {$i <= [dict get $s bias.diode]} {incr i} {
+        lappend body [Mos B$i n IBIAS IBIAS VSS VSS $bw $bl]
+    }
+    for {set i 1} {$i <= [dict get $s bias.ota]} {incr i} {
+        lappend body [Mos BN$i n PB IBIAS VSS VSS $bw $bl]
+        lappend body [Mos BP$i p PB PB VDDA VDDA $bw $bl]
+        lappend body [Mos BT$i p TAIL PB VDDA VDDA $bw $bl]
+    }
+
+    # ota, reference branch against load branch 1:k
+    set pw [dict get $s ota.pair.w]
+    set pl [dict get $s ota.pair.l]
+    lappend body [Mos O1 p NA VREF TAIL VDDA $pw $pl]
+    lappend body [Mos O2 p CG IIN TAIL VDDA $pw $pl]
+    set lw [dict get $s ota.load.w]
+    set ll [dict get $s ota.load.l]
+    lappend body [Mos OR n NA NA VSS VSS $lw $ll]
+    for {set i 1} {$i <= [dict get $s ota.skew]} {incr i} {
+        lappend body [Mos OL$i n CG NA VSS VSS $lw $ll]
+    }
+    lappend body [Mim CC VSS CG [dict get $s comp.w] [dict get $s comp.l]]
+
+    # cascode and pfet copy
+    lappend body [Mos C1 n D1 CG IIN VSS [dict get $s cascode.w] [dict get $s cascode.l]]
+    set cw [dict get $s copy.w]
+    set cl [dict get $s copy.l]
+    lappend body [Mos P1 p D1 D1 VDDA VDDA $cw $cl]
+    lappend body [Mos P2 p PD D1 VDDA VDDA $cw $cl]
+    lappend body [Mos P3 p TQ D1 VDDA VDDA $cw $cl]
+    return [Subckt lif_converter "VDDA VSS IIN VREF IBIAS PD TQ" $body]
+}
+
+proc netlist::threshold {s} {
+    set body {}
+    set logic [dict get $s logic.l]
+
+    # stage 1, tail from IBIAS at rest and from TQ while the input flows
+    lappend body [Mos T0 n T1 IBIAS VSS VSS [dict get $s stage1.idle.w] [dict get $s stage1.idle.l]]
+    set tw [dict get $s stage1.track.w]
+    set tl [dict get $s stage1.track.l]
+    lappend body [Mos TQ n TQ TQ VSS VSS $tw $tl]
+    lappend body [Mos TC n T1 TQ VSS VSS $tw $tl]
+    set pw [dict get $s stage1.pair.w]
+    set pl [dict get $s stage1.pair.l]
+    lappend body [Mos T1 n M1 MEM T1 VSS $pw $pl]
+    lappend body [Mos T2 n C1 VTH T1 VSS $pw $pl]
+    set lw [dict get $s stage1.load.w]
+    set ll [dict get $s stage1.load.l]
+    lappend body [Mos T3 p M1 M1 VDD VDD $lw $ll]
+    lappend body [Mos T4 p C1 M1 VDD VDD $lw $ll]
+    lappend body [Mos T5 p C1 RSTN VDD VDD 0.42 $logic]
+    lappend body [Mos T6 n O1 C1 VSS VSS 0.42 $logic]
+    lappend body [Mos T7 p O1 C1 VDD VDD 0.84 $logic]
+
+    # leak toward VDD
+    lappend body [Mos L1 n LB IBIAS VSS VSS [dict get $s leak.sink.w] [dict get $s leak.sink.l]]
+    lappend body [Mos L2 p LB LB VDD VDD [dict get $s leak.mirror.w] [dict get $s leak.mirror.l]]
+    lappend body [Mos L3 p MEM LB VDD VDD [dict get $s leak.out.w] [dict get $s leak.out.l]]
+
+    # stages 2 and 3, stacked
+    set nw [dict get $s chain.n.w]
+    set nl [dict get $s chain.n.l]
+    set pw [dict get $s chain.p.w]
+    set pl [dict get $s chain.p.l]
+    foreach {stage in out} {2 O1 O2 3 O2 O3} {
+        lappend body [Mos S${stage}N1 n $out $in S${stage}N VSS $nw $nl]
+        lappend body [Mos S${stage}N2 n S${stage}N $in VSS VSS $nw $nl]
+        lappend body [Mos S${stage}P1 ph $out $in S${stage}P VDD $pw $pl]
+        lappend body [Mos S${stage}P2 ph S${stage}P $in VDD VDD $pw $pl]
+    }
+
+    # stage 4, nand one-shot that retriggers while O3 stays high
+    lappend body [Mos N1 n RSTN O3 N1 VSS 1 $logic]
+    lappend body [Mos N2 n N1 X VSS VSS 1 $logic]
+    lappend body [Mos N3 p RSTN O3 VDD VDD 1 $logic]
+    lappend body [Mos N4 p RSTN X VDD VDD 1 $logic]
+
+    # release delay, fast to fall and slow to rise
+    lappend body [Mos E1N n E1 RSTN VSS VSS 0.42 [dict get $s delay.slow.l]]
+    lappend body [Mos E1P p E1 RSTN VDD VDD 0.42 $logic]
+    lappend body [Mos E2N n E2 E1 VSS VSS 0.42 $logic]
+    lappend body [Mos E2P p E2 E1 VDD VDD 0.42 0.5]
+    lappend body [Mos E3N n E3 E2 VSS VSS 0.42 $logic]
+    lappend body [Mos E3P p E3 E2 VDD VDD 0.42 $logic]
+    lappend body [Mos E4N n X E3 VSS VSS 0.42 $logic]
+    lappend body [Mos E4P p X E3 VDD VDD 0.42 $logic]
+
+    # spike buffer
+    lappend body [Mos R1N n RST RSTN VSS VSS 0.42 $logic]
+    lappend body [Mos R1P p RST RSTN VDD VDD 1 $logic]
+    lappend body [Mos R2N n SB RST VSS VSS 0.42 $logic]
+    lappend body [Mos R2P p SB RST VDD VDD 1 $logic]
+    lappend body [Mos R3N n SPIKE SB VSS VSS 1 $logic]
+    lappend body [Mos R3P p SPIKE SB VDD VDD 2 $logic]
+    return [Subckt lif_threshold "VDD VSS MEM VTH IBIAS TQ RSTN SPIKE" $body]
+}
+
+proc netlist::neuron {s} {
+    set body {}
+    lappend body "XCONV VDDA VSS IIN VREF IBIAS PD TQ lif_converter"
+    set above PD
+    set height [dict get $s N]
+    for {set level 1} {$level <= $height} {incr level} {
+        set below [expr {$level == $height ? "VSS" : "S$level"}]
+        lappend body "XS$level $above $above $below VSS lif_stack_unit"
+        set above $below
+    }
+    lappend body "XINT MEM PD VSS lif_integrator"
+    lappend body "XTHR VDD VSS MEM VTH IBIAS TQ RSTN SPIKE lif_threshold"
+    for {set i 1} {$i <= [dict get $s reset.fingers]} {incr i} {
+        lappend body "XR$i MEM RSTN VDD lif_reset_unit"
+    }
+    return [Subckt lif_neuron "VDD VDDA VSS IIN VREF VTH IBIAS SPIKE" $body]
+}
+
+# leaf cells each in a file of their own, and the neuron with every subcircuit it uses
+proc netlist::write {s folder command} {
+    set leaves [dict create \
+        lif_stack_unit [stack_unit $s] \
+        lif_reset_unit [reset_unit $s] \
+        lif_converter [converter $s] \
+        lif_threshold [threshold $s]]
+    dict set leaves lif_integrator "[dict get $leaves lif_stack_unit][integrator $s]"
+    set texts {}
+    dict for {cell body} $leaves {
+        dict set texts $cell "* written by $command\n$body"
+    }
+    set all ""
+    foreach cell {lif_stack_unit lif_reset_unit lif_converter lif_threshold} {
+        append all [dict get $leaves $cell]
+    }
+    append all [integrator $s] [neuron $s]
+    dict set texts lif_neuron "* written by $command\n$all"
+
+    file mkdir $folder
+    dict for {cell text} $texts {
+        set chan [open [file join $folder $cell.spice] w]
+        puts -nonewline $chan "$text.end\n"
+        close $chan
+    }
+    return [dict keys $texts]
+}

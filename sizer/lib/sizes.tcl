@@ -1,0 +1,82 @@
+namespace eval sizes {
+    variable required {
+        N M unit.w unit.fingers unit.l mim.w mim.l
+        reset.fingers reset.w reset.l
+        bias.w bias.l bias.diode bias.ota
+        ota.pair.w ota.pair.l ota.load.w ota.load.l ota.skew comp.w comp.l
+        cascode.w cascode.l copy.w copy.l
+        stage1.pair.w stage1.pair.l stage1.load.w stage1.load.l
+        stage1.idle.w stage1.idle.l stage1.track.w stage1.track.l
+        leak.sink.w leak.sink.l leak.mirror.w leak.mirror.l leak.out.w leak.out.l
+        chain.n.w chain.n.l chain.p.w chain.p.l logic.l delay.slow.l
+    }
+    variable counts {N M unit.fingers reset.fingers bias.diode bias.ota ota.skew}
+
+    # kit minimum drawn sizes in um
+    variable minimum {mos.w 0.42 mos.l 0.15 mim 2.0}
+}
+
+# read a sizes file into a dict, failing on anything unknown, missing or garbled
+proc sizes::read {path} {
+    variable required
+    variable counts
+    variable minimum
+    if {![file readable $path]} {
+        error "sizes file $path cannot be read"
+    }
+    set reader [interp create -safe]
+    interp alias $reader size {} sizes::Record $reader
+    $reader eval {set ::sizes {}}
+    set chan [open $path r]
+    set text [::read $chan]
+    close $chan
+    if {[catch {$reader eval $text} message]} {
+        interp delete $reader
+        error "sizes file $path: $message"
+    }
+    set result [$reader eval {set ::sizes}]
+    interp delete $reader
+
+    foreach key $required {
+        if {![dict exists $result $key]} {
+            error "sizes file $path: key $key is missing"
+        }
+    }
+    dict for {key value} $result {
+        if {$key ni $required} {
+            error "sizes file $path: key $key is not known"
+        }
+        if {$key in $counts} {
+            if {![string is integer -strict $value] || $value < 1} {
+                error "sizes file $path: key $key must be a whole number of at least 1, not '$value'"
+            }
+        } elseif {![string is double -strict $value]} {
+            error "sizes file $path: key $key is not a number: '$value'"
+        } else {
+            if {[string match mim.* $key] || [string match comp.* $key]} {
+                set floor [dict get $minimum mim]
+            } elseif {[string match *.w $key]} {
+                set floor [dict get $minimum mos.w]
+            } else {
+                set floor [dict get $minimum mos.l]
+            }
+            if {$value < $floor - 1e-9} {
+                error "sizes file $path: key $key = $value is below the kit minimum of $floor um"
+            }
+        }
+    }
+    return $result
+}
+
+proc sizes::Record {reader key value args} {
+    if {[llength $args]} {
+        error "size $key takes one value"
+    }
+    set current [$reader eval {set ::sizes}]
+    if {[dict exists $current $key]} {
+        error "key $key is given twice"
+    }
+    dict set current $key $value
+    $reader eval [list set ::sizes $current]
+    return
+}
