@@ -45,7 +45,7 @@ size leak.sink.l 8
 size leak.mirror.w 1
 size leak.mirror.l 1
 size leak.out.w 1
-size leak.out.l 4
+size leak.out.l 2
 
 size chain.n.w 0.42
 size chain.n.l 0.5

@@ -1,0 +1,107 @@
+package require tcltest
+namespace import ::tcltest::*
+source sizer/lib/sizes.tcl
+source sizer/lib/netlist.tcl
+
+set cases [file join [pwd] tests cases]
+set first_cut [file join [pwd] sizer sizes first_cut.tcl]
+
+# run the command as a user would, in a fresh folder
+proc run_netlist {sizes} {
+    set folder [makeDirectory netlist_out]
+    file delete -force $folder
+    set status [catch {exec tclsh sizer/rate-sizer.tcl netlist $sizes -o $folder 2>@1} output]
+    set written [expr {[file isdirectory $folder] ? [llength [glob -nocomplain -directory $folder *]] : 0}]
+    file delete -force $folder
+    return [list $status $written $output]
+}
+
+# a copy of the first-cut sizes with one line changed
+proc variant {name pattern replacement} {
+    set chan [open $::first_cut r]
+    set text [read $chan]
+    close $chan
+    set changed [regsub -line $pattern $text $replacement text]
+    if {!$changed} {
+        error "pattern $pattern not found"
+    }
+    set path [makeFile $text $name]
+    return $path
+}
+
+test netlist-first-cut {first-cut sizes give six netlists} -body {
+    lassign [run_netlist $first_cut] status written
+    list $status $written
+} -result {0 6}
+
+test netlist-first-line {each file names its generator} -body {
+    set folder [makeDirectory first_line]
+    exec tclsh sizer/rate-sizer.tcl netlist $first_cut -o $folder
+    set chan [open [file join $folder lif_neuron.spice] r]
+    gets $chan line
+    close $chan
+    file delete -force $folder
+    set line
+} -result {* written by rate-sizer netlist first_cut.tcl}
+
+test netlist-missing-key {a missing key is named and nothing is written} -body {
+    lassign [run_netlist [variant missing.tcl {^size reset\.fingers .*$} {}]] status written output
+    list $status $written [string match {*key reset.fingers is missing*} $output]
+} -result {1 0 1}
+
+test netlist-garbled {a garbled number is named and nothing is written} -body {
+    lassign [run_netlist [variant garbled.tcl {^size unit\.l .*$} {size unit.l 1,0}]] status written output
+    list $status $written [string match {*key unit.l is not a number*} $output]
+} -result {1 0 1}
+
+test netlist-below-minimum {a width under the kit minimum is named} -body {
+    lassign [run_netlist [variant narrow.tcl {^size reset\.w .*$} {size reset.w 0.41}]] status written output
+    list $status $written [string match {*key reset.w = 0.41 is below the kit minimum of 0.42*} $output]
+} -result {1 0 1}
+
+test netlist-at-minimum {a width exactly at the kit minimum passes} -body {
+    lassign [run_netlist [variant narrowest.tcl {^size reset\.w .*$} {size reset.w 0.42}]] status written
+    list $status $written
+} -result {0 6}
+
+test netlist-short-length {a length under the kit minimum is named} -body {
+    lassign [run_netlist [variant short.tcl {^size logic\.l .*$} {size logic.l 0.14}]] status written output
+    list $status $written [string match {*key logic.l = 0.14 is below the kit minimum of 0.15*} $output]
+} -result {1 0 1}
+
+test netlist-small-mim {a MIM side under 2 um is named} -body {
+    lassign [run_netlist [variant mim.tcl {^size mim\.w .*$} {size mim.w 1.9}]] status written output
+    list $status $written [string match {*key mim.w = 1.9 is below the kit minimum of 2.0*} $output]
+} -result {1 0 1}
+
+test netlist-count {a fractional count is refused} -body {
+    lassign [run_netlist [variant count.tcl {^size N .*$} {size N 2.5}]] status written output
+    list $status $written [string match {*key N must be a whole number*} $output]
+} -result {1 0 1}
+
+test netlist-unknown {an unknown key is named} -body {
+    lassign [run_netlist [variant unknown.tcl {^size N 3$} "size N 3\nsize spare.w 1"]] status written output
+    list $status $written [string match {*key spare.w is not known*} $output]
+} -result {1 0 1}
+
+test netlist-no-file {a missing sizes file fails} -body {
+    lassign [run_netlist [file join $cases no_such_sizes.tcl]] status written output
+    list $status $written [string match {*cannot be read*} $output]
+} -result {1 0 1}
+
+test netlist-counts {N, M and reset fingers reach the neuron} -body {
+    set s [sizes::read $first_cut]
+    dict set s N 2
+    dict set s reset.fingers 5
+    set text [netlist::neuron $s]
+    list [regexp -all {XS[0-9]+ } $text] [regexp -all {XR[0-9]+ } $text]
+} -result {2 5}
+
+test netlist-integrator {the integrator is M high with its top gate on PD} -body {
+    set s [sizes::read $first_cut]
+    dict set s M 4
+    set text [netlist::integrator $s]
+    list [regexp -all {XU[0-9]+ } $text] [regexp {XU1 MEM PD I1 VSS} $text] [regexp {XU4 I3 I3 VSS VSS} $text]
+} -result {4 1 1}
+
+cleanupTests

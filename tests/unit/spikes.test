@@ -1,0 +1,133 @@
+package require tcltest
+namespace import ::tcltest::*
+source benches/spikes.tcl
+
+# synthetic neuron: MEM ramps to the crossing, a spike, then MEM jumps to the level after it
+proc waveform {name vdd periods} {
+    set lines {}
+    set t 0.0
+    set step 1e-9
+    set level $vdd
+    foreach period $periods {
+        lassign $period length crossing after high width
+        set ramp_steps [expr {int($length / $step)}]
+        for {set i 0} {$i < $ramp_steps} {incr i} {
+            set mem [expr {$level - ($level - $crossing) * $i / double($ramp_steps)}]
+            lappend lines [format "%g %g %g %g %g %g" $t $mem $t 0.0 $t $vdd]
+            set t [expr {$t + $step}]
+        }
+        set pulse_steps [expr {max(1, int(round($width / $step)))}]
+        for {set i 0} {$i < $pulse_steps} {incr i} {
+            lappend lines [format "%g %g %g %g %g %g" $t $crossing $t $high $t $vdd]
+            set t [expr {$t + $step}]
+        }
+        set level $after
+    }
+    for {set i 0} {$i < 10} {incr i} {
+        lappend lines [format "%g %g %g %g %g %g" $t $level $t 0.0 $t $vdd]
+        set t [expr {$t + $step}]
+    }
+    return [makeFile [join $lines \n] $name]
+}
+
+proc rate_of {path} {
+    lassign [spikes::load $path] time mem spike vdd
+    return [spikes::rate [spikes::find $time $mem $spike $vdd]]
+}
+
+test spikes-rate {four complete spikes 1 us apart give 1 MHz} -body {
+    set path [waveform w1.txt 1.8 {{1e-6 1.2 1.8 1.8 1e-9} {0.999e-6 1.2 1.8 1.8 1e-9} {0.999e-6 1.2 1.8 1.8 1e-9} {0.999e-6 1.2 1.8 1.8 1e-9}}]
+    format %.3f [expr {[rate_of $path] / 1e6}]
+} -result 1.000
+
+test spikes-reset-inside {a reset that ends 19 mV below VDD counts} -body {
+    set p {1e-6 1.2 1.781 1.8 1e-9}
+    rate_of [waveform w2.txt 1.8 [list $p $p $p]]
+} -match glob -result {[1-9]*}
+
+test spikes-reset-outside {a reset that ends 21 mV below VDD does not count} -body {
+    set p {1e-6 1.2 1.779 1.8 1e-9}
+    rate_of [waveform w3.txt 1.8 [list $p $p $p]]
+} -result 0.0
+
+test spikes-high-inside {a spike that reaches 91% of VDD counts} -body {
+    set p {1e-6 1.2 1.8 1.638 1e-9}
+    rate_of [waveform w4.txt 1.8 [list $p $p $p]]
+} -match glob -result {[1-9]*}
+
+test spikes-high-outside {a spike that reaches only 89% of VDD is not a spike} -body {
+    set p {1e-6 1.2 1.8 1.602 1e-9}
+    rate_of [waveform w5.txt 1.8 [list $p $p $p]]
+} -result 0.0
+
+test spikes-one-complete {fewer than two complete spikes read zero} -body {
+    rate_of [waveform w6.txt 1.8 {{1e-6 1.2 1.8 1.8 1e-9} {1e-6 1.2 1.5 1.8 1e-9} {1e-6 1.2 1.5 1.8 1e-9}}]
+} -result 0.0
+
+test spikes-partial {an incomplete spike lowers the counted rate} -body {
+    set good {1e-6 1.2 1.8 1.8 1e-9}
+    set bad {1e-6 1.2 1.7 1.8 1e-9}
+    set full [rate_of [waveform w7.txt 1.8 [list $good $good $good $good]]]
+    set part [rate_of [waveform w8.txt 1.8 [list $good $good $bad $good]]]
+    expr {$part < 0.8 * $full}
+} -result 1
+
+proc rate_output {path} {
+    set folder [file dirname $path]
+    file copy -force $path [file join $folder rate.txt]
+    return [exec env SIGNOFF_DIR=$folder tclsh benches/spikes.tcl rate]
+}
+
+test spikes-worst-order-a {the lowest crossing and reset level, and the widest pulse, are picked} -body {
+    set path [waveform w9.txt 1.8 {{1e-6 1.10 1.79 1.8 2e-9} {1e-6 1.15 1.80 1.8 1e-9} {1e-6 1.15 1.80 1.8 1e-9}}]
+    set text [rate_output $path]
+    list [regexp {v_th_cross_v = 1.10} $text] [regexp {reset_level_v = 1.79} $text] [regexp {t_ref_ns = 2.0} $text]
+} -result {1 1 1}
+
+test spikes-worst-order-b {the same picks with the worst values last} -body {
+    set path [waveform w10.txt 1.8 {{1e-6 1.15 1.80 1.8 1e-9} {1e-6 1.15 1.80 1.8 1e-9} {1e-6 1.10 1.79 1.8 2e-9}}]
+    set text [rate_output $path]
+    list [regexp {v_th_cross_v = 1.10} $text] [regexp {reset_level_v = 1.79} $text] [regexp {t_ref_ns = 2.0} $text]
+} -result {1 1 1}
+
+test spikes-garbled {a garbled number fails} -body {
+    set path [makeFile "0 1.8 0 0 0 1.8\n1e-9 1.7x 1e-9 0 1e-9 1.8\n" g1.txt]
+    spikes::load $path
+} -returnCodes error -match glob -result {*is not a number*}
+
+test spikes-columns {a short line fails} -body {
+    set path [makeFile "0 1.8 0 0 0 1.8\n1e-9 1.7 1e-9 0\n" g2.txt]
+    spikes::load $path
+} -returnCodes error -match glob -result {*expected 6 columns*}
+
+test spikes-missing {a missing waveform fails} -body {
+    spikes::load [file join [temporaryDirectory] no_such.txt]
+} -returnCodes error -match glob -result {no waveform file*}
+
+test spikes-no-spike {a window without a spike cannot give t_ref} -body {
+    set path [waveform w11.txt 1.8 {}]
+    file copy -force $path [file join [file dirname $path] rate.txt]
+    catch {exec env SIGNOFF_DIR=[file dirname $path] tclsh benches/spikes.tcl rate 2>@1} text
+    list [regexp {rate_fs_mhz = 0.0000} $text] [regexp {no spike} $text]
+} -result {1 1}
+
+proc idle_output {leak} {
+    set path [waveform idle.txt 1.8 {}]
+    makeFile "0 $leak\n" leak.txt
+    return [exec env SIGNOFF_DIR=[file dirname $path] tclsh benches/spikes.tcl idle]
+}
+
+test spikes-leak-up {a leak that pulls MEM up adds no spike} -body {
+    idle_output 1e-12
+} -result {idle_spikes = 0}
+
+test spikes-leak-down {a net current that pulls MEM down counts as a spike} -body {
+    idle_output -1e-12
+} -result {idle_spikes = 1}
+
+test spikes-leak-garbled {a garbled leak point fails} -body {
+    catch {idle_output nan1} text
+    string match {*expected one leak value*} $text
+} -result 1
+
+cleanupTests
