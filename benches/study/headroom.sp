@@ -1,0 +1,24 @@
+lif_neuron headroom operating points
+.include corner.spice
+.include neuron.spice
+VDD vdd 0 {supply}
+VDDA vdda 0 {supply}
+VREF vref 0 0.3
+VTH vth 0 1.2
+IBIAS vdda ibias 10n
+IIN iin 0 50n
+XDUT vdd vdda 0 iin vref vth ibias spike lif_neuron
+.control
+set num_threads=1
+foreach current 5n 50n
+  alter iin dc=$current
+  op
+  echo "point current = $current"
+  let pd_margin = v(vdda) - v(xdut.pd)
+  let mem_margin = v(vth) - v(xdut.xint.i1) - 0.1
+  let cg_high = v(xdut.xconv.tail) - 0.1 - v(xdut.xconv.cg)
+  let cg_low = v(xdut.xconv.cg) - 0.1
+  print v(xdut.pd) pd_margin v(xdut.xint.i1) mem_margin v(xdut.xconv.cg) v(xdut.xconv.tail) cg_high cg_low v(iin)
+end
+.endc
+.end
