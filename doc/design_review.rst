@@ -1,0 +1,75 @@
+Design review
+=============
+
+The plan was reviewed before design work, and its findings R1 to R10 are kept here with the test or run that covers each one in this project. A finding is closed only where its covering test or run exists and passes. The Exists column says whether that test or run has been built, and where it has, which part of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 20 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+     - Exists
+   * - R1
+     - critical
+     - MEM headroom at the cold 1.62 V corners. An inverter as stage 1 trips below the integrator's second level, so the top device leaves saturation and the full-scale rate collapses.
+     - Stage 1 is a referenced nfet_01v8 comparator against the VTH pin. Its output node is followed by a small inverter, because a five-transistor stage with an nfet pair can only reach the rail on the side that rests high. fs_cold is a locked corner.
+     - benches/study/headroom.sp at six corners (doc/reports/headroom.md), the rate bench at ss_cold, fs_cold and sf_cold in signoff. The sizer's stop on a negative margin belongs to the size command.
+     - headroom run and rate bench yes, sizer stop no
+   * - R2
+     - critical
+     - Input loop with two high-impedance nodes rings in the spike band, hidden by an ideal source on IIN.
+     - Regulated cascode input with the OTA compensated by a 5 µm × 5 µm MIM at the cascode gate.
+     - benches/study/loop.sp at six corners and four input currents, least margin 66.0° (doc/reports/headroom.md). Input step on the extracted neuron.
+     - loop run yes, step no
+   * - R3
+     - major
+     - The N condition returns 4 for a 3-high stack when η is fitted on one grounded device, and cutting both stacks to 1 breaks no row.
+     - η fitted per level on VSS-referenced stacks, the integrator has its own height M, the fault cuts the predistortion stack alone, rate points with fewer than two complete spikes read zero.
+     - The size command's tests and the two stack-cut fault entries. The zero-rate rule is tested in tests/unit/spikes.test.
+     - zero-rate rule yes, the rest no
+   * - R4
+     - major
+     - A minimum-width reset switch still restores MEM inside a self-timed pulse, so the fault passes the rate row.
+     - Stage 4 is a NAND one-shot whose release follows a fixed four-inverter delay (1.0 ns at ss_cold on the schematic), and the reset switch is four fingers of 1/0.25 µm. One finger of 0.42/0.25 µm leaves MEM at 1.25 V to 1.39 V after the pulse on the schematic, so every spike is incomplete.
+     - Fault reset_min_width against spec:rate_fs, reset_level_v and t_ref_ns printed by the rate bench.
+     - yes
+   * - R5
+     - major
+     - Energy at ff_hot and fs_hot exceeds 2 pJ with a weak inverter stage 1 and a 0.45 µA converter.
+     - Stage 1's tail is 1 nA from IBIAS at rest plus a copy of the input current while the neuron integrates. The OTA tail is 5 nA.
+     - Energy bench at ff_hot and fs_hot with one point compared against a hand calculation.
+     - no
+   * - R6
+     - major
+     - Idle power measured on one supply pin includes the converter.
+     - Separate VDD and VDDA pins.
+     - Idle bench at every corner in signoff (idle_nw from VDD, converter_ua from VDDA). The hand comparison of converter_ua and the swapped-pin case are not built yet.
+     - bench yes, comparison no
+   * - R7
+     - major
+     - C_mem under-counted, so the rate falls short of 1.2 MHz.
+     - C_mem counts every capacitance of MEM, the MIM is the remainder, full scale is chosen at the slowest corner.
+     - lifcheck with the extracted C_mem, and the rate bench at ss_cold with cap high.
+     - rate bench yes, lifcheck no
+   * - R8
+     - minor
+     - Signed error figures meet a lone max by being negative.
+     - Error figures are printed as magnitudes.
+     - accuracy and model benches
+     - no
+   * - R9
+     - minor
+     - Row isolation bench blind to small pull-downs when MEM starts at VDD.
+     - The isolation bench starts every MEM just above V_TH.
+     - row isolation bench
+     - no
+   * - R10
+     - minor
+     - Leakage mirrored onto MEM makes the neuron fire at zero input at ff_hot.
+     - A leak device mirrored from IBIAS pulls MEM toward VDD, and the idle bench also holds MEM at the nominal V_TH and counts a spike when the net current there does not pull MEM up.
+     - Idle bench at every corner (idle_spikes and leak_pa), tests/unit/spikes.test for the held point.
+     - yes
