@@ -6,7 +6,7 @@ VTH vth 0 1.2
 IBIAS vdda ibias 10n
 IIN iin 0 0
 XDUT vdd vdda 0 iin vref vth ibias spike lif_neuron
-CSPIKE spike 0 5f
+CSPIKE spike 0 100f
 * holds MEM at the nominal threshold for the leak point, opened for the transient
 VHOLD hold 0 1.2
 RHOLD hold xdut.mem 1

@@ -7,7 +7,7 @@ VTH vth 0 1.2
 IBIAS vdda ibias 10n
 IIN iin 0 50n
 XDUT vdd vdda 0 iin vref vth ibias spike lif_neuron
-CSPIKE spike 0 5f
+CSPIKE spike 0 100f
 .ic v(xdut.mem)={vdd}
 .control
 set num_threads=1

@@ -2,6 +2,9 @@
 namespace eval spikes {
     variable high_fraction 0.9
     variable reset_margin 0.02
+
+    # narrowest SPIKE pulse at 50% of VDD that a counter is promised, into 100 fF
+    variable min_width 0.4e-9
 }
 
 # columns of a wrdata file as {time mem spike vdd} lists
@@ -46,6 +49,7 @@ proc spikes::load {path} {
 proc spikes::find {time mem spike vdd} {
     variable high_fraction
     variable reset_margin
+    variable min_width
     set supply [lindex $vdd end]
     set high [expr {$high_fraction * $supply}]
     set half [expr {0.5 * $supply}]
@@ -91,10 +95,11 @@ proc spikes::find {time mem spike vdd} {
         }
         dict set entry before $lowest
         dict set entry after $highest
-        dict set entry complete [expr {$highest >= $supply - $reset_margin}]
         if {![dict exists $entry width]} {
             dict set entry width {}
         }
+        set wide [expr {[dict get $entry width] ne "" && [dict get $entry width] >= $min_width}]
+        dict set entry complete [expr {$wide && $highest >= $supply - $reset_margin}]
         lappend result $entry
     }
     return $result
@@ -164,13 +169,34 @@ proc spikes::idle_figures {path leak_path} {
     puts "idle_spikes = [expr {[llength $found] + $held}]"
 }
 
+# complete spikes that rise once the supply has settled after a ramp from 0 V
+proc spikes::powerup_figures {path} {
+    lassign [load $path] time mem spike vdd
+    set supply [lindex $vdd end]
+    set settled {}
+    foreach t $time v $vdd {
+        if {$v >= 0.99 * $supply} {
+            set settled $t
+            break
+        }
+    }
+    set count 0
+    foreach entry [find $time $mem $spike $vdd] {
+        if {[dict get $entry rise] > $settled && [dict get $entry complete]} {
+            incr count
+        }
+    }
+    puts "powerup_spikes = $count"
+}
+
 if {[info script] eq $::argv0} {
     set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
     if {[catch {
         switch -- [lindex $::argv 0] {
             rate {spikes::rate_figures [file join $folder rate.txt]}
             idle {spikes::idle_figures [file join $folder idle.txt] [file join $folder leak.txt]}
-            default {error "usage: tclsh benches/spikes.tcl rate|idle"}
+            powerup {spikes::powerup_figures [file join $folder powerup.txt]}
+            default {error "usage: tclsh benches/spikes.tcl rate|idle|powerup"}
         }
     } message]} {
         puts stderr "spikes: $message"

@@ -316,3 +316,48 @@ proc draw::gds {path} {
     magic::gds write $path
     return $path
 }
+
+# the bus band of layout.md: name, layer, y centre, width
+namespace eval draw {
+    variable buses {
+        VSS m2 0.50 0.60  MEM m2 1.50 0.30  SHIELD m3 1.50 0.90  PD m2 2.50 0.30
+        RSTN m2 3.20 0.30  IBIAS m2 3.90 0.30  TQ m2 4.60 0.30  VTH m2 5.30 0.30
+        VREF m2 6.00 0.30  IIN m2 6.70 0.30  SPIKE m2 7.40 0.30  VDDA m2 8.30 0.60
+        VDD m2 9.30 0.60
+    }
+}
+
+proc draw::bus {name x1 x2} {
+    variable buses
+    foreach {bus layer y size} $buses {
+        if {$bus eq $name} {
+            set half [expr {$size / 2.0}]
+            return [list $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]
+        }
+    }
+    error "draw: no bus $name"
+}
+
+# every bus from x = 0 to the width, the MEM shield tied to the VSS bus by a via2 at x = tie
+proc draw::band {width {tie {}}} {
+    variable buses
+    foreach {bus layer y size} $buses {
+        rect {*}[bus $bus 0 $width]
+    }
+    if {$tie eq {}} {set tie [expr {$width - 1.0}]}
+    lassign [bus VSS 0 $width] layer x1 y1 x2 y2
+    lassign [bus SHIELD 0 $width] layer sx1 sy1 sx2 sy2
+    set y [expr {($y1 + $y2) / 2.0}]
+    via m2 m3 $tie $y
+    rect m3 [expr {$tie - 0.19}] [expr {$y - 0.165}] [expr {$tie + 0.19}] [expr {$sy1 + 0.01}]
+    return $width
+}
+
+# a vertical metal1 stub from y up to a bus, with its via1 at the bus centre
+proc draw::stub {name x y {size 0.3}} {
+    lassign [bus $name $x $x] layer x1 y1 x2 y2
+    set centre [expr {($y1 + $y2) / 2.0}]
+    set half [expr {$size / 2.0}]
+    via m1 m2 $x $centre
+    return [rect m1 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$centre + 0.18}]]
+}

@@ -154,10 +154,11 @@ proc netlist::threshold {s} {
     # spike buffer
     lappend body [Mos R1N n RST RSTN VSS VSS 0.42 $logic]
     lappend body [Mos R1P p RST RSTN VDD VDD 1 $logic]
-    lappend body [Mos R2N n SB RST VSS VSS 0.42 $logic]
-    lappend body [Mos R2P p SB RST VDD VDD 1 $logic]
-    lappend body [Mos R3N n SPIKE SB VSS VSS 1 $logic]
-    lappend body [Mos R3P p SPIKE SB VDD VDD 2 $logic]
+    set sw [dict get $s spike.w]
+    lappend body [Mos R2N n SB RST VSS VSS [expr {max(0.42, $sw / 4.0)}] $logic]
+    lappend body [Mos R2P p SB RST VDD VDD [expr {$sw / 3.0}] $logic]
+    lappend body [Mos R3N n SPIKE SB VSS VSS [expr {$sw / 2.0}] $logic]
+    lappend body [Mos R3P p SPIKE SB VDD VDD $sw $logic]
     return [Subckt lif_threshold "VDD VSS MEM VTH IBIAS TQ RSTN SPIKE" $body]
 }
 

@@ -8,7 +8,7 @@ namespace eval sizes {
         stage1.pair.w stage1.pair.l stage1.load.w stage1.load.l
         stage1.idle.w stage1.idle.l stage1.track.w stage1.track.l
         leak.sink.w leak.sink.l leak.mirror.w leak.mirror.l leak.out.w leak.out.l
-        chain.n.w chain.n.l chain.p.w chain.p.l logic.l delay.slow.l
+        chain.n.w chain.n.l chain.p.w chain.p.l logic.l delay.slow.l spike.w
     }
     variable counts {N M unit.fingers reset.fingers bias.diode bias.ota ota.skew}
 

@@ -53,3 +53,4 @@ size chain.p.w 1
 size chain.p.l 0.5
 size logic.l 0.18
 size delay.slow.l 8
+size spike.w 6

@@ -16,11 +16,12 @@ proc waveform {name vdd periods} {
             lappend lines [format "%g %g %g %g %g %g" $t $mem $t 0.0 $t $vdd]
             set t [expr {$t + $step}]
         }
-        set pulse_steps [expr {max(1, int(round($width / $step)))}]
-        for {set i 0} {$i < $pulse_steps} {incr i} {
-            lappend lines [format "%g %g %g %g %g %g" $t $crossing $t $high $t $vdd]
-            set t [expr {$t + $step}]
+        # pulse edges 1 ps wide, so the width at 50% is the given one
+        foreach {dt level_spike} [list 1e-12 $high [expr {$width - 1e-12}] $high 1e-12 0.0] {
+            set t [expr {$t + $dt}]
+            lappend lines [format "%.12g %g %.12g %g %.12g %g" $t $crossing $t $level_spike $t $vdd]
         }
+        set t [expr {$t + $step}]
         set level $after
     }
     for {set i 0} {$i < 10} {incr i} {
@@ -36,7 +37,7 @@ proc rate_of {path} {
 }
 
 test spikes-rate {four complete spikes 1 us apart give 1 MHz} -body {
-    set path [waveform w1.txt 1.8 {{1e-6 1.2 1.8 1.8 1e-9} {0.999e-6 1.2 1.8 1.8 1e-9} {0.999e-6 1.2 1.8 1.8 1e-9} {0.999e-6 1.2 1.8 1.8 1e-9}}]
+    set path [waveform w1.txt 1.8 {{1e-6 1.2 1.8 1.8 1e-9} {0.998e-6 1.2 1.8 1.8 1e-9} {0.998e-6 1.2 1.8 1.8 1e-9} {0.998e-6 1.2 1.8 1.8 1e-9}}]
     format %.3f [expr {[rate_of $path] / 1e6}]
 } -result 1.000
 
@@ -58,6 +59,16 @@ test spikes-high-inside {a spike that reaches 91% of VDD counts} -body {
 test spikes-high-outside {a spike that reaches only 89% of VDD is not a spike} -body {
     set p {1e-6 1.2 1.8 1.602 1e-9}
     rate_of [waveform w5.txt 1.8 [list $p $p $p]]
+} -result 0.0
+
+test spikes-wide-enough {pulses of 0.41 ns count} -body {
+    set p {1e-6 1.2 1.8 1.8 0.41e-9}
+    rate_of [waveform w12.txt 1.8 [list $p $p $p]]
+} -match glob -result {[1-9]*}
+
+test spikes-too-narrow {pulses of 0.39 ns do not count} -body {
+    set p {1e-6 1.2 1.8 1.8 0.39e-9}
+    rate_of [waveform w13.txt 1.8 [list $p $p $p]]
 } -result 0.0
 
 test spikes-one-complete {fewer than two complete spikes read zero} -body {
@@ -129,5 +140,38 @@ test spikes-leak-garbled {a garbled leak point fails} -body {
     catch {idle_output nan1} text
     string match {*expected one leak value*} $text
 } -result 1
+
+proc powerup_output {path} {
+    set folder [file dirname $path]
+    file copy -force $path [file join $folder powerup.txt]
+    return [exec env SIGNOFF_DIR=$folder tclsh benches/spikes.tcl powerup]
+}
+
+# supply ramp from 0 V over the first microsecond, then spikes
+proc ramped {name spikes_before spikes_after} {
+    set lines {}
+    set t 0.0
+    for {set i 0} {$i <= 1000} {incr i} {
+        set v [expr {1.8 * $i / 1000.0}]
+        lappend lines [format "%.12g %g %.12g %g %.12g %g" $t $v $t 0.0 $t $v]
+        set t [expr {$t + 1e-9}]
+    }
+    set path [waveform ${name}_tail.txt 1.8 [lrepeat $spikes_after {1e-6 1.2 1.8 1.8 1e-9}]]
+    set chan [open $path r]
+    foreach line [split [string trim [read $chan]] \n] {
+        lassign [regexp -all -inline {\S+} $line] a m b s c v
+        lappend lines [format "%.12g %s %.12g %s %.12g %s" [expr {$a + $t}] $m [expr {$b + $t}] $s [expr {$c + $t}] $v]
+    }
+    close $chan
+    return [makeFile [join $lines \n] $name.txt]
+}
+
+test spikes-powerup {complete spikes after the ramp are counted} -body {
+    powerup_output [ramped p1 0 3]
+} -result {powerup_spikes = 3}
+
+test spikes-powerup-none {no spike after the ramp reads zero} -body {
+    powerup_output [ramped p2 0 0]
+} -result {powerup_spikes = 0}
 
 cleanupTests
