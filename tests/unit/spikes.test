@@ -86,7 +86,9 @@ test spikes-partial {an incomplete spike lowers the counted rate} -body {
 proc rate_output {path} {
     set folder [file dirname $path]
     file copy -force $path [file join $folder rate.txt]
-    return [exec env SIGNOFF_DIR=$folder tclsh benches/spikes.tcl rate]
+    set status [catch {exec env SIGNOFF_DIR=$folder tclsh benches/spikes.tcl rate} text]
+    file delete [file join $folder rate.txt]
+    return -code $status $text
 }
 
 test spikes-worst-order-a {the lowest crossing and reset level, and the widest pulse, are picked} -body {
@@ -119,6 +121,7 @@ test spikes-no-spike {a window without a spike cannot give t_ref} -body {
     set path [waveform w11.txt 1.8 {}]
     file copy -force $path [file join [file dirname $path] rate.txt]
     catch {exec env SIGNOFF_DIR=[file dirname $path] tclsh benches/spikes.tcl rate 2>@1} text
+    file delete [file join [file dirname $path] rate.txt]
     list [regexp {rate_fs_mhz = 0.0000} $text] [regexp {no spike} $text]
 } -result {1 1}
 
@@ -144,7 +147,9 @@ test spikes-leak-garbled {a garbled leak point fails} -body {
 proc powerup_output {path} {
     set folder [file dirname $path]
     file copy -force $path [file join $folder powerup.txt]
-    return [exec env SIGNOFF_DIR=$folder tclsh benches/spikes.tcl powerup]
+    set status [catch {exec env SIGNOFF_DIR=$folder tclsh benches/spikes.tcl powerup} text]
+    file delete [file join $folder powerup.txt]
+    return -code $status $text
 }
 
 # supply ramp from 0 V over the first microsecond, then spikes
