@@ -50,18 +50,68 @@ proc threshold::devices {s} {
     return $devices
 }
 
-proc threshold::fingers {device} {
+# parts of equal width no wider than a finger, on the 5 nm grid
+proc threshold::parts {w} {
     variable finger
-    set w [dict get $device w]
+    set n 1
+    while {$w / $n > $finger + 1e-9 || abs(round($w / $n * 200) - $w / $n * 200) > 1e-6} {incr n}
+    return $n
+}
+
+proc threshold::fingers {device} {
     set nf [dict get $device nf]
-    if {$nf > 1} {return $nf}
-    while {$w / $nf > $finger + 1e-9 || abs(round($w / $nf * 200) - $w / $nf * 200) > 1e-6} {incr nf}
-    return $nf
+    if {$nf > 1 || [dict get $device l] < 0.26} {return $nf}
+    return [parts [dict get $device w]]
+}
+
+# under l = 0.26 the generator interleaves gate contacts of fingers, so a wide short device is drawn as parallel devices
+proc threshold::divide {devices} {
+    variable columns
+    set result [dict create]
+    set names [dict create]
+    dict for {name device} $devices {
+        set n 1
+        if {[dict get $device nf] == 1 && [dict get $device l] < 0.26} {
+            set n [parts [dict get $device w]]
+        }
+        if {$n == 1} {
+            dict set result $name $device
+            dict set names $name [list $name]
+            continue
+        }
+        dict set device w [expr {[dict get $device w] / $n}]
+        set list {}
+        for {set i 1} {$i <= $n} {incr i} {
+            dict set result ${name}_$i $device
+            lappend list ${name}_$i
+        }
+        dict set names $name $list
+    }
+    set expanded {}
+    foreach column $columns {
+        if {[lindex $column 0] eq "pair"} {
+            set upper [dict get $names [lindex $column 1]]
+            set lower [dict get $names [lindex $column 2]]
+            foreach a $upper b $lower {
+                if {$a ne {} && $b ne {}} {
+                    lappend expanded [list pair $a $b]
+                } elseif {$a ne {}} {
+                    lappend expanded [list 1 $a]
+                } else {
+                    lappend expanded [list 2 $b]
+                }
+            }
+        } else {
+            foreach part [dict get $names [lindex $column 1]] {
+                lappend expanded [lreplace $column 1 1 $part]
+            }
+        }
+    }
+    return [list $result $expanded]
 }
 
 # device cells and their terminals relative to the origin, in the orientation used
-proc threshold::prepare {devices} {
-    variable columns
+proc threshold::prepare {devices columns} {
     variable gate_up
     set placed [dict create]
     foreach column $columns {
@@ -103,8 +153,7 @@ proc threshold::kind {device} {
 }
 
 # x of each device: rows fill from the left, a pair shares one centre
-proc threshold::place {placed} {
-    variable columns
+proc threshold::place {placed columns} {
     variable margin
     set cursor [dict create 1 $margin 2 $margin]
     set last [dict create 1 {} 2 {}]
@@ -390,8 +439,9 @@ proc threshold::draw_cell {s name} {
     variable track
     variable wire
 
-    set placed [prepare [devices $s]]
-    lassign [place $placed] placed order width
+    lassign [divide [devices $s]] devices columns
+    set placed [prepare $devices $columns]
+    lassign [place $placed $columns] placed order width
     set routes [route $placed $order $width]
     set tracks [dict get $routes tracks]
 

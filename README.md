@@ -11,7 +11,7 @@ circuit-rate-sizer sizes a fast leaky integrate-and-fire neuron on SKY130 1.8 V 
 | VREF | input | voltage of the summing node, 0.3 V |
 | VTH | input | threshold of stage 1, 1.2 V |
 | IBIAS | input | bias current sunk into the neuron, 10 nA |
-| SPIKE | output | one rail-to-rail pulse for each spike |
+| SPIKE | output | one rail-to-rail pulse for each spike, into at most 100 fF, at least 0.4 ns wide at half of VDD |
 
 ## Use
 
