@@ -1,9 +1,8 @@
 namespace eval lif_integrator {}
 
-# a column of stack units in series, the top one just under the bus band and the last source on VSS
-# with no top_gate every level is diode connected and its top node is the top_drain bus,
-# otherwise the top gate goes to the top_gate bus and the top drain to the top_drain bus.
-# extra, when given, is called with the placed units and returns the width it needs
+# stack units in series from the band down to VSS. With no top_gate every level is diode connected
+# onto the top_drain bus, otherwise the top gate goes to top_gate. extra is called with the placed
+# units and returns the width that it needs.
 proc build_stack {s name height top_gate {top_drain PD} {extra {}}} {
     set unit [lif_stack_unit::terminals $s]
     lassign [dict get $unit bbox] layer bx1 by1 bx2 by2

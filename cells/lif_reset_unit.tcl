@@ -4,7 +4,7 @@ proc build_lif_reset_unit {s} {
     set width [dict get $s reset.w]
     set length [dict get $s reset.l]
 
-    # the device is drawn first at the origin and the cell is shifted by whole shapes afterwards
+    # the generated device is measured before it is placed, to set the cell width
     draw::cell lif_reset_unit
     set type sky130_fd_pr__pfet_01v8
     set arguments [list w $width l $length nf 1 topc 1 botc 0]
@@ -22,13 +22,13 @@ proc build_lif_reset_unit {s} {
     set xm [expr {min($ax1 - 0.17, $xg - 0.47)}]
     set xd [expr {max($bx2 + 0.17, $xg + 0.47)}]
     set xs [expr {$xm - 0.47}]
-    set half [expr {max(($wx2 - $wx1) / 2.0 - 0.18 + 0.125, $xd + 0.18 - $xg, $xg - $xs + 0.22)}]
+    set half [expr {max(($wx2 - $wx1) / 2.0 - 0.18 + 0.125, $xd + 0.18 - $xg, $xg - $xs + 0.21)}]
     set cell [expr {ceil((2.0 * $half + 1.4) * 100.0 - 1e-6) / 100.0}]
     set x [expr {$cell / 2.0 - $xg}]
 
     # substrate tap just under the band, the well below it
     set tap_top -0.3
-    set tap_bottom [expr {$tap_top - 0.17}]
+    set tap_bottom [expr {$tap_top - 0.35}]
     set y [expr {$tap_bottom - 0.5 - $wy2}]
     set m [draw::device $type m1 $x $y {*}$arguments]
     foreach v {xg xm xd xs} {set $v [expr {[set $v] + $x}]}
@@ -51,7 +51,7 @@ proc build_lif_reset_unit {s} {
     draw::via li m1 $xd [expr {$ry2 - 0.085}]
 
     # substrate tap for the VSS bus
-    draw::tap [expr {$xs - 0.1}] $tap_bottom [expr {$xs + 0.1}] $tap_top ptap
+    draw::tap [expr {$xs - 0.085}] $tap_bottom [expr {$xs + 0.085}] $tap_top ptap
     set yt [expr {($tap_top + $tap_bottom) / 2.0}]
     draw::via li m1 $xs $yt
     draw::stub VSS $xs [expr {$yt - 0.115}]

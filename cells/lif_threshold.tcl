@@ -53,6 +53,7 @@ proc threshold::devices {s} {
 # parts of equal width no wider than a finger, on the 5 nm grid
 proc threshold::parts {w} {
     variable finger
+    set w [expr {double($w)}]
     set n 1
     while {$w / $n > $finger + 1e-9 || abs(round($w / $n * 200) - $w / $n * 200) > 1e-6} {incr n}
     return $n
@@ -79,13 +80,20 @@ proc threshold::divide {devices} {
             dict set names $name [list $name]
             continue
         }
-        dict set device w [expr {[dict get $device w] / $n}]
+        dict set device w [expr {double([dict get $device w]) / $n}]
         set list {}
         for {set i 1} {$i <= $n} {incr i} {
             dict set result ${name}_$i $device
             lappend list ${name}_$i
         }
         dict set names $name $list
+    }
+    set drawn {}
+    foreach column $columns {
+        lappend drawn {*}[lrange $column 1 [expr {[lindex $column 0] eq "pair" ? 2 : 1}]]
+    }
+    foreach name [dict keys $devices] {
+        if {$name ni $drawn} {error "threshold: the netlist has a device $name that no column places"}
     }
     set expanded {}
     foreach column $columns {
@@ -125,7 +133,7 @@ proc threshold::prepare {devices columns} {
             set device [dict get $devices $name]
             set up [expr {$row == 2 || $name in $gate_up}]
             set nf [fingers $device]
-            set params [list w [expr {[dict get $device w] / $nf}] l [dict get $device l] nf $nf \
+            set params [list w [expr {double([dict get $device w]) / $nf}] l [dict get $device l] nf $nf \
                 topc $up botc [expr {!$up}]]
             set type sky130_fd_pr__[dict get $device type]
             set cell [draw::generate $type $params]
@@ -152,6 +160,11 @@ proc threshold::kind {device} {
     return [expr {[string match nfet* [dict get $device type]] ? "n" : "p"}]
 }
 
+# up to the next point of the 5 nm grid
+proc threshold::grid {x} {
+    return [format %.3f [expr {ceil($x * 200 - 1e-6) / 200.0}]]
+}
+
 # x of each device: rows fill from the left, a pair shares one centre
 proc threshold::place {placed columns} {
     variable margin
@@ -176,6 +189,7 @@ proc threshold::place {placed columns} {
             }
             set centre [expr {max($centre, [dict get $cursor $row] + $gap - $x1)}]
         }
+        set centre [grid $centre]
         foreach name $names {
             set device [dict get $placed $name]
             set row [dict get $device row]
@@ -186,7 +200,7 @@ proc threshold::place {placed columns} {
             dict lappend order $row $name
         }
     }
-    set width [expr {max([dict get $cursor 1], [dict get $cursor 2]) + $margin}]
+    set width [grid [expr {max([dict get $cursor 1], [dict get $cursor 2]) + $margin}]]
     return [list $placed $order $width]
 }
 
@@ -259,23 +273,22 @@ proc threshold::mean {values} {
     return [expr {$sum / [llength $values]}]
 }
 
-# nearest free slot, away from pins of other nets that face it in the channel crossed
-proc threshold::choose {candidates target net blocked} {
+# how far x lies outside the pins of a net in one channel
+proc threshold::distance {x span channel} {
+    if {![dict exists $span $channel]} {return 0}
+    lassign [dict get $span $channel] lo hi
+    return [expr {max(0.0, $lo - $x, $x - $hi)}]
+}
+
+# a feedthrough must keep clear of pins of the channels it enters, except one it lines up with
+proc threshold::penalty {x net facing} {
     variable clear
-    set best {}
-    set cost 1e9
-    foreach x $candidates {
-        set penalty 0
-        foreach p $blocked {
-            lassign $p other px
-            set apart [expr {abs($px - $x)}]
-            if {$apart < $clear && ($other ne $net || $apart > 0.01)} {set penalty 1000}
-        }
-        set c [expr {abs($x - $target) + $penalty}]
-        if {$c < $cost} {set cost $c; set best $x}
+    foreach p $facing {
+        lassign $p other px
+        set apart [expr {abs($px - $x)}]
+        if {$apart < $clear && ($other ne $net || $apart > 0.01)} {return 1000}
     }
-    if {$best eq {}} {error "threshold: no slot left for $net"}
-    return $best
+    return 0
 }
 
 proc threshold::route {placed order width} {
@@ -295,32 +308,61 @@ proc threshold::route {placed order width} {
         if {[dict exists $channels 0] && [dict exists $channels 2]} {dict set present $net 1 1}
     }
 
-    # feedthroughs: row 1 joins channels 0 and 1, row 2 joins 1 and 2
+    # feedthroughs: row 1 joins channels 0 and 1, row 2 joins 1 and 2, placed to add the least track
     set free [dict create 1 [slots $placed $order 1] 2 [slots $placed $order 2]]
+    set facing [dict create 1 {} 2 {}]
+    foreach p $pins {
+        lassign $p net channel x side
+        if {$side eq "top" && $channel < 2} {dict lappend facing [expr {$channel + 1}] [list $net $x]}
+        if {$side eq "bottom" && $channel > 0} {dict lappend facing $channel [list $net $x]}
+    }
     set feeds {}
-    foreach row {1 2} {
-        set above [expr {$row - 1}]
-        set below $row
-        set facing {}
+    dict for {net channels} $present {
+        set span [dict create]
         foreach p $pins {
-            lassign $p net channel x side
-            if {($channel == $above && $side eq "top") || ($channel == $below && $side eq "bottom")} {
-                lappend facing [list $net $x]
+            lassign $p n channel x
+            if {$n ne $net} continue
+            if {[dict exists $span $channel]} {
+                lassign [dict get $span $channel] lo hi
+                dict set span $channel [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+            } else {
+                dict set span $channel [list $x $x]
             }
         }
-        dict for {net channels} $present {
-            if {!([dict exists $channels $above] && [dict exists $channels $below])} continue
-            set xs {}
-            foreach p $pins {
-                lassign $p n channel x
-                if {$n eq $net && ($channel == $above || $channel == $below)} {lappend xs $x}
+        set rows {}
+        foreach row {1 2} {
+            if {[dict exists $channels [expr {$row - 1}]] && [dict exists $channels $row]} {lappend rows $row}
+        }
+        if {![llength $rows]} continue
+        set best {}
+        set cost 1e9
+        if {[llength $rows] == 2 && ![dict exists $span 1]} {
+            foreach x1 [dict get $free 1] {
+                set c1 [expr {[distance $x1 $span 0] + [penalty $x1 $net [dict get $facing 1]]}]
+                if {$c1 >= $cost} continue
+                foreach x2 [dict get $free 2] {
+                    set c [expr {$c1 + abs($x1 - $x2) + [distance $x2 $span 2] + [penalty $x2 $net [dict get $facing 2]]}]
+                    if {$c < $cost} {set cost $c; set best [list $x1 $x2]}
+                }
             }
-            if {$xs eq {}} {set xs [expr {$width / 2.0}]}
-            set x [choose [dict get $free $row] [mean $xs] $net $facing]
+        } else {
+            foreach row $rows {
+                set cost 1e9
+                set pick {}
+                foreach x [dict get $free $row] {
+                    set c [expr {[distance $x $span [expr {$row - 1}]] + [distance $x $span $row] \
+                        + [penalty $x $net [dict get $facing $row]]}]
+                    if {$c < $cost} {set cost $c; set pick $x}
+                }
+                lappend best $pick
+            }
+        }
+        foreach row $rows x $best {
+            if {$x eq {}} {error "threshold: no slot left for $net in row $row"}
             dict set free $row [lsearch -all -inline -not -exact [dict get $free $row] $x]
             lappend feeds [list $net $row $x]
-            lappend pins [list $net $above $x bottom [list feed $row]]
-            lappend pins [list $net $below $x top [list feed $row]]
+            lappend pins [list $net [expr {$row - 1}] $x bottom [list feed $row]]
+            lappend pins [list $net $row $x top [list feed $row]]
         }
     }
 
@@ -433,7 +475,7 @@ proc threshold::mcon {x y} {
     sky130::mcon_draw vert
 }
 
-proc threshold::draw_cell {s name} {
+proc threshold::draw_cell {s} {
     variable clear
     variable pitch
     variable track
@@ -564,7 +606,6 @@ proc threshold::draw_cell {s name} {
             set db [dict get $placed $b]
             if {[kind $da] ne [kind $db]} continue
             set ra [lsort -real -index 2 [dict get $da relative b]]
-            set rb [lsort -real -index 2 [dict get $db relative b]]
             set pick [expr {$row == 1 ? "end" : 0}]
             set sa [lindex $ra $pick]
             set ax [expr {[lindex [lsort -real -index 3 [dict get $da relative b]] end 3] + [dict get $da x]}]
@@ -597,5 +638,5 @@ proc threshold::draw_cell {s name} {
 
 proc build_lif_threshold {s} {
     draw::cell lif_threshold
-    return [threshold::draw_cell $s lif_threshold]
+    return [threshold::draw_cell $s]
 }
