@@ -5,7 +5,7 @@ VDDA vdda 0 PWL(0 0 1u {vdd})
 VREF vref 0 0.3
 VTH vth 0 1.2
 IBIAS vdda ibias 10n
-IIN iin 0 50n
+IIN iin 0 60n
 XDUT vdd vdda 0 iin vref vth ibias spike lif_neuron
 CSPIKE spike 0 100f
 .control

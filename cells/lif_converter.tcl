@@ -330,15 +330,11 @@ proc build_lif_converter {s} {
     draw::rect m1 [expr {$xvss - 0.15}] $ytrunk [expr {$xvss + 0.15}] [expr {[converter::bus_y VSS] + 0.18}]
     converter::via $xvss [converter::bus_y VSS]
 
-    # the band, with the MEM shield tied to the VSS bus
+    # the band, without the buses that only the integrator, the reset and the threshold chain use
     dict for {name value} $converter::bus {
+        if {$name in {MEM RSTN VTH SPIKE}} continue
         lassign $value y size
         draw::rect m2 0 [expr {$y - $size / 2.0}] $width [expr {$y + $size / 2.0}]
     }
-    set y [converter::bus_y MEM]
-    draw::rect m3 0 [expr {$y - 0.45}] $width [expr {$y + 0.45}]
-    set xtie [expr {$x0 + 1.0}]
-    draw::rect m3 [expr {$xtie - 0.25}] [expr {[converter::bus_y VSS] - 0.2}] [expr {$xtie + 0.25}] [expr {$y - 0.3}]
-    draw::via m2 m3 $xtie [converter::bus_y VSS]
     return lif_converter
 }

@@ -63,11 +63,13 @@ proc build_stack {s name height top_gate {top_drain PD} {extra {}}} {
     lassign [dict get $t d] layer px1 py1 px2 py2
     lassign [dict get $t ring] layer rx1 ry1 rx2 ry2
     set xg [expr {($gx1 + $gx2) / 2.0}]
+    set xd [expr {($px1 + $px2) / 2.0}]
     if {$top_gate eq ""} {
         draw::stub $top_drain $xg $gy1
+        set spans {MEM {} RSTN {} VTH {} SPIKE {} VREF {} IIN {}}
     } else {
         draw::stub $top_gate $xg $gy1
-        draw::stub $top_drain [expr {($px1 + $px2) / 2.0}] [expr {$py2 - 0.3}]
+        draw::stub $top_drain $xd [expr {$py2 - 0.3}]
     }
     set xv [expr {$rx1 + $ring_width / 2.0}]
     set yv [expr {$ry2 - $ring_width / 2.0}]
@@ -80,7 +82,14 @@ proc build_stack {s name height top_gate {top_drain PD} {extra {}}} {
     if {$extra ne ""} {
         set width [expr {max($width, [{*}$extra $placed])}]
     }
-    draw::band [format %.2f [expr {ceil($width * 100.0 - 1e-6) / 100.0}]]
+    set width [format %.2f [expr {ceil($width * 100.0 - 1e-6) / 100.0}]]
+
+    # MEM from its drain to the right, PD from the left to the gate, to keep MEM's wiring short
+    if {$top_gate ne ""} {
+        set spans [list $top_drain [list [expr {$xd - 0.5}] $width] $top_gate [list 0 [expr {$xg + 0.5}]] \
+            RSTN {} VTH {} SPIKE {} VREF {} IIN {}]
+    }
+    draw::band $width {} $spans
     return $placed
 }
 

@@ -56,6 +56,6 @@ proc build_lif_reset_unit {s} {
     draw::via li m1 $xs $yt
     draw::stub VSS $xs [expr {$yt - 0.115}]
 
-    draw::band $cell [expr {$cell - 0.5}]
+    draw::band $cell [expr {$cell - 0.5}] {PD {} VTH {} SPIKE {} VREF {} IIN {}}
     return $cell
 }

@@ -591,11 +591,13 @@ proc threshold::draw_cell {s} {
     }
 
     # stubs up to the buses
+    set reach [dict create]
     foreach b [dict get $routes stubs] {
         lassign $b net x
         set ya [ytrack 0 $net]
         draw::stub $net $x $ya $wire
         draw::via m1 m2 $x $ya
+        dict lappend reach $net $x
     }
 
     # rings of one kind side by side joined in li, wells merged
@@ -632,7 +634,12 @@ proc threshold::draw_cell {s} {
         }
     }
 
-    draw::band $width
+    # buses that enter from the left stop just past their last stub
+    set spans [list PD {} VREF {} IIN {}]
+    foreach net {MEM RSTN SPIKE VTH} {
+        dict set spans $net [list 0 [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 0.5}]]
+    }
+    draw::band $width {} $spans
     return $width
 }
 

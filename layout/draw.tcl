@@ -339,14 +339,34 @@ proc draw::bus {name x1 x2} {
 }
 
 # every bus from x = 0 to the width, the MEM shield tied to the VSS bus by a via2 at x = tie
-proc draw::band {width {tie {}}} {
+# spans gives a bus its own x range, or none with {}, so that MEM and PD run only where they are used
+proc draw::band {width {tie {}} {spans {}}} {
     variable buses
     foreach {bus layer y size} $buses {
-        rect {*}[bus $bus 0 $width]
+        if {$bus eq "SHIELD"} continue
+        set x1 0
+        set x2 $width
+        if {[dict exists $spans $bus]} {
+            if {[dict get $spans $bus] eq {}} continue
+            lassign [dict get $spans $bus] x1 x2
+        }
+        rect {*}[bus $bus $x1 $x2]
+        if {$bus eq "MEM"} {
+            set shield [list [expr {$x1 > 0 ? $x1 - 0.3 : 0}] [expr {$x2 < $width ? $x2 + 0.3 : $width}]]
+        }
     }
-    if {$tie eq {}} {set tie [expr {$width - 1.0}]}
+    if {![info exists shield]} {
+        return $width
+    }
+
+    # shield over MEM with 0.3 um to spare on every side, tied once
+    lassign $shield sx1 sx2
+    rect {*}[bus SHIELD $sx1 $sx2]
+    if {$tie eq {} || $tie < $sx1 + 0.3 || $tie > $sx2 - 0.3} {
+        set tie [expr {$tie eq {} && $sx2 - $sx1 > 2.0 ? $sx2 - 1.0 : ($sx1 + $sx2) / 2.0}]
+    }
     lassign [bus VSS 0 $width] layer x1 y1 x2 y2
-    lassign [bus SHIELD 0 $width] layer sx1 sy1 sx2 sy2
+    lassign [bus SHIELD $sx1 $sx2] layer ax1 sy1 ax2 sy2
     set y [expr {($y1 + $y2) / 2.0}]
     via m2 m3 $tie $y
     rect m3 [expr {$tie - 0.19}] [expr {$y - 0.165}] [expr {$tie + 0.19}] [expr {$sy1 + 0.01}]

@@ -63,7 +63,9 @@ lappend row XTHR lif_threshold
 
 draw::cell lif_neuron
 set x 0.0
+set offsets [dict create]
 foreach {instance name} $row {
+    dict set offsets $instance $x
     box values 0 0 0 0
     getcell $name child 0 0 parent ${x}um 0um
     identify $instance
@@ -71,15 +73,20 @@ foreach {instance name} $row {
 }
 
 # ports in the order of the subckt line, MEM and PD as plain labels
+# VTH and SPIKE are labelled where their buses start, over the threshold chain
 set index 0
 foreach name {VDD VDDA VSS IIN VREF VTH IBIAS SPIKE} {
     set use [dict get {VDD power VDDA power VSS ground IIN signal VREF signal VTH signal IBIAS signal SPIKE signal} $name]
-    draw::port $name [incr index] [draw::bus $name 0 1.0] $use
+    set x1 [expr {$name in {VTH SPIKE} ? [dict get $offsets XTHR] : 0.0}]
+    draw::port $name [incr index] [draw::bus $name $x1 [expr {$x1 + 1.0}]] $use
 }
-foreach name {MEM PD} {
-    draw::rect {*}[draw::bus $name 0 1.0]
-    label $name c m2
-}
+draw::rect {*}[draw::bus PD 0 1.0]
+label PD c m2
+
+# MEM is labelled over the first reset unit, where its bus runs
+set xmem [dict get $offsets XR1]
+draw::rect {*}[draw::bus MEM $xmem [expr {$xmem + 1.0}]]
+label MEM c m2
 
 select top cell
 lassign [box values] x1 y1 x2 y2

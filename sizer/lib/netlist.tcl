@@ -105,7 +105,7 @@ proc netlist::threshold {s} {
     set tw [dict get $s stage1.track.w]
     set tl [dict get $s stage1.track.l]
     lappend body [Mos TQ n TQ TQ VSS VSS $tw $tl]
-    lappend body [Mos TC n T1 TQ VSS VSS $tw $tl]
+    lappend body [Mos TC n T1 TQ VSS VSS [expr {$tw * [dict get $s stage1.track.ratio]}] $tl]
     set pw [dict get $s stage1.pair.w]
     set pl [dict get $s stage1.pair.l]
     lappend body [Mos T1 n M1 MEM T1 VSS $pw $pl]

@@ -6,11 +6,11 @@ namespace eval sizes {
         ota.pair.w ota.pair.l ota.load.w ota.load.l ota.skew comp.w comp.l
         cascode.w cascode.l copy.w copy.l
         stage1.pair.w stage1.pair.l stage1.load.w stage1.load.l
-        stage1.idle.w stage1.idle.l stage1.track.w stage1.track.l
+        stage1.idle.w stage1.idle.l stage1.track.w stage1.track.l stage1.track.ratio
         leak.sink.w leak.sink.l leak.mirror.w leak.mirror.l leak.out.w leak.out.l
         chain.n.w chain.n.l chain.p.w chain.p.l logic.l delay.slow.l spike.w
     }
-    variable counts {N M unit.fingers reset.fingers bias.diode bias.ota ota.skew}
+    variable counts {N M unit.fingers reset.fingers bias.diode bias.ota ota.skew stage1.track.ratio}
 
     # kit minimum drawn sizes in um
     variable minimum {mos.w 0.42 mos.l 0.15 mim 2.0}

@@ -6,8 +6,8 @@ size unit.w 4
 size unit.fingers 4
 size unit.l 1
 
-size mim.w 4
-size mim.l 4
+size mim.w 3
+size mim.l 3
 
 size reset.fingers 4
 size reset.w 1
@@ -39,6 +39,7 @@ size stage1.idle.w 0.42
 size stage1.idle.l 4
 size stage1.track.w 1
 size stage1.track.l 1
+size stage1.track.ratio 3
 
 size leak.sink.w 0.42
 size leak.sink.l 8
