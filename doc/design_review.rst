@@ -23,7 +23,7 @@ The plan was reviewed before design work, and its findings R1 to R10 are kept he
      - critical
      - Input loop with two high-impedance nodes rings in the spike band, hidden by an ideal source on IIN.
      - Regulated cascode input with the OTA compensated by a 5 µm × 5 µm MIM at the cascode gate.
-     - benches/study/loop.sp at six corners and four input currents, least margin 66.0° (doc/reports/headroom.md). Input step on the extracted neuron.
+     - benches/study/loop.sp at six corners and four input currents, least margin 67.1° (doc/reports/headroom.md). Input step on the extracted neuron.
      - loop run yes, step no
    * - R3
      - major

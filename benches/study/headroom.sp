@@ -6,11 +6,11 @@ VDDA vdda 0 {supply}
 VREF vref 0 0.3
 VTH vth 0 1.2
 IBIAS vdda ibias 10n
-IIN iin 0 50n
+IIN iin 0 60n
 XDUT vdd vdda 0 iin vref vth ibias spike lif_neuron
 .control
 set num_threads=1
-foreach current 5n 50n
+foreach current 6n 60n
   alter iin dc=$current
   op
   echo "point current = $current"
