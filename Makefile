@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 LEAVES = lif_stack_unit lif_integrator lif_reset_unit lif_threshold lif_converter
 SPICE = $(patsubst %,build/spice/%.spice,$(LEAVES) lif_neuron)
 
-.PHONY: all netlist layout test signoff clean
+.PHONY: all netlist layout extract check-loop test signoff clean
 
 all: netlist layout
 
@@ -22,7 +22,15 @@ build/gds/lif_neuron.gds: $(SIZES) layout/tile.tcl layout/draw.tcl $(wildcard ce
 	SIZES=$(SIZES) $(MAGIC) layout/tile.tcl > build/magic/tile.log 2>&1 || { tail -30 build/magic/tile.log; exit 1; }
 	test -s $@
 
-test: netlist
+extract: build/extracted/lif_neuron.spice
+
+build/extracted/lif_neuron.spice: build/gds/lif_neuron.gds $(SPICE)
+	signoff extract signoff/neuron.toml lif_neuron
+
+check-loop: netlist extract
+	$(TCLSH) benches/study/loopcheck.tcl
+
+test: check-loop
 	$(TCLSH) tests/all.tcl
 
 signoff: all

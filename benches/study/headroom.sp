@@ -18,7 +18,16 @@ foreach current 6n 60n
   let mem_margin = v(vth) - v(xdut.xint.i1) - 0.1
   let cg_high = v(xdut.xconv.tail) - 0.1 - v(xdut.xconv.cg)
   let cg_low = v(xdut.xconv.cg) - 0.1
-  print v(xdut.pd) pd_margin v(xdut.xint.i1) mem_margin v(xdut.xconv.cg) v(xdut.xconv.tail) cg_high cg_low v(iin)
+  let pd = v(xdut.pd)
+  let cg = v(xdut.xconv.cg)
+  let tail = v(xdut.xconv.tail)
+  print pd
+  print pd_margin
+  print mem_margin
+  print cg
+  print tail
+  print cg_high
+  print cg_low
 end
 .endc
 .end

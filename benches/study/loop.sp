@@ -25,7 +25,8 @@ foreach current 4n 6n 32n 60n
   meas ac phase find loop_deg at=unity
   let margin = 180 + phase
   echo "point current = $current"
-  print unity margin
+  print unity
+  print margin
 end
 .endc
 .end

@@ -1,0 +1,98 @@
+package require tcltest
+namespace import ::tcltest::*
+set argv0 tests
+source benches/study/loopcheck.tcl
+
+proc margins {values} {
+    set result [dict create]
+    foreach {corner point margin} $values {
+        dict set result $corner $point margin $margin
+    }
+    return $result
+}
+
+proc full {corner margin} {
+    return [list $corner 4n $margin $corner 6n 70 $corner 32n 70 $corner 60n 70]
+}
+
+test loop-margin-inside {45.1 degrees passes} -body {
+    lindex [loopcheck::judge_margins [margins [full tt 45.1]]] 0
+} -result {}
+
+test loop-margin-outside {44.9 degrees fails} -body {
+    llength [lindex [loopcheck::judge_margins [margins [full tt 44.9]]] 0]
+} -result 1
+
+test loop-least-first {the least margin is found when it comes first} -body {
+    lindex [loopcheck::judge_margins [margins [concat [full ss_cold 50] [full ff_hot 60]]]] 1
+} -result {ss_cold 4n 50}
+
+test loop-least-last {the least margin is found when it comes last} -body {
+    lindex [loopcheck::judge_margins [margins [concat [full ff_hot 60] [full ss_cold 50]]]] 1
+} -result {ss_cold 4n 50}
+
+test loop-margin-missing {a point without a margin fails} -body {
+    set values [margins [full tt 70]]
+    dict unset values tt 32n
+    lindex [loopcheck::judge_margins $values] 0
+} -result {{tt 32n: no phase margin was measured}}
+
+proc steps {values} {
+    set result [dict create]
+    foreach {corner overshoot} $values {
+        dict set result $corner {} overshoot_pct $overshoot
+    }
+    return $result
+}
+
+test loop-step-inside {9.9 % passes} -body {
+    lindex [loopcheck::judge_step [steps {tt 9.9}]] 0
+} -result {}
+
+test loop-step-outside {10.1 % fails} -body {
+    llength [lindex [loopcheck::judge_step [steps {tt 10.1}]] 0]
+} -result 1
+
+test loop-step-worst-first {the largest overshoot is found when it comes first} -body {
+    lindex [loopcheck::judge_step [steps {ff_hot 3 tt 1}]] 1
+} -result {ff_hot 3}
+
+test loop-step-worst-last {the largest overshoot is found when it comes last} -body {
+    lindex [loopcheck::judge_step [steps {tt 1 ff_hot 3}]] 1
+} -result {ff_hot 3}
+
+test loop-step-missing {a corner without a step figure fails} -body {
+    lindex [loopcheck::judge_step [dict create tt {}]] 0
+} -result {{tt: no overshoot was measured}}
+
+test study-garbled {a garbled figure in a log fails} -body {
+    set log [makeFile "point current = 4n\nmargin = 6x7\n" garbled.log]
+    study::figures $log 0
+} -returnCodes error -match glob -result {*is not a number}
+
+test study-error-line {a log with an ngspice error fails} -body {
+    set log [makeFile "Error: no such vector xdut.pd\nmargin = 67\n" error.log]
+    study::figures $log 0
+} -returnCodes error -match glob -result {*Error: no such vector*}
+
+test study-exit {a non-zero ngspice exit fails} -body {
+    study::figures [makeFile "margin = 67\n" exit.log] 1
+} -returnCodes error -match glob -result {ngspice exited 1*}
+
+test study-missing-log {a missing log fails} -body {
+    study::figures [file join [temporaryDirectory] none.log] 0
+} -returnCodes error -match glob -result {no log*}
+
+test study-corners {the locked corners are read} -body {
+    dict keys [study::corners signoff/neuron.limits.toml]
+} -result {tt ss_cold ff_hot fs_cold sf_cold fs_hot}
+
+test study-corner-key {a corner without a temperature fails} -body {
+    study::corners [makeFile "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\n" notemp.toml]
+} -returnCodes error -match glob -result {*a corner has no temp}
+
+test study-corner-garbled {a garbled supply fails} -body {
+    study::corners [makeFile "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8V\ntemp = 27\n" garbled.toml]
+} -returnCodes error -match glob -result {*garbled supply*}
+
+cleanupTests
