@@ -23,8 +23,8 @@ The plan was reviewed before design work, and its findings R1 to R10 are kept he
      - critical
      - Input loop with two high-impedance nodes rings in the spike band, hidden by an ideal source on IIN.
      - Regulated cascode input with the OTA compensated by a 5 µm × 5 µm MIM at the cascode gate.
-     - benches/study/loop.sp at six corners and four input currents, least margin 67.1° (doc/reports/headroom.md). Input step on the extracted neuron.
-     - loop run yes, step no
+     - The loop check in make test (benches/study/loopcheck.tcl): phase margin of at least 45° on the schematic at tt, ss_cold and ff_hot at 6 nA, 60 nA and weight codes 1, 8 and 15, and an input step from 6 nA to 60 nA on the extracted neuron that overshoots by at most 10%. The first cut gave 67.1° and 2.03%, both at ff_hot.
+     - yes
    * - R3
      - major
      - The N condition returns 4 for a 3-high stack when η is fitted on one grounded device, and cutting both stacks to 1 breaks no row.
@@ -34,7 +34,7 @@ The plan was reviewed before design work, and its findings R1 to R10 are kept he
    * - R4
      - major
      - A minimum-width reset switch still restores MEM inside a self-timed pulse, so the fault passes the rate row.
-     - Stage 4 is a NAND one-shot whose release follows a fixed four-inverter delay (1.0 ns at ss_cold on the schematic), and the reset switch is four fingers of 1/0.25 µm. One finger of 0.42/0.25 µm leaves MEM at 1.25 V to 1.39 V after the pulse on the schematic, so every spike is incomplete.
+     - Stage 4 is a NAND one-shot whose release follows a fixed four-inverter delay (1.0 ns at ss_cold on the schematic), and the reset switch is four fingers of 1/0.25 µm. One finger of 0.42/0.25 µm left MEM at 1.25 V to 1.39 V after the pulse in a schematic run at ss_cold, tt and ff_hot, so every spike was incomplete, and signoff's fault run on the extracted neuron fails rate_fs with it.
      - Fault reset_min_width against spec:rate_fs, reset_level_v and t_ref_ns printed by the rate bench.
      - yes
    * - R5
@@ -73,3 +73,29 @@ The plan was reviewed before design work, and its findings R1 to R10 are kept he
      - A leak device mirrored from IBIAS pulls MEM toward VDD, and the idle bench also holds MEM at the nominal V_TH and counts a spike when the net current there does not pull MEM up.
      - Idle bench at every corner (idle_spikes and leak_pa), tests/unit/spikes.test for the held point.
      - yes
+
+Second review
+-------------
+
+Three cases were found later by reading the plan and the specification. Each was simulated on the first cut, and each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - A plain one-shot gives no edge when MEM starts below V_TH at power-up, so the neuron never fires.
+     - The NAND one-shot retriggers after a slow release delay for as long as stage 3 stays fired, and the reset pulse forces stage 1's output back, so stage 1 is armed again when the pulse ends. At ss_cold the converter needs about 4.5 µs after the supplies settle before the first spike (schematic run), because the IBIAS node and the OTA output charge from a few nA.
+     - The powerup bench and row of signoff/neuron.toml: supplies from 0 V in 1 µs, every node at 0 V, full-scale input, at least two complete spikes in 20 µs at every corner.
+   * - 2
+     - No leak device is named, so an integrator that leaks more than the reset switch's off current fires at zero input, and a short idle window never shows it.
+     - A pfet mirror from IBIAS sources about 0.2 nA to 0.7 nA into MEM. The idle bench also holds MEM at 1.2 V with stage 1 at rest and counts one spike where the net current does not pull MEM up.
+     - The idle bench and the leak_at_threshold row (at least 1 pA toward VDD at every corner), and tests/unit/spikes.test for the held point.
+   * - 3
+     - SPIKE had no stated load or width. With 100 fF on it, the first cut's 2 µm output pfet reached only 1.17 V at ss_cold (72% of VDD), so spikes were lost.
+     - The port table promises at most 100 fF and at least 0.4 ns at half of VDD. The SPIKE buffer is tapered to a 6 µm pfet, every bench loads SPIKE with 100 fF, and the spike counting refuses a narrower pulse.
+     - Every bench deck, and tests/unit/spikes.test with pulses of 0.39 ns and 0.41 ns.
