@@ -534,6 +534,13 @@ proc threshold::draw_cell {s} {
             lassign [dict get $tracks $c span $net] lo hi
             set y [ytrack $c $net]
             draw::rect m2 [expr {$lo - 0.2}] [expr {$y - $track / 2.0}] [expr {$hi + 0.2}] [expr {$y + $track / 2.0}]
+
+            # MEM's track under a VSS cover on metal3, joined up to the band's shield
+            if {$net eq "MEM"} {
+                set bottom [expr {$y - $track / 2.0 - 0.3}]
+                set shield_bottom [lindex [draw::bus SHIELD 0 0] 2]
+                draw::rect m3 [expr {$lo - 0.5}] $bottom [expr {$hi + 0.5}] [expr {$shield_bottom + 0.1}]
+            }
         }
     }
 
