@@ -204,14 +204,16 @@ proc threshold::place {placed columns} {
     return [list $placed $order $width]
 }
 
-proc threshold::extent {device key} {
-    set x [dict get $device x]
-    set x1 1e9; set x2 -1e9
+# extent of a terminal's rects along x or y, in cell coordinates
+proc threshold::span {device key axis} {
+    set offset [dict get $device $axis]
+    set low [expr {$axis eq "x" ? 1 : 2}]
+    set a1 1e9; set a2 -1e9
     foreach r [dict get $device relative $key] {
-        set x1 [expr {min($x1, [lindex $r 1] + $x)}]
-        set x2 [expr {max($x2, [lindex $r 3] + $x)}]
+        set a1 [expr {min($a1, [lindex $r $low] + $offset)}]
+        set a2 [expr {max($a2, [lindex $r [expr {$low + 2}]] + $offset)}]
     }
-    return [list $x1 $x2]
+    return [list $a1 $a2]
 }
 
 # pins: net, channel, x, side (top pins come down from above, bottom pins rise from below)
@@ -250,9 +252,9 @@ proc threshold::slots {placed order row} {
         set right -1e9
         set left 1e9
         foreach key {d s g} {
-            lassign [extent [dict get $placed $a] $key] k1 k2
+            lassign [span [dict get $placed $a] $key x] k1 k2
             set right [expr {max($right, $k2)}]
-            lassign [extent [dict get $placed $b] $key] k1 k2
+            lassign [span [dict get $placed $b] $key x] k1 k2
             set left [expr {min($left, $k1)}]
         }
         set lo [expr {$right + $slot_edge}]
@@ -453,16 +455,6 @@ proc threshold::route {placed order width} {
     return [dict create pins $pins feeds $feeds stubs $bus_stubs tracks $tracks]
 }
 
-proc threshold::yrange {device key} {
-    set y [dict get $device y]
-    set y1 1e9; set y2 -1e9
-    foreach r [dict get $device relative $key] {
-        set y1 [expr {min($y1, [lindex $r 2] + $y)}]
-        set y2 [expr {max($y2, [lindex $r 4] + $y)}]
-    }
-    return [list $y1 $y2]
-}
-
 proc threshold::ytrack {channel net} {
     variable tops
     variable levelmap
@@ -551,7 +543,7 @@ proc threshold::draw_cell {s} {
         if {$n in {feed stub}} continue
         set device [dict get $placed $n]
         set y [ytrack $channel $net]
-        lassign [yrange $device $key] y1 y2
+        lassign [span $device $key y] y1 y2
         set w [expr {$key eq "g" ? $wire : [lindex [dict get $device relative $key] 0 3] - [lindex [dict get $device relative $key] 0 1]}]
         set from [expr {($y1 + $y2) / 2.0}]
         draw::wire m1 [list $x $from $x $y] $w

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and its findings R1 to R10 are kept here with the test or run that covers each one in this project. A finding is closed only where its covering test or run exists and passes. The Exists column says whether that test or run has been built, and where it has, which part of it.
+The design review of the plan gave findings R1 to R10. They are kept here with the test or run that covers each one in this project. A finding is closed only where its covering test or run exists and passes. The Exists column says whether that test or run has been built, and where it has, which part of it.
 
 .. list-table::
    :header-rows: 1
