@@ -1,28 +1,109 @@
 #!/usr/bin/env tclsh
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib sizes.tcl]
-source [file join $here lib netlist.tcl]
+foreach library {sizes corners target netlist size predict} {
+    source [file join $here lib $library.tcl]
+}
+source [file join $here lib characterisation.tcl]
+foreach library {fit characterise} {
+    if {[file exists [file join $here lib $library.tcl]]} {
+        source [file join $here lib $library.tcl]
+    }
+}
 
 proc usage {} {
-    puts stderr "usage: tclsh sizer/rate-sizer.tcl netlist SIZES ?-o FOLDER?"
+    puts stderr "usage: tclsh sizer/rate-sizer.tcl COMMAND ...
+    characterise TARGET ?-o FOLDER? ?-j JOBS?
+    size TARGET CHARACTERISATION ?-o FOLDER?
+    netlist SIZES ?-o FOLDER?
+    predict SIZES CHARACTERISATION ?-o FOLDER?
+    tile SIZES ?-o FOLDER?"
     exit 2
+}
+
+# positional arguments and options of the form -o FOLDER
+proc arguments {words count options} {
+    set positional {}
+    set chosen $options
+    for {set i 0} {$i < [llength $words]} {incr i} {
+        set word [lindex $words $i]
+        if {[dict exists $options $word]} {
+            incr i
+            if {$i >= [llength $words]} usage
+            dict set chosen $word [lindex $words $i]
+        } else {
+            lappend positional $word
+        }
+    }
+    if {[llength $positional] != $count} usage
+    return [list $positional $chosen]
+}
+
+proc header {command files} {
+    return "written by rate-sizer $command [join [lmap f $files {file tail $f}] { }]"
 }
 
 proc main {argv} {
     set command [lindex $argv 0]
+    set rest [lrange $argv 1 end]
     switch -- $command {
+        characterise {
+            lassign [arguments $rest 1 {-o build/sizer -j 2}] files options
+            set target [target::read [lindex $files 0]]
+            characterise::from_target $target [dict get $options -o] [dict get $options -j] [header characterise $files]
+        }
+        size {
+            lassign [arguments $rest 2 {-o build/sizer}] files options
+            lassign $files target_file characterisation_file
+            set target [target::read $target_file]
+            set characterisation [characterise::load $characterisation_file]
+            set result [size::run $target $characterisation]
+            set folder [dict get $options -o]
+            sizes::write [file join $folder sizes.tcl] [dict get $result sizes] [header size $files] \
+                [dict create full_scale [format %.4g [dict get $result full_scale]]]
+            set chan [open [file join $folder size.txt] w]
+            puts $chan "# [header size $files]"
+            puts $chan [join [dict get $result report] \n]
+            close $chan
+            puts [join [dict get $result report] \n]
+        }
         netlist {
-            set rest [lrange $argv 1 end]
-            if {[llength $rest] ni {1 3}} usage
-            set sizesFile [lindex $rest 0]
-            set folder build/spice
-            if {[llength $rest] == 3} {
-                if {[lindex $rest 1] ne "-o"} usage
-                set folder [lindex $rest 2]
+            lassign [arguments $rest 1 {-o build/spice}] files options
+            set s [sizes::read [lindex $files 0]]
+            set cells [netlist::write $s [dict get $options -o] "rate-sizer netlist [file tail [lindex $files 0]]"]
+            puts "netlist: [llength $cells] cells in [dict get $options -o]"
+        }
+        predict {
+            lassign [arguments $rest 2 {-o build/sizer}] files options
+            lassign $files sizes_file characterisation_file
+            set s [sizes::read $sizes_file]
+            if {![dict exists $s input.full_scale]} {
+                error "sizes file $sizes_file gives no full-scale current (input full_scale), so nothing can be predicted"
             }
-            set s [sizes::read $sizesFile]
-            set cells [netlist::write $s $folder "rate-sizer netlist [file tail $sizesFile]"]
-            puts "netlist: [llength $cells] cells in $folder"
+            set characterisation [characterise::load $characterisation_file]
+            set provisional [dict get $characterisation sizes]
+            set models {}
+            dict for {name corner} [dict get $characterisation corners] {
+                dict set models $name [size::model $corner [dict get $characterisation caps total] \
+                    [dict get $s mim.w] [dict get $s mim.l] $provisional]
+            }
+            set path [file join [dict get $options -o] predict.tcl]
+            set prediction [predict::write $path $models [dict get $s input.full_scale] [header predict $files]]
+            dict for {name points} [dict get $prediction points] {
+                puts [format "predict %-8s %s" $name [join [lmap {percent point} $points {
+                    format "%s%% %.3f MHz" $percent [expr {[dict get $point rate] / 1e6}]}] {, }]]
+            }
+        }
+        tile {
+            lassign [arguments $rest 1 {-o build/magic}] files options
+            set folder [dict get $options -o]
+            file mkdir $folder
+            set path [file join $folder tile_lif_neuron.tcl]
+            set chan [open $path w]
+            puts $chan "# [header tile $files]"
+            puts $chan [list set ::sizes_file [file normalize [lindex $files 0]]]
+            puts $chan [list source [file join [file dirname $::here] layout tile.tcl]]
+            close $chan
+            puts "tile: $path"
         }
         default usage
     }

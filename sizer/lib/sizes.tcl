@@ -26,7 +26,8 @@ proc sizes::read {path} {
     }
     set reader [interp create -safe]
     interp alias $reader size {} sizes::Record $reader
-    $reader eval {set ::sizes {}}
+    interp alias $reader input {} sizes::Input $reader
+    $reader eval {set ::sizes {}; set ::inputs {}}
     set chan [open $path r]
     set text [::read $chan]
     close $chan
@@ -35,6 +36,7 @@ proc sizes::read {path} {
         error "sizes file $path: $message"
     }
     set result [$reader eval {set ::sizes}]
+    set inputs [$reader eval {set ::inputs}]
     interp delete $reader
 
     foreach key $required {
@@ -46,26 +48,69 @@ proc sizes::read {path} {
         if {$key ni $required} {
             error "sizes file $path: key $key is not known"
         }
-        if {$key in $counts} {
-            if {![string is integer -strict $value] || $value < 1} {
-                error "sizes file $path: key $key must be a whole number of at least 1, not '$value'"
-            }
-        } elseif {![string is double -strict $value]} {
-            error "sizes file $path: key $key is not a number: '$value'"
-        } else {
-            if {[string match mim.* $key] || [string match comp.* $key]} {
-                set floor [dict get $minimum mim]
-            } elseif {[string match *.w $key]} {
-                set floor [dict get $minimum mos.w]
-            } else {
-                set floor [dict get $minimum mos.l]
-            }
-            if {$value < $floor - 1e-9} {
-                error "sizes file $path: key $key = $value is below the kit minimum of $floor um"
-            }
+        if {[catch {check $key $value} message]} {
+            error "sizes file $path: $message"
         }
     }
+    dict for {key value} $inputs {
+        dict set result input.$key $value
+    }
     return $result
+}
+
+# one key against the kit's minimum and its kind, failing with a message that names it
+proc sizes::check {key value} {
+    variable counts
+    variable minimum
+    if {$key in $counts} {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "key $key must be a whole number of at least 1, not '$value'"
+        }
+        return
+    }
+    if {![string is double -strict $value]} {
+        error "key $key is not a number: '$value'"
+    }
+    if {[string match mim.* $key] || [string match comp.* $key]} {
+        set floor [dict get $minimum mim]
+    } elseif {[string match *.w $key]} {
+        set floor [dict get $minimum mos.w]
+    } else {
+        set floor [dict get $minimum mos.l]
+    }
+    if {$value < $floor - 1e-9} {
+        error "key $key = $value is below the kit minimum of $floor um"
+    }
+}
+
+# a sizes file with a header line, in the order of the required keys, with the inputs it was sized for
+proc sizes::write {path sizes header {inputs {}}} {
+    variable required
+    set lines [list "# $header"]
+    dict for {key value} $inputs {
+        lappend lines "input $key $value"
+    }
+    foreach key $required {
+        if {![dict exists $sizes $key]} {
+            error "no size for $key"
+        }
+        check $key [dict get $sizes $key]
+        lappend lines "size $key [dict get $sizes $key]"
+    }
+    file mkdir [file dirname $path]
+    set chan [open $path w]
+    puts $chan [join $lines \n]
+    close $chan
+    return $path
+}
+
+# an input that the sizes were made for, such as the full-scale current in A
+proc sizes::Input {reader key value args} {
+    if {[llength $args] || $key ne "full_scale" || ![string is double -strict $value] || $value <= 0} {
+        error "input $key $value is not a positive full_scale"
+    }
+    $reader eval [list dict set ::inputs $key $value]
+    return
 }
 
 proc sizes::Record {reader key value args} {

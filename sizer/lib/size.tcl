@@ -1,0 +1,294 @@
+namespace eval size {
+    variable headroom_pd 0.15
+    variable headroom_mem 0.1
+    variable headroom_cg 0.1
+    variable synapse_vds 0.1
+    variable vth_pin 1.2
+    variable vref_pin 0.3
+    variable restore_margin 3.0
+    variable min_width_left 0.1
+    variable min_width 0.42
+    variable mim_grid 0.05
+    variable mim_min 2.0
+}
+
+# linear interpolation of ys at x over ascending xs, failing outside the range
+proc size::interpolate {xs ys x} {
+    if {[llength $xs] < 2 || [llength $xs] != [llength $ys]} {
+        error "interpolation needs two or more matching points"
+    }
+    if {$x < [lindex $xs 0] - 1e-12 * abs($x) || $x > [lindex $xs end] + 1e-12 * abs($x)} {
+        error "$x lies outside [lindex $xs 0] to [lindex $xs end]"
+    }
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set x1 [lindex $xs $i]
+        if {$x <= $x1 || $i == [llength $xs] - 1} {
+            set x0 [lindex $xs [expr {$i - 1}]]
+            set y0 [lindex $ys [expr {$i - 1}]]
+            set y1 [lindex $ys $i]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+}
+
+# top voltage of an n-high stack at a current, and the current at a top voltage, both in ln I
+proc size::stack_voltage {stack current} {
+    set logs [lmap i [dict get $stack currents] {expr {log($i)}}]
+    return [interpolate $logs [dict get $stack volts] [expr {log($current)}]]
+}
+
+proc size::stack_current {stack volts} {
+    set logs [lmap i [dict get $stack currents] {expr {log($i)}}]
+    return [expr {exp([interpolate [dict get $stack volts] $logs $volts])}]
+}
+
+# the height n whose own eta meets round(1 / (K2 * eta_n * VT)) = n, with its residual
+proc size::height {etas k2 vt} {
+    set found {}
+    foreach n [lsort -integer [dict keys $etas]] {
+        set eta [dict get $etas $n eta]
+        if {$eta <= 0 || $k2 <= 0} {
+            error "eta and K2 must be positive"
+        }
+        if {round(1.0 / ($k2 * $eta * $vt)) == $n} {
+            lappend found $n [expr {1.0 - $n * $eta * $vt * $k2}]
+        }
+    }
+    if {[llength $found] == 0} {
+        error "no stack height is self-consistent for K2 = $k2 /V"
+    }
+    if {[llength $found] > 2} {
+        # two heights at once: keep the smaller residual
+        set best {}
+        foreach {n residual} $found {
+            if {$best eq {} || abs($residual) < abs([lindex $best 1])} {
+                set best [list $n $residual]
+            }
+        }
+        return $best
+    }
+    return $found
+}
+
+# MIM constants of the kit at a capacitor corner: area capacitance (F/um2) and width gain (um)
+proc size::mim_constants {cap} {
+    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set path [file join $root sky130A libs.tech combined continuous parameters_cap_$cap.spice]
+    if {![file readable $path]} {
+        error "no capacitor parameters $path"
+    }
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    set values {}
+    foreach {name scale} {sw_cap_mim_ca 1.0 sw_cap_mim_dw 1e6} {
+        if {![regexp "\\.param\\s+$name\\s*=\\s*\\{(\[-+0-9.eE\]+)\\+corner_factor\\*(\[-+0-9.eE\]+)\\}" $text -> base step]} {
+            error "$path: no $name"
+        }
+        lappend values [expr {($base + $step) * $scale}]
+    }
+    return $values
+}
+
+proc size::mim_capacitance {w l cap} {
+    lassign [mim_constants $cap] ca dw
+    return [expr {$ca * ($w + $dw) * ($l + $dw)}]
+}
+
+# side of a square MIM for a capacitance, on the grid and never under the kit's smallest plate
+proc size::mim_side {capacitance cap} {
+    variable mim_grid
+    variable mim_min
+    lassign [mim_constants $cap] ca dw
+    set side [expr {$capacitance > 0 ? sqrt($capacitance / $ca) - $dw : 0}]
+    set side [expr {ceil($side / $mim_grid - 1e-6) * $mim_grid}]
+    return [format %.2f [expr {max($side, $mim_min)}]]
+}
+
+# MEM's capacitance apart from the MIM at one corner, from the characterised rates
+proc size::device_capacitance {corner sizes} {
+    set stack [dict get $corner stack [dict get $sizes M]]
+    set leak [dict get $corner leak]
+    set values {}
+    foreach point [dict get $corner rates] {
+        set current [stack_current $stack [dict get $point v]]
+        set dv [expr {[dict get $point reset] - [dict get $point crossing]}]
+        set period [expr {1.0 / [dict get $point rate] - [dict get $point t_ref]}]
+        if {$current <= $leak || $dv <= 0 || $period <= 0} continue
+        lappend values [expr {$period * ($current - $leak) / $dv}]
+    }
+    if {[llength $values] < 2} {
+        error "fewer than two usable rate points"
+    }
+    set total [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    return [expr {$total - [mim_capacitance [dict get $sizes mim.w] [dict get $sizes mim.l] [dict get $corner cap]]}]
+}
+
+# mean of a key over the characterised rate points
+proc size::mean_point {corner key} {
+    set values [lmap point [dict get $corner rates] {dict get $point $key}]
+    return [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+}
+
+# rate model of one corner: MEM's capacitance, swing, dead time and leak
+proc size::model {corner wiring mim_w mim_l provisional} {
+    set device [device_capacitance $corner $provisional]
+    set c_mem [expr {$device + $wiring + [mim_capacitance $mim_w $mim_l [dict get $corner cap]]}]
+    set delta_v [expr {[mean_point $corner reset] - [mean_point $corner crossing]}]
+    return [dict create c_mem $c_mem delta_v $delta_v t_ref [mean_point $corner t_ref] \
+        leak [dict get $corner leak] device $device]
+}
+
+# full-scale current that brings the slowest corner to the target rate, and that corner
+proc size::full_scale {models rate} {
+    set worst {}
+    dict for {name model} $models {
+        set available [expr {1.0 / $rate - [dict get $model t_ref]}]
+        if {$available <= 0} {
+            error "the dead time at $name leaves no time to integrate at [expr {$rate / 1e6}] MHz"
+        }
+        set current [expr {[dict get $model leak] + [dict get $model c_mem] * [dict get $model delta_v] / $available}]
+        if {$worst eq {} || $current > [lindex $worst 0]} {
+            set worst [list $current $name]
+        }
+    }
+    return $worst
+}
+
+# reset fingers for the margin at every corner, restore times at full and at minimum width
+proc size::reset {corners models sizes} {
+    variable restore_margin
+    variable min_width
+    variable min_width_left
+    set w [dict get $sizes reset.w]
+    set fingers 1
+    dict for {name corner} $corners {
+        set model [dict get $models $name]
+        set pulse [dict get $model t_ref]
+        set one [expr {[dict get $corner reset restore_1um_s] * [dict get $model c_mem] / [dict get $corner reset c_load] / $w}]
+        set fingers [expr {max($fingers, int(ceil($restore_margin * $one / $pulse - 1e-9)))}]
+    }
+    set rows {}
+    dict for {name corner} $corners {
+        set model [dict get $models $name]
+        set pulse [dict get $model t_ref]
+        set scale [expr {[dict get $corner reset restore_1um_s] * [dict get $model c_mem] / [dict get $corner reset c_load]}]
+        set full [expr {$scale / ($fingers * $w)}]
+        set narrow [expr {$scale / $min_width}]
+        set swing [expr {[dict get $corner vdd] - [mean_point $corner crossing]}]
+        set tau [expr {$narrow / log($swing / 0.02)}]
+        set left [expr {$swing * exp(-$pulse / $tau)}]
+        lappend rows [dict create corner $name pulse $pulse full $full narrow $narrow left $left]
+    }
+    return [list $fingers $rows]
+}
+
+# the headroom table at every corner; each row a dict with its margin
+proc size::headroom {corners sizes full_scale low_fraction} {
+    variable headroom_pd
+    variable headroom_mem
+    variable headroom_cg
+    variable synapse_vds
+    variable vth_pin
+    variable vref_pin
+    set rows {}
+    set n [dict get $sizes N]
+    set m [dict get $sizes M]
+    dict for {name corner} $corners {
+        set vdd [dict get $corner vdd]
+        set pd [stack_voltage [dict get $corner stack $n] $full_scale]
+        lappend rows [dict create corner $name row PD value $pd margin [expr {$vdd - $pd - $headroom_pd}]]
+        if {$m > 1} {
+            set level [stack_voltage [dict get $corner stack [expr {$m - 1}]] $full_scale]
+        } else {
+            set level 0.0
+        }
+        lappend rows [dict create corner $name row MEM value $level margin [expr {$vth_pin - $level - $headroom_mem}]]
+        set converter [dict get $corner converter]
+        set least {}
+        foreach current [list [expr {$low_fraction * $full_scale}] $full_scale] {
+            set logs [lmap i [dict get $converter currents] {expr {log($i)}}]
+            set cg [interpolate $logs [dict get $converter cg] [expr {log($current)}]]
+            set tail [interpolate $logs [dict get $converter tail] [expr {log($current)}]]
+            set margin [expr {min($tail - $headroom_cg - $cg, $cg - $headroom_cg)}]
+            if {$least eq {} || $margin < [lindex $least 1]} {
+                set least [list $cg $margin]
+            }
+        }
+        lappend rows [dict create corner $name row CG value [lindex $least 0] margin [lindex $least 1]]
+        lappend rows [dict create corner $name row IIN value $vref_pin margin [expr {$vref_pin - $synapse_vds}]]
+    }
+    return $rows
+}
+
+# the least margin of a headroom table
+proc size::least {rows} {
+    set least {}
+    foreach row $rows {
+        if {$least eq {} || [dict get $row margin] < [dict get $least margin]} {
+            set least $row
+        }
+    }
+    return $least
+}
+
+# sizes from a target and a characterisation: {sizes report full_scale slowest models}
+proc size::run {target characterisation} {
+    variable min_width_left
+    set goal [dict get $target target]
+    set sizes [dict get $target choices]
+    set corners [dict get $characterisation corners]
+    set provisional [dict get $characterisation sizes]
+    set report {}
+
+    # stack height, the same at every corner
+    set height {}
+    dict for {name corner} $corners {
+        lassign [height [dict get $corner eta] [dict get $corner k k2] [dict get $corner vt]] n residual
+        if {$height ne {} && $n != $height} {
+            error "the self-consistent height is $height at one corner and $n at $name"
+        }
+        set height $n
+        lappend report [format "N %-8s %d, residual 1 - N*eta*VT*K2 = %+.3f" $name $n $residual]
+    }
+    dict set sizes N $height
+
+    # MIM as the remainder of the floor once the rest of MEM is counted, at the nominal corner
+    set wiring [dict get $characterisation caps total]
+    set rest [expr {[device_capacitance [dict get $corners tt] $provisional] + $wiring}]
+    set side [mim_side [expr {[dict get $goal cmem_floor] - $rest}] nom]
+    dict set sizes mim.w $side
+    dict set sizes mim.l $side
+    lappend report [format "C_mem floor %.1f fF, parts without the MIM %.1f fF at tt, MIM %s by %s um" \
+        [expr {[dict get $goal cmem_floor] * 1e15}] [expr {$rest * 1e15}] $side $side]
+
+    # full scale at the slowest corner
+    set models {}
+    dict for {name corner} $corners {
+        dict set models $name [model $corner $wiring $side $side $provisional]
+    }
+    lassign [full_scale $models [dict get $goal rate_fs]] current slowest
+    lappend report [format "full scale %.1f nA, set by %s" [expr {$current * 1e9}] $slowest]
+
+    # reset fingers
+    lassign [reset $corners $models $sizes] fingers rows
+    dict set sizes reset.fingers $fingers
+    lappend report "reset fingers $fingers of [dict get $sizes reset.w]/[dict get $sizes reset.l] um"
+    foreach row $rows {
+        lappend report [format "reset %-8s pulse %.2f ns, restore %.2f ns at full width, %.2f ns at %.2f um, which leaves MEM %.3f V low" \
+            [dict get $row corner] [expr {[dict get $row pulse] * 1e9}] [expr {[dict get $row full] * 1e9}] \
+            [expr {[dict get $row narrow] * 1e9}] $size::min_width [dict get $row left]]
+    }
+
+    # headroom, stopping on a negative margin
+    set table [headroom $corners $sizes $current [lindex [dict get $goal range] 0]]
+    foreach row $table {
+        lappend report [format "headroom %-8s %-3s %.3f V, margin %+.3f V" [dict get $row corner] [dict get $row row] \
+            [dict get $row value] [dict get $row margin]]
+    }
+    set least [least $table]
+    if {[dict get $least margin] < 0} {
+        error "headroom of [dict get $least row] at [dict get $least corner] is negative: [format %.3f [dict get $least margin]] V"
+    }
+    return [dict create sizes $sizes report $report full_scale $current slowest $slowest models $models]
+}

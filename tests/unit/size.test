@@ -1,0 +1,142 @@
+package require tcltest
+namespace import ::tcltest::*
+foreach library {sizes corners target size predict} {
+    source sizer/lib/$library.tcl
+}
+
+set vt [corners::vt 27]
+
+# per-level eta of VSS-referenced stacks as the plan gives them at tt
+set etas {1 {eta 1.40} 2 {eta 1.85} 3 {eta 2.20} 4 {eta 2.45}}
+
+test size-height-three {a 3-high integrator returns 3 with per-level eta} -body {
+    set k2 [expr {1.0 / (3 * 2.20 * $vt)}]
+    lindex [size::height $etas $k2 $vt] 0
+} -result 3
+
+test size-height-not-four {a single device's eta would give 5, the own eta of 4 gives 3, so 4 is never returned} -body {
+    set k2 [expr {1.0 / (3 * 2.20 * $vt)}]
+    list [expr {round(1.0 / ($k2 * 1.40 * $vt))}] [expr {round(1.0 / ($k2 * 2.45 * $vt))}] [lindex [size::height $etas $k2 $vt] 0]
+} -result {5 3 3}
+
+test size-height-none {no self-consistent height fails} -body {
+    size::height $etas [expr {1.0 / (7 * 2.20 * $vt)}] $vt
+} -returnCodes error -match glob -result {no stack height is self-consistent*}
+
+test size-height-garbled {a negative eta fails} -body {
+    size::height {1 {eta -1.4}} 10 $vt
+} -returnCodes error -result {eta and K2 must be positive}
+
+test size-mim-floor {a MIM is never under the kit's 2 um plate} -body {
+    size::mim_side 1e-15 nom
+} -result 2.00
+
+test size-mim-grid {a 20 fF MIM comes out on the 0.05 um grid} -body {
+    # 2 fF/um2 with 0.15 um of width gain: sqrt(10) - 0.15 = 3.012, so 3.05
+    size::mim_side 20e-15 nom
+} -result 3.05
+
+test size-mim-kit {the kit's MIM of 3 by 3 um is 19.8 fF at the nominal corner} -body {
+    format %.2f [expr {[size::mim_capacitance 3 3 nom] * 1e15}]
+} -result 19.85
+
+proc model {c dv tref leak} {
+    return [dict create c_mem $c delta_v $dv t_ref $tref leak $leak]
+}
+
+test size-slowest-first {the slowest corner sets full scale when it comes first} -body {
+    lindex [size::full_scale [dict create hot [model 60e-15 1.0 2e-9 0] cold [model 60e-15 0.6 2e-9 0]] 1.2e6] 1
+} -result hot
+
+test size-slowest-last {the slowest corner sets full scale when it comes last} -body {
+    lindex [size::full_scale [dict create cold [model 60e-15 0.6 2e-9 0] hot [model 60e-15 1.0 2e-9 0]] 1.2e6] 1
+} -result hot
+
+test size-full-scale-hand {full scale against a hand calculation} -body {
+    # 1 / 1.2 MHz = 833.3 ns, less 2 ns, 60 fF x 1.0 V over that is 72.17 nA, plus 0.3 nA of leak
+    format %.2f [expr {[lindex [size::full_scale [dict create a [model 60e-15 1.0 2e-9 0.3e-9]] 1.2e6] 0] * 1e9}]
+} -result 72.47
+
+proc margin_rows {values} {
+    set rows {}
+    foreach {corner row margin} $values {
+        lappend rows [dict create corner $corner row $row value 0 margin $margin]
+    }
+    return $rows
+}
+
+test size-least-first {the least margin is found first} -body {
+    dict get [size::least [margin_rows {fs_cold PD 0.02 tt PD 0.5 ss_cold CG 0.3}]] corner
+} -result fs_cold
+
+test size-least-last {the least margin is found last} -body {
+    dict get [size::least [margin_rows {tt PD 0.5 ss_cold CG 0.3 fs_cold PD 0.02}]] corner
+} -result fs_cold
+
+# a corner of made-up sweeps: every stack 0.35 V a level, converter CG 0.8 V under a 1.2 V tail
+proc corner {vdd {level 0.35} {cg 0.8} {tail 1.2}} {
+    set currents {1e-9 1e-8 1e-7}
+    set stack {}
+    foreach n {1 2 3 4} {
+        dict set stack $n [dict create currents $currents volts [lmap i $currents {expr {$n * $level}}]]
+    }
+    return [dict create vdd $vdd stack $stack converter [dict create currents $currents \
+        cg [list $cg $cg $cg] tail [list $tail $tail $tail]]]
+}
+
+proc headroom {vdd args} {
+    size::least [size::headroom [dict create c [corner $vdd {*}$args]] {N 3 M 3} 5e-8 0.1]
+}
+
+test size-pd-inside {PD 10 mV inside its bound passes} -body {
+    # PD at 3 x 0.35 = 1.05 V needs VDDA of at least 1.20 V
+    format %.3f [dict get [headroom 1.21] margin]
+} -result 0.010
+
+test size-pd-outside {PD 10 mV past its bound is negative} -body {
+    list [dict get [headroom 1.19] row] [format %.3f [dict get [headroom 1.19] margin]]
+} -result {PD -0.010}
+
+test size-mem-outside {level M-1 10 mV past V_TH - 0.1 V is negative} -body {
+    # level 2 at 2 x 0.555 = 1.11 V against 1.2 V - 0.1 V
+    set least [headroom 2.5 0.555]
+    list [dict get $least row] [format %.3f [dict get $least margin]]
+} -result {MEM -0.010}
+
+test size-cg-outside {the cascode gate 10 mV past the OTA's range is negative} -body {
+    set least [headroom 2.5 0.35 1.11 1.2]
+    list [dict get $least row] [format %.3f [dict get $least margin]]
+} -result {CG -0.010}
+
+test size-cg-low {the cascode gate 10 mV under 0.1 V is negative} -body {
+    set least [headroom 2.5 0.35 0.09 1.2]
+    list [dict get $least row] [format %.3f [dict get $least margin]]
+} -result {CG -0.010}
+
+test size-interpolate-outside {interpolation outside the sweep fails} -body {
+    size::interpolate {1 2 3} {1 2 3} 3.5
+} -returnCodes error -match glob -result {*lies outside*}
+
+test predict-hand {one predicted rate against C_mem * dV / I + T_ref by hand} -body {
+    # 50 fF x 0.8 V / 50 nA = 800 ns, plus 2 ns: 1.2469 MHz
+    format %.4f [expr {[predict::rate [model 50e-15 0.8 2e-9 0] 50e-9] / 1e6}]
+} -result 1.2469
+
+test predict-leak {the leak is taken off the input} -body {
+    # 50 fF x 0.8 V / 40 nA = 1000 ns, plus 2 ns
+    format %.4f [expr {[predict::rate [model 50e-15 0.8 2e-9 10e-9] 50e-9] / 1e6}]
+} -result 0.9980
+
+test predict-below-leak {an input under the leak never fires} -body {
+    predict::rate [model 50e-15 0.8 2e-9 1e-9] 0.5e-9
+} -result 0.0
+
+test predict-garbled {a garbled prediction file fails} -body {
+    predict::load [makeFile "set prediction {full_scale 6e-8 corners {tt {c_mem x delta_v 1 t_ref 1e-9 leak 0}} points {}}" bad.tcl]
+} -returnCodes error -match glob -result {*no number for c_mem*}
+
+test predict-missing {a missing prediction file fails} -body {
+    predict::load [file join [temporaryDirectory] none.tcl]
+} -returnCodes error -match glob -result {no prediction file*}
+
+cleanupTests
