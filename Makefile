@@ -1,28 +1,47 @@
-SIZES ?= sizer/sizes/first_cut.tcl
+TARGET ?= sizer/targets/neuron.tcl
+SIZES ?= build/sizer/sizes.tcl
+JOBS ?= $(shell nproc)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH ?= tclsh
+SIZER = $(TCLSH) sizer/rate-sizer.tcl
 export PDK_ROOT ?= /opt/pdk
 
 LEAVES = lif_stack_unit lif_integrator lif_reset_unit lif_threshold lif_converter
 SPICE = $(patsubst %,build/spice/%.spice,$(LEAVES) lif_neuron)
+CHARACTERISE = $(TARGET) sizer/rate-sizer.tcl sizer/lib/characterise.tcl sizer/lib/characterisation.tcl sizer/lib/fit.tcl \
+	sizer/lib/netlist.tcl sizer/lib/sizes.tcl sizer/lib/target.tcl sizer/lib/corners.tcl $(wildcard sizer/decks/*) \
+	benches/spikes.tcl layout/draw.tcl layout/tile.tcl $(wildcard cells/*.tcl)
 
-.PHONY: all netlist layout extract check-loop test signoff clean
+.PHONY: all characterise size netlist layout predict extract check-loop test signoff clean
 
-all: netlist layout
+all: netlist layout predict
 
+characterise: build/sizer/characterisation.tcl
+size: build/sizer/sizes.tcl
 netlist: $(SPICE)
-
-$(SPICE) &: $(SIZES) sizer/rate-sizer.tcl $(wildcard sizer/lib/*.tcl)
-	$(TCLSH) sizer/rate-sizer.tcl netlist $(SIZES) -o build/spice
-
 layout: build/gds/lif_neuron.gds
+predict: build/sizer/predict.tcl
+extract: build/extracted/lif_neuron.spice
 
-build/gds/lif_neuron.gds: $(SIZES) layout/tile.tcl layout/draw.tcl $(wildcard cells/*.tcl) sizer/lib/sizes.tcl
-	mkdir -p build/gds build/magic
-	SIZES=$(SIZES) $(MAGIC) layout/tile.tcl > build/magic/tile.log 2>&1 || { tail -30 build/magic/tile.log; exit 1; }
+build/sizer/characterisation.tcl: $(CHARACTERISE)
+	$(SIZER) characterise $(TARGET) -o build/sizer -j $(JOBS)
+
+build/sizer/sizes.tcl: build/sizer/characterisation.tcl sizer/lib/size.tcl
+	$(SIZER) size $(TARGET) build/sizer/characterisation.tcl -o build/sizer
+
+$(SPICE) &: $(SIZES) sizer/rate-sizer.tcl sizer/lib/netlist.tcl sizer/lib/sizes.tcl
+	$(SIZER) netlist $(SIZES) -o build/spice
+
+build/magic/tile_lif_neuron.tcl: $(SIZES) sizer/rate-sizer.tcl
+	$(SIZER) tile $(SIZES) -o build/magic
+
+build/gds/lif_neuron.gds: build/magic/tile_lif_neuron.tcl layout/tile.tcl layout/draw.tcl $(wildcard cells/*.tcl) sizer/lib/sizes.tcl
+	mkdir -p build/gds
+	$(MAGIC) build/magic/tile_lif_neuron.tcl > build/magic/tile.log 2>&1 || { tail -30 build/magic/tile.log; exit 1; }
 	test -s $@
 
-extract: build/extracted/lif_neuron.spice
+build/sizer/predict.tcl: $(SIZES) build/sizer/characterisation.tcl sizer/lib/predict.tcl sizer/lib/size.tcl
+	$(SIZER) predict $(SIZES) build/sizer/characterisation.tcl -o build/sizer
 
 build/extracted/lif_neuron.spice: build/gds/lif_neuron.gds $(SPICE)
 	signoff extract signoff/neuron.toml lif_neuron

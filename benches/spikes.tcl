@@ -130,8 +130,11 @@ proc spikes::rate_figures {path} {
     set found [find $time $mem $spike $vdd]
     set rate [rate $found]
     puts "rate_fs_mhz = [format %.4f [expr {$rate / 1e6}]]"
+
+    # no spike reads as a zero rate, never as a voided run
     if {[llength $found] == 0} {
-        error "no spike in $path, so t_ref, the crossing and the reset level are undefined"
+        puts stderr "spikes: no spike in $path, so t_ref, the crossing and the reset level are not printed"
+        return
     }
     set widths {}
     set crossing {}

@@ -97,6 +97,8 @@ proc threshold::divide {devices} {
     }
     set expanded {}
     foreach column $columns {
+        # columns of devices that this netlist does not have, such as a shorter delay, are left out
+        if {![dict exists $devices [lindex $column 1]]} continue
         if {[lindex $column 0] eq "pair"} {
             set upper [dict get $names [lindex $column 1]]
             set lower [dict get $names [lindex $column 2]]

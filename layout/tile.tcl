@@ -2,7 +2,7 @@
 namespace eval tile {}
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {![info exists ::sizes_file]} {
-    set ::sizes_file [expr {[info exists ::env(SIZES)] ? $::env(SIZES) : "$root/sizer/sizes/first_cut.tcl"}]
+    set ::sizes_file [expr {[info exists ::env(SIZES)] ? $::env(SIZES) : "$root/build/sizer/sizes.tcl"}]
 }
 set ::sizes_file [file normalize $::sizes_file]
 cd $root

@@ -83,8 +83,10 @@ proc main {argv} {
             set provisional [dict get $characterisation sizes]
             set models {}
             dict for {name corner} [dict get $characterisation corners] {
-                dict set models $name [size::model $corner [dict get $characterisation caps total] \
-                    [dict get $s mim.w] [dict get $s mim.l] $provisional]
+                set wiring [size::wiring [dict get $characterisation caps] [dict get $s reset.fingers]]
+                set provisional_wiring [size::wiring [dict get $characterisation caps] [dict get $provisional reset.fingers]]
+                dict set models $name [size::model $corner $wiring [dict get $s mim.w] [dict get $s mim.l] \
+                    $provisional $provisional_wiring]
             }
             set path [file join [dict get $options -o] predict.tcl]
             set prediction [predict::write $path $models [dict get $s input.full_scale] [header predict $files]]

@@ -12,9 +12,9 @@ proc characterise::from_target {target folder jobs header} {
     set corners [dict create]
     foreach name [dict get $target target corners] {
         set corner [corners::get $name]
-        dict set corners $name [list [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
+        dict set corners $name [list [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] [dict get $corner cap]]
     }
-    return [run $path $corners $folder $jobs]
+    return [run $path $corners $folder $jobs $header]
 }
 
 # a characterisation file read in a safe interpreter, with the provisional sizes and corner data it needs
@@ -35,15 +35,6 @@ proc characterise::load {path} {
         if {![dict exists $result $key]} {
             error "characterisation file $path has no $key"
         }
-    }
-    if {![dict exists $result caps total]} {
-        set total 0.0
-        dict for {part value} [dict get $result caps] {
-            if {[string is double -strict $value]} {
-                set total [expr {$total + $value}]
-            }
-        }
-        dict set result caps total $total
     }
     if {![dict exists $result sizes]} {
         set provisional [file join [file dirname $path] provisional.tcl]

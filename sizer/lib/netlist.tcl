@@ -3,6 +3,7 @@ namespace eval netlist {
         n   sky130_fd_pr__nfet_01v8
         nl  sky130_fd_pr__nfet_01v8_lvt
         p   sky130_fd_pr__pfet_01v8
+        pl  sky130_fd_pr__pfet_01v8_lvt
         ph  sky130_fd_pr__pfet_01v8_hvt
         mim sky130_fd_pr__cap_mim_m3_1
     }
@@ -136,20 +137,23 @@ proc netlist::threshold {s} {
     }
 
     # stage 4, nand one-shot that retriggers while O3 stays high
-    lappend body [Mos N1 n RSTN O3 N1 VSS 1 $logic]
-    lappend body [Mos N2 n N1 X VSS VSS 1 $logic]
-    lappend body [Mos N3 p RSTN O3 VDD VDD 1 $logic]
-    lappend body [Mos N4 p RSTN X VDD VDD 1 $logic]
+    set gw [dict get $s oneshot.w]
+    lappend body [Mos N1 n RSTN O3 N1 VSS $gw $logic]
+    lappend body [Mos N2 n N1 X VSS VSS $gw $logic]
+    lappend body [Mos N3 p RSTN O3 VDD VDD $gw $logic]
+    lappend body [Mos N4 p RSTN X VDD VDD $gw $logic]
 
-    # release delay, fast to fall and slow to rise
-    lappend body [Mos E1N n E1 RSTN VSS VSS 0.42 [dict get $s delay.slow.l]]
-    lappend body [Mos E1P p E1 RSTN VDD VDD 0.42 $logic]
-    lappend body [Mos E2N n E2 E1 VSS VSS 0.42 $logic]
-    lappend body [Mos E2P p E2 E1 VDD VDD 0.42 0.5]
-    lappend body [Mos E3N n E3 E2 VSS VSS 0.42 $logic]
-    lappend body [Mos E3P p E3 E2 VDD VDD 0.42 $logic]
-    lappend body [Mos E4N n X E3 VSS VSS 0.42 $logic]
-    lappend body [Mos E4P p X E3 VDD VDD 0.42 $logic]
+    # release delay of delay.stages inverters, fast to fall and slow to rise, so that a retrigger waits
+    set stages [dict get $s delay.stages]
+    set input RSTN
+    for {set i 1} {$i <= $stages} {incr i} {
+        set output [expr {$i == $stages ? "X" : "E$i"}]
+        set nl [expr {$i == 1 ? [dict get $s delay.slow.l] : $logic}]
+        set pl [expr {$i == 2 ? 0.5 : $logic}]
+        lappend body [Mos E${i}N n $output $input VSS VSS 0.42 $nl]
+        lappend body [Mos E${i}P p $output $input VDD VDD 0.42 $pl]
+        set input $output
+    }
 
     # spike buffer
     lappend body [Mos R1N n RST RSTN VSS VSS 0.42 $logic]

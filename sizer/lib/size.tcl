@@ -105,8 +105,9 @@ proc size::mim_side {capacitance cap} {
     return [format %.2f [expr {max($side, $mim_min)}]]
 }
 
-# MEM's capacitance apart from the MIM at one corner, from the characterised rates
-proc size::device_capacitance {corner sizes} {
+# MEM's capacitance apart from the MIM and the wiring at one corner, from the rates of the extracted leaves,
+# which carry the provisional MIM and the wiring of the provisional reset units
+proc size::device_capacitance {corner sizes wiring} {
     set stack [dict get $corner stack [dict get $sizes M]]
     set leak [dict get $corner leak]
     set values {}
@@ -121,7 +122,7 @@ proc size::device_capacitance {corner sizes} {
         error "fewer than two usable rate points"
     }
     set total [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
-    return [expr {$total - [mim_capacitance [dict get $sizes mim.w] [dict get $sizes mim.l] [dict get $corner cap]]}]
+    return [expr {$total - $wiring - [mim_capacitance [dict get $sizes mim.w] [dict get $sizes mim.l] [dict get $corner cap]]}]
 }
 
 # mean of a key over the characterised rate points
@@ -131,12 +132,23 @@ proc size::mean_point {corner key} {
 }
 
 # rate model of one corner: MEM's capacitance, swing, dead time and leak
-proc size::model {corner wiring mim_w mim_l provisional} {
-    set device [device_capacitance $corner $provisional]
+proc size::model {corner wiring mim_w mim_l provisional provisional_wiring} {
+    set device [device_capacitance $corner $provisional $provisional_wiring]
     set c_mem [expr {$device + $wiring + [mim_capacitance $mim_w $mim_l [dict get $corner cap]]}]
     set delta_v [expr {[mean_point $corner reset] - [mean_point $corner crossing]}]
     return [dict create c_mem $c_mem delta_v $delta_v t_ref [mean_point $corner t_ref] \
         leak [dict get $corner leak] device $device]
+}
+
+# MEM's wiring with a given number of reset units, or the total of an extraction that has no parts
+proc size::wiring {caps fingers} {
+    if {[dict exists $caps integrator] && [dict exists $caps reset_unit] && [dict exists $caps threshold]} {
+        return [expr {[dict get $caps integrator] + [dict get $caps threshold] + $fingers * [dict get $caps reset_unit]}]
+    }
+    if {[dict exists $caps total]} {
+        return [dict get $caps total]
+    }
+    error "the characterisation has no capacitance of MEM's wiring"
 }
 
 # full-scale current that brings the slowest corner to the target rate, and that corner
@@ -181,6 +193,17 @@ proc size::reset {corners models sizes} {
         lappend rows [dict create corner $name pulse $pulse full $full narrow $narrow left $left]
     }
     return [list $fingers $rows]
+}
+
+# a minimum-width switch must leave MEM far enough low that a rate bench sees the incomplete reset
+proc size::check_reset {rows} {
+    variable min_width_left
+    foreach row $rows {
+        if {[dict get $row left] < $min_width_left} {
+            error [format "a reset switch of minimum width leaves MEM only %.3f V low at %s, under %.2f V, so its fault could pass" \
+                [dict get $row left] [dict get $row corner] $min_width_left]
+        }
+    }
 }
 
 # the headroom table at every corner; each row a dict with its margin
@@ -253,26 +276,37 @@ proc size::run {target characterisation} {
     }
     dict set sizes N $height
 
-    # MIM as the remainder of the floor once the rest of MEM is counted, at the nominal corner
-    set wiring [dict get $characterisation caps total]
-    set rest [expr {[device_capacitance [dict get $corners tt] $provisional] + $wiring}]
-    set side [mim_side [expr {[dict get $goal cmem_floor] - $rest}] nom]
-    dict set sizes mim.w $side
-    dict set sizes mim.l $side
-    lappend report [format "C_mem floor %.1f fF, parts without the MIM %.1f fF at tt, MIM %s by %s um" \
-        [expr {[dict get $goal cmem_floor] * 1e15}] [expr {$rest * 1e15}] $side $side]
+    # MIM as the remainder of the floor once the rest of MEM is counted at tt, and the reset fingers,
+    # which both change MEM's wiring, settled by repeating the two
+    set caps [dict get $characterisation caps]
+    set fingers [dict get $provisional reset.fingers]
+    set provisional_wiring [wiring $caps $fingers]
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set wiring [wiring $caps $fingers]
+        set rest [expr {[device_capacitance [dict get $corners tt] $provisional $provisional_wiring] + $wiring}]
+        set side [mim_side [expr {[dict get $goal cmem_floor] - $rest}] nom]
+        dict set sizes mim.w $side
+        dict set sizes mim.l $side
+        set models {}
+        dict for {name corner} $corners {
+            dict set models $name [model $corner $wiring $side $side $provisional $provisional_wiring]
+        }
+        lassign [reset $corners $models $sizes] next rows
+        if {$next == $fingers} break
+        set fingers $next
+    }
+    if {$next != $fingers} {
+        error "the reset fingers and the MIM do not settle: $fingers against $next fingers"
+    }
+    dict set sizes reset.fingers $fingers
+    lappend report [format "C_mem floor %.1f fF, parts without the MIM %.1f fF at tt (wiring %.1f fF), MIM %s by %s um" \
+        [expr {[dict get $goal cmem_floor] * 1e15}] [expr {$rest * 1e15}] [expr {$wiring * 1e15}] $side $side]
+
+    check_reset $rows
 
     # full scale at the slowest corner
-    set models {}
-    dict for {name corner} $corners {
-        dict set models $name [model $corner $wiring $side $side $provisional]
-    }
     lassign [full_scale $models [dict get $goal rate_fs]] current slowest
     lappend report [format "full scale %.1f nA, set by %s" [expr {$current * 1e9}] $slowest]
-
-    # reset fingers
-    lassign [reset $corners $models $sizes] fingers rows
-    dict set sizes reset.fingers $fingers
     lappend report "reset fingers $fingers of [dict get $sizes reset.w]/[dict get $sizes reset.l] um"
     foreach row $rows {
         lappend report [format "reset %-8s pulse %.2f ns, restore %.2f ns at full width, %.2f ns at %.2f um, which leaves MEM %.3f V low" \

@@ -8,9 +8,9 @@ namespace eval sizes {
         stage1.pair.w stage1.pair.l stage1.load.w stage1.load.l
         stage1.idle.w stage1.idle.l stage1.track.w stage1.track.l stage1.track.ratio
         leak.sink.w leak.sink.l leak.mirror.w leak.mirror.l leak.out.w leak.out.l
-        chain.n.w chain.n.l chain.p.w chain.p.l logic.l delay.slow.l spike.w
+        chain.n.w chain.n.l chain.p.w chain.p.l logic.l oneshot.w delay.slow.l delay.stages spike.w
     }
-    variable counts {N M unit.fingers reset.fingers bias.diode bias.ota ota.skew stage1.track.ratio}
+    variable counts {N M unit.fingers reset.fingers bias.diode bias.ota ota.skew stage1.track.ratio delay.stages}
 
     # kit minimum drawn sizes in um
     variable minimum {mos.w 0.42 mos.l 0.15 mim 2.0}
@@ -65,6 +65,9 @@ proc sizes::check {key value} {
     if {$key in $counts} {
         if {![string is integer -strict $value] || $value < 1} {
             error "key $key must be a whole number of at least 1, not '$value'"
+        }
+        if {$key eq "delay.stages" && $value % 2} {
+            error "key delay.stages must be even, so that the delay does not invert, not $value"
         }
         return
     }

@@ -37,7 +37,7 @@ choice copy.l 4
 # threshold chain
 choice stage1.pair.w 4
 choice stage1.pair.l 0.5
-choice stage1.load.w 2
+choice stage1.load.w 8
 choice stage1.load.l 0.5
 choice stage1.idle.w 0.42
 choice stage1.idle.l 4
@@ -55,5 +55,7 @@ choice chain.n.l 0.5
 choice chain.p.w 1
 choice chain.p.l 0.5
 choice logic.l 0.18
+choice oneshot.w 2
 choice delay.slow.l 8
+choice delay.stages 2
 choice spike.w 6

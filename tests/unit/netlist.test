@@ -4,7 +4,7 @@ source sizer/lib/sizes.tcl
 source sizer/lib/netlist.tcl
 
 set cases [file join [pwd] tests cases]
-set first_cut [file join [pwd] sizer sizes first_cut.tcl]
+set first_cut [file join [pwd] tests cases first_cut.tcl]
 
 # run the command as a user would, in a fresh folder
 proc run_netlist {sizes} {

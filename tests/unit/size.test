@@ -113,6 +113,14 @@ test size-cg-low {the cascode gate 10 mV under 0.1 V is negative} -body {
     list [dict get $least row] [format %.3f [dict get $least margin]]
 } -result {CG -0.010}
 
+test size-reset-inside {a minimum-width switch that leaves MEM 0.101 V low passes} -body {
+    size::check_reset [list [dict create corner tt left 0.101] [dict create corner ss_cold left 0.2]]
+} -result {}
+
+test size-reset-outside {a minimum-width switch that leaves MEM 0.099 V low stops size} -body {
+    size::check_reset [list [dict create corner tt left 0.2] [dict create corner ss_cold left 0.099]]
+} -returnCodes error -match glob -result {*only 0.099 V low at ss_cold*}
+
 test size-interpolate-outside {interpolation outside the sweep fails} -body {
     size::interpolate {1 2 3} {1 2 3} 3.5
 } -returnCodes error -match glob -result {*lies outside*}

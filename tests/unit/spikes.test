@@ -117,13 +117,13 @@ test spikes-missing {a missing waveform fails} -body {
     spikes::load [file join [temporaryDirectory] no_such.txt]
 } -returnCodes error -match glob -result {no waveform file*}
 
-test spikes-no-spike {a window without a spike cannot give t_ref} -body {
+test spikes-no-spike {a window without a spike reads zero and prints no t_ref} -body {
     set path [waveform w11.txt 1.8 {}]
     file copy -force $path [file join [file dirname $path] rate.txt]
-    catch {exec env SIGNOFF_DIR=[file dirname $path] tclsh benches/spikes.tcl rate 2>@1} text
+    set status [catch {exec env SIGNOFF_DIR=[file dirname $path] tclsh benches/spikes.tcl rate 2>/dev/null} text]
     file delete [file join [file dirname $path] rate.txt]
-    list [regexp {rate_fs_mhz = 0.0000} $text] [regexp {no spike} $text]
-} -result {1 1}
+    list $status [regexp {rate_fs_mhz = 0.0000} $text] [regexp {t_ref} $text]
+} -result {0 1 0}
 
 proc idle_output {leak} {
     set path [waveform idle.txt 1.8 {}]

@@ -1,4 +1,4 @@
-# first-cut sizes of lif_neuron, widths and lengths in um
+# first-cut sizes of lif_neuron, widths and lengths in um, kept as a test case of the netlist command
 
 size N 3
 size M 3
@@ -53,5 +53,7 @@ size chain.n.l 0.5
 size chain.p.w 1
 size chain.p.l 0.5
 size logic.l 0.18
+size oneshot.w 1
 size delay.slow.l 8
+size delay.stages 4
 size spike.w 6

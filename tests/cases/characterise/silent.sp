@@ -1,0 +1,8 @@
+a deck that runs and prints no figure
+V1 a 0 1
+R1 a 0 1k
+.control
+set num_threads=1
+op
+.endc
+.end

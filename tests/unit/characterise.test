@@ -1,0 +1,142 @@
+package require tcltest
+namespace import ::tcltest::*
+source sizer/lib/sizes.tcl
+source sizer/lib/netlist.tcl
+source sizer/lib/characterise.tcl
+
+set cases [file join [pwd] tests cases characterise]
+set first_cut [file join [pwd] tests cases first_cut.tcl]
+set work [makeDirectory characterise_work]
+set output [file join $work characterisation.tcl]
+
+proc loaded {path} {
+    set reader [interp create -safe]
+    set chan [open $path r]
+    $reader eval [read $chan]
+    close $chan
+    set result [$reader eval {set characterisation}]
+    interp delete $reader
+    return $result
+}
+
+# a deck from the cases run through the runner in a folder of its own, giving its figures
+proc run_case {name substitutions} {
+    set folder [file join $::work $name]
+    set chan [open [file join $::cases $name.sp] r]
+    set text [string map $substitutions [read $chan]]
+    close $chan
+    set job [characterise::Spice case $name $folder $text [list apply {{folder} {
+        set log [file join $folder run.log]
+        set ::figures [characterise::Figures $log]
+        if {[dict size $::figures] == 0} {
+            error "$log: no figures"
+        }
+        return {}
+    }}]]
+    characterise::execute [list $job] 1
+    return $::figures
+}
+
+# a case log copied into a run folder as the job's own log
+proc case_folder {case name file} {
+    set folder [file join $::work $name]
+    file mkdir $folder
+    file copy -force [file join $::cases $case] [file join $folder $file]
+    return $folder
+}
+
+test characterise-run-tt {every job at tt runs and the file is written} -body {
+    characterise::run $first_cut {tt {tt 1.8 27}} $work 8 "written by rate-sizer characterise test"
+    file exists $output
+} -match glob -output {characterise: 11 ngspice runs, 2 other runs, *} -result 1
+
+test characterise-first-line {the file names the command that wrote it} -body {
+    set chan [open $output r]
+    gets $chan line
+    close $chan
+    set line
+} -result {# written by rate-sizer characterise test}
+
+test characterise-keys {a safe interpreter reads every key of the format} -body {
+    set c [loaded $output]
+    list [lsort [dict keys [dict get $c corners tt]]] [lsort [dict keys [dict get $c caps]]] \
+        [lsort [dict keys [dict get $c corners tt eta]]]
+} -result {{converter eta k leak process rates reset stack temp vdd vt} {integrator reset_unit threshold} {1 2 3 4}}
+
+test characterise-eta-hand {eta of the 3-high stack agrees with two operating points a decade apart within 5%} -body {
+    set c [loaded $output]
+    set fitted [dict get $c corners tt eta 3 eta]
+    set vt [dict get $c corners tt vt]
+    set figures [run_case stack3_two_points [list @header@ [characterise::Header {tt 1.8 27}] \
+        @cells@ [file join $work characterise spice]]]
+    set low [dict get $figures 3e-9 v(top)]
+    set high [dict get $figures 3e-8 v(top)]
+    set hand [expr {($high - $low) / (3 * $vt * log(10))}]
+    expr {abs($fitted / $hand - 1) < 0.05}
+} -result 1
+
+test characterise-implied-n {K2 and eta of the 3-high stack give N = 3 at tt} -body {
+    set c [loaded $output]
+    set k2 [dict get $c corners tt k k2]
+    set eta [dict get $c corners tt eta 3 eta]
+    expr {round(1.0 / ($k2 * $eta * [dict get $c corners tt vt]))}
+} -result 3
+
+test characterise-rates {at least six rate points, rising with V} -body {
+    set points [dict get [loaded $output] corners tt rates]
+    set rising 1
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        if {[dict get $b v] <= [dict get $a v] || [dict get $b rate] <= [dict get $a rate]} {
+            set rising 0
+        }
+    }
+    list [expr {[llength $points] >= 6}] $rising
+} -result {1 1}
+
+test characterise-deck-error {a deck error fails the runner, naming corner and job} -body {
+    run_case broken {}
+} -returnCodes error -match glob -result {corner case, job broken: *}
+
+test characterise-no-figure {a run that prints no figure fails} -body {
+    run_case silent {}
+} -returnCodes error -match glob -result {corner case, job silent: *no figures}
+
+test characterise-truncated {a sweep cut short fails} -body {
+    set folder [case_folder eta_truncated.out truncated run.log]
+    characterise::EtaDone {} tt $folder
+} -returnCodes error -match glob -result {*7 sweep points, 13 expected}
+
+test characterise-garbled {a garbled value in a sweep fails} -body {
+    set folder [case_folder eta_garbled.out garbled run.log]
+    characterise::EtaDone {} tt $folder
+} -returnCodes error -match glob -result {*unparsed line 'v(top3) = nan'}
+
+test characterise-missing-log {a missing log fails} -body {
+    characterise::EtaDone {} tt [file join $work nowhere]
+} -returnCodes error -match glob -result {no file *run.log}
+
+test characterise-no-mim {an extracted integrator without its MIM fails} -body {
+    set folder [case_folder extract_no_mim.spice no_mim sizer_lif_integrator.spice]
+    characterise::ExtractDone $folder
+} -returnCodes error -match glob -result {*holds no MIM device}
+
+test characterise-header-typical {a typical corner takes the kit's section} -body {
+    string match {.lib */sky130.lib.spice tt} [lindex [split [characterise::Header {tt 1.8 27}] \n] 0]
+} -result 1
+
+test characterise-header-rescap {a high corner exchanges the resistor and capacitor files} -body {
+    set header [characterise::Header {ss 1.62 -40 high high}]
+    list [regexp {parameters_cap_high} $header] [regexp {res_high__cap_high\.spice} $header] \
+        [regexp {cap_nom|\.lib } $header] [regexp -line {^\.temp -40$} $header]
+} -result {1 1 0 1}
+
+test characterise-failed-fit {a fit past its bound fails and leaves no characterisation} -body {
+    set saved $fit::eta_bound_mv
+    set fit::eta_bound_mv 0.001
+    set status [catch {characterise::run $first_cut {tt {tt 1.8 27}} $work 8} message]
+    set fit::eta_bound_mv $saved
+    list $status [string match {corner tt, job eta: eta fit: residual*} $message] [file exists $output]
+} -result {1 1 0}
+
+removeDirectory characterise_work
+cleanupTests
