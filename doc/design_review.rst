@@ -17,8 +17,8 @@ The design review of the plan gave findings R1 to R10. They are kept here with t
      - critical
      - MEM headroom at the cold 1.62 V corners. An inverter as stage 1 trips below the integrator's second level, so the top device leaves saturation and the full-scale rate collapses.
      - Stage 1 is a referenced nfet_01v8 comparator against the VTH pin. Its output node is followed by a small inverter, because a five-transistor stage with an nfet pair can only reach the rail on the side that rests high. fs_cold is a locked corner.
-     - benches/study/headroom.sp at six corners (doc/reports/headroom.md), the rate bench at ss_cold, fs_cold and sf_cold in signoff. The sizer's stop on a negative margin belongs to the size command.
-     - headroom run and rate bench yes, sizer stop no
+     - benches/study/headroom.sp at six corners (doc/reports/headroom.md), the rate bench at ss_cold, fs_cold and sf_cold in signoff, and the headroom table of the size command, which stops on a negative margin (tests/unit/size.test has a case 10 mV past each bound).
+     - yes
    * - R2
      - critical
      - Input loop with two high-impedance nodes rings in the spike band, hidden by an ideal source on IIN.
@@ -29,12 +29,12 @@ The design review of the plan gave findings R1 to R10. They are kept here with t
      - major
      - The N condition returns 4 for a 3-high stack when η is fitted on one grounded device, and cutting both stacks to 1 breaks no row.
      - η fitted per level on VSS-referenced stacks, the integrator has its own height M, the fault cuts the predistortion stack alone, rate points with fewer than two complete spikes read zero.
-     - The size command's tests and the two stack-cut fault entries. The zero-rate rule is tested in tests/unit/spikes.test.
-     - zero-rate rule yes, the rest no
+     - tests/unit/size.test (the fitted 3-high stacks give 3 at every corner, and no self-consistent height stops size), the fault entries stack_cut_linearity and stack_cut_rate in signoff, both caught, and the zero-rate rule in tests/unit/spikes.test.
+     - yes
    * - R4
      - major
      - A minimum-width reset switch still restores MEM inside a self-timed pulse, so the fault passes the rate row.
-     - Stage 4 is a NAND one-shot whose release follows a fixed four-inverter delay (1.0 ns at ss_cold on the schematic), and the reset switch is four fingers of 1/0.25 µm. One finger of 0.42/0.25 µm left MEM at 1.25 V to 1.39 V after the pulse in a schematic run at ss_cold, tt and ff_hot, so every spike was incomplete, and signoff's fault run on the extracted neuron fails rate_fs with it.
+     - Stage 4 is a NAND one-shot whose release follows a fixed delay, fast to fall and slow to rise. The size command counts the reset fingers for a restore time under a third of the pulse at every corner and stops unless one finger of minimum width leaves MEM at least 0.1 V low after the pulse. On the extracted leaf cells the pulse is 0.79 ns (ff_hot) to 1.65 ns (ss_cold), four fingers of 1/0.25 µm restore MEM in 0.22 ns to 0.38 ns, and a minimum-width finger leaves MEM 0.113 V (sf_cold) to 0.229 V (ff_hot) low (build/sizer/size.txt). signoff's fault run with one minimum-width finger fails rate_fs.
      - Fault reset_min_width against spec:rate_fs, reset_level_v and t_ref_ns printed by the rate bench.
      - yes
    * - R5
@@ -59,8 +59,8 @@ The design review of the plan gave findings R1 to R10. They are kept here with t
      - minor
      - Signed error figures meet a lone max by being negative.
      - Error figures are printed as magnitudes.
-     - accuracy and model benches
-     - no
+     - The accuracy bench prints predict_err_pct as a magnitude (tests/unit/rates.test has rates 10% under and 10% over). The model bench is not built yet.
+     - accuracy yes, model no
    * - R9
      - minor
      - Row isolation bench blind to small pull-downs when MEM starts at VDD.

@@ -1,8 +1,11 @@
 package require tcltest
 namespace import ::tcltest::*
-foreach library {sizes corners target size predict} {
+foreach library {sizes corners target size predict characterisation} {
     source sizer/lib/$library.tcl
 }
+
+# a characterisation that the tool wrote at the six corners, kept as a case
+set fitted [characterise::load tests/cases/sizer/characterisation.tcl]
 
 set vt [corners::vt 27]
 
@@ -146,5 +149,23 @@ test predict-garbled {a garbled prediction file fails} -body {
 test predict-missing {a missing prediction file fails} -body {
     predict::load [file join [temporaryDirectory] none.tcl]
 } -returnCodes error -match glob -result {no prediction file*}
+
+test size-fitted-three {the fitted 3-high stacks give 3 at every corner, never 4} -body {
+    lsort -unique [lmap {name corner} [dict get $fitted corners] {
+        lindex [size::height [dict get $corner eta] [dict get $corner k k2] [dict get $corner vt]] 0
+    }]
+} -result 3
+
+test size-fitted-run {size on the fitted case gives N = 3, a MIM over the kit minimum and a full scale near 67 nA} -body {
+    set result [size::run [target::read sizer/targets/neuron.tcl] $fitted]
+    set sizes [dict get $result sizes]
+    list [dict get $sizes N] [expr {[dict get $sizes mim.w] >= 2.0}] [expr {abs([dict get $result full_scale] - 67.3e-9) < 2e-9}]
+} -result {3 1 1}
+
+test size-fitted-garbled {a garbled fitted eta stops size} -body {
+    set broken $fitted
+    dict set broken corners tt eta 3 eta -1.5
+    size::run [target::read sizer/targets/neuron.tcl] $broken
+} -returnCodes error -result {eta and K2 must be positive}
 
 cleanupTests

@@ -15,10 +15,20 @@ circuit-rate-sizer sizes a fast leaky integrate-and-fire neuron on SKY130 1.8 V 
 
 ## Use
 
-    make          # netlists and layout of the neuron from sizer/sizes/first_cut.tcl into build/
-    make test     # unit tests of the tool and of the project's measurements
+    make          # sizes, netlists, layout and rate prediction of the neuron, from sizer/targets/neuron.tcl into build/
+    make test     # the input loop check and the unit tests of the tool and of the project's measurements
 
-`make SIZES=path` builds another sizes file. `tclsh sizer/rate-sizer.tcl netlist SIZES -o FOLDER` writes the netlists alone.
+`make` runs the tool in five steps, each of which can be run alone:
+
+| Command | Reads | Writes |
+|---|---|---|
+| `tclsh sizer/rate-sizer.tcl characterise TARGET -o build/sizer -j JOBS` | target file, kit models | ngspice control scripts under build/sizer/characterise/ and their fits in build/sizer/characterisation.tcl |
+| `tclsh sizer/rate-sizer.tcl size TARGET CHARACTERISATION -o build/sizer` | target, characterisation | build/sizer/sizes.tcl and the headroom table in build/sizer/size.txt, or an error on a negative margin |
+| `tclsh sizer/rate-sizer.tcl netlist SIZES -o build/spice` | sizes | SPICE of each leaf cell and of lif_neuron |
+| `tclsh sizer/rate-sizer.tcl tile SIZES -o build/magic` | sizes | the Magic script that tiles the leaf cells into build/gds/lif_neuron.gds |
+| `tclsh sizer/rate-sizer.tcl predict SIZES CHARACTERISATION -o build/sizer` | sizes, characterisation | build/sizer/predict.tcl, the rate at 10%, 50% and 100% of full scale at every corner |
+
+The target file gives the rate at full scale at the slowest corner, the input range, the supply, the corners, the floor of MEM's capacitance and every device size that the designer fixes. The tool computes the predistortion stack height N, the MIM, the reset fingers and the full-scale current. `make netlist layout SIZES=tests/cases/first_cut.tcl` builds the first-cut sizes instead.
 
 ## Tools
 

@@ -40,4 +40,4 @@ MEM's wiring, from the extracted probe cells, is 7.1 fF in the integrator, 6.5 f
 | sf_cold | 1.84 | 1.730 | 5.52 / 3.66 / 6.40 | 0.569 |
 | fs_hot | 1.20 | 1.181 | 4.46 / 0.02 / 1.59 | 0.328 |
 
-The largest error is 9.95% at 10% of full scale at fs_cold, against the 15% limit. The prediction takes MEM's swing, dead time and device capacitance from transients of the extracted leaf cells, so the remaining error at low currents comes from the leak, which is taken at one operating point, and from the crossing, which moves by about 30 mV over the input range at the cold corners.
+The largest error is 9.95% at 10% of full scale at fs_cold, against the 15% limit. The prediction takes MEM's swing, dead time and device capacitance from transients of the extracted leaf cells, averaged over the rate points, and the leak from one operating point at V_TH. The error is largest at 10% of full scale at the cold corners.
