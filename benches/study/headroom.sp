@@ -6,11 +6,11 @@ VDDA vdda 0 {supply}
 VREF vref 0 0.3
 VTH vth 0 1.2
 IBIAS vdda ibias 10n
-IIN iin 0 60n
+IIN iin 0 @full@
 XDUT vdd vdda 0 iin vref vth ibias spike lif_neuron
 .control
 set num_threads=1
-foreach current 6n 60n
+foreach current @points@
   alter iin dc=$current
   op
   echo "point current = $current"

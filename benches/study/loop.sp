@@ -6,7 +6,7 @@ VDDA vdda 0 {supply}
 VREF vref 0 0.3
 VTH vth 0 1.2
 IBIAS vdda ibias 10n
-IIN iin 0 60n
+IIN iin 0 @full@
 CIIN iin 0 10f
 XDUT vdd vdda 0 iin vref vth ibias spike lif_neuron
 * dc path closed, ac path broken
@@ -15,7 +15,7 @@ CINJECT inject xdut.xconv.cgx 1e3
 VINJECT inject 0 dc 0 ac 1
 .control
 set num_threads=1
-foreach current 4n 6n 32n 60n
+foreach current @points@
   alter iin dc=$current
   ac dec 20 1 1e9
   let loop = -v(xdut.xconv.cg) / v(xdut.xconv.cgx)

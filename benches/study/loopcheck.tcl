@@ -5,13 +5,14 @@ namespace eval loopcheck {
     variable min_margin 45.0
     variable max_overshoot 10.0
     variable corners {tt ss_cold ff_hot}
-    variable points {4n 6n 32n 60n}
 }
 
 # every failing point of {corner {point {key value ...}}} results, with the least margin found
-proc loopcheck::judge_margins {results} {
+proc loopcheck::judge_margins {results points} {
     variable min_margin
-    variable points
+    if {[llength $points] == 0} {
+        error "no input point to judge"
+    }
     set failures {}
     set least {}
     dict for {corner values} $results {
@@ -60,11 +61,12 @@ proc loopcheck::main {} {
     if {[dict size $chosen] != [llength $corners]} {
         error "the limits file lacks one of the corners $corners"
     }
+    set values [study::points [file join $root build sizer predict.tcl]]
     set loop [study::run [file join $root benches study loop.sp] $chosen \
-        [file join $root build spice lif_neuron.spice] {{XC1 D1 CG IIN VSS} {XC1 D1 CGX IIN VSS}}]
+        [file join $root build spice lif_neuron.spice] {{XC1 D1 CG IIN VSS} {XC1 D1 CGX IIN VSS}} $values]
     set step [study::run [file join $root benches study step.sp] $chosen \
-        [file join $root build extracted lif_neuron.spice]]
-    lassign [judge_margins $loop] loop_failures least
+        [file join $root build extracted lif_neuron.spice] {} $values]
+    lassign [judge_margins $loop [dict get $values points]] loop_failures least
     lassign [judge_step $step] step_failures worst
     foreach line [concat $loop_failures $step_failures] {
         puts "loop: $line"

@@ -14,7 +14,8 @@ if {$deck eq "loop"} {
 if {$deck eq "step"} {
     set netlist [file join $study::root build extracted lif_neuron.spice]
 }
-dict for {name points} [study::run [file join $study::root benches study $deck.sp] $corners $netlist $edits] {
+set values [study::points [file join $study::root build sizer predict.tcl]]
+dict for {name points} [study::run [file join $study::root benches study $deck.sp] $corners $netlist $edits $values] {
     dict for {point values} $points {
         puts "$name $point: [join [lmap {key value} $values {string cat $key = $value}] { }]"
     }

@@ -31,7 +31,8 @@ proc study::corners {path} {
 }
 
 # run deck at the given corners on netlist, with optional {pattern replacement} edits of the netlist
-proc study::run {deck corners netlist {edits {}}} {
+# and @key@ placeholders of the deck filled from values
+proc study::run {deck corners netlist {edits {}} {values {}}} {
     variable root
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     if {![file readable $netlist]} {
@@ -57,7 +58,18 @@ proc study::run {deck corners netlist {edits {}}} {
         set chan [open [file join $folder neuron.spice] w]
         puts -nonewline $chan $text
         close $chan
-        file copy -force $deck [file join $folder deck.sp]
+        set chan [open $deck r]
+        set source [read $chan]
+        close $chan
+        dict for {key value} $values {
+            set source [string map [list @$key@ $value] $source]
+        }
+        if {[regexp {@[a-z_]+@} $source left]} {
+            error "$deck: no value for $left"
+        }
+        set chan [open [file join $folder deck.sp] w]
+        puts -nonewline $chan $source
+        close $chan
         lappend jobs $name $folder [open |[list sh -c "cd $folder && ngspice -b deck.sp > run.log 2>&1; echo \$?"] r]
     }
     set results [dict create]
@@ -70,6 +82,15 @@ proc study::run {deck corners netlist {edits {}}} {
 }
 
 # figures of a run log, grouped by its "point current = X" lines
+# the study's input points from the full scale of the prediction: 10% and 100%, and weight codes 1, 8 and 15
+proc study::points {prediction} {
+    source [file join $study::root sizer lib predict.tcl]
+    set full [dict get [predict::load $prediction] full_scale]
+    set values [dict create full [format %.4g $full] low [format %.4g [expr {0.1 * $full}]]]
+    dict set values points [join [lmap fraction {0.0666667 0.1 0.533333 1.0} {format %.4gn [expr {$fraction * $full * 1e9}]}]]
+    return $values
+}
+
 proc study::figures {log status} {
     if {$status ne "0"} {
         error "ngspice exited $status, see $log"

@@ -11,30 +11,36 @@ proc margins {values} {
     return $result
 }
 
+set points {4n 6n 32n 60n}
+
 proc full {corner margin} {
     return [list $corner 4n $margin $corner 6n 70 $corner 32n 70 $corner 60n 70]
 }
 
+test loop-no-points {no input point is never a pass} -body {
+    loopcheck::judge_margins [margins [full tt 70]] {}
+} -returnCodes error -result {no input point to judge}
+
 test loop-margin-inside {45.1 degrees passes} -body {
-    lindex [loopcheck::judge_margins [margins [full tt 45.1]]] 0
+    lindex [loopcheck::judge_margins [margins [full tt 45.1]] $points] 0
 } -result {}
 
 test loop-margin-outside {44.9 degrees fails} -body {
-    llength [lindex [loopcheck::judge_margins [margins [full tt 44.9]]] 0]
+    llength [lindex [loopcheck::judge_margins [margins [full tt 44.9]] $points] 0]
 } -result 1
 
 test loop-least-first {the least margin is found when it comes first} -body {
-    lindex [loopcheck::judge_margins [margins [concat [full ss_cold 50] [full ff_hot 60]]]] 1
+    lindex [loopcheck::judge_margins [margins [concat [full ss_cold 50] [full ff_hot 60]]] $points] 1
 } -result {ss_cold 4n 50}
 
 test loop-least-last {the least margin is found when it comes last} -body {
-    lindex [loopcheck::judge_margins [margins [concat [full ff_hot 60] [full ss_cold 50]]]] 1
+    lindex [loopcheck::judge_margins [margins [concat [full ff_hot 60] [full ss_cold 50]]] $points] 1
 } -result {ss_cold 4n 50}
 
 test loop-margin-missing {a point without a margin fails} -body {
     set values [margins [full tt 70]]
     dict unset values tt 32n
-    lindex [loopcheck::judge_margins $values] 0
+    lindex [loopcheck::judge_margins $values $points] 0
 } -result {{tt 32n: no phase margin was measured}}
 
 proc steps {values} {
