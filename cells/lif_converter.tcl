@@ -1,13 +1,7 @@
-namespace eval converter {
-    variable bus [dict create \
-        VSS {0.50 0.60} MEM {1.50 0.30} PD {2.50 0.30} RSTN {3.20 0.30} IBIAS {3.90 0.30} \
-        TQ {4.60 0.30} VTH {5.30 0.30} VREF {6.00 0.30} IIN {6.70 0.30} SPIKE {7.40 0.30} \
-        VDDA {8.30 0.60} VDD {9.30 0.60}]
-}
+namespace eval converter {}
 
 proc converter::bus_y {name} {
-    variable bus
-    return [lindex [dict get $bus $name] 0]
+    return [lindex [draw::center [draw::bus $name 0 0]] 1]
 }
 
 proc converter::terminals {type arguments} {
@@ -331,10 +325,6 @@ proc build_lif_converter {s} {
     converter::via $xvss [converter::bus_y VSS]
 
     # the band, without the buses that only the integrator, the reset and the threshold chain use
-    dict for {name value} $converter::bus {
-        if {$name in {MEM RSTN VTH SPIKE}} continue
-        lassign $value y size
-        draw::rect m2 0 [expr {$y - $size / 2.0}] $width [expr {$y + $size / 2.0}]
-    }
+    draw::band $width {} {MEM {} RSTN {} VTH {} SPIKE {}}
     return lif_converter
 }

@@ -317,13 +317,14 @@ proc draw::gds {path} {
     return $path
 }
 
-# the bus band of layout.md: name, layer, y centre, width
+# the bus band: name, layer, y centre, width, at a pitch of 0.44 um with 0.14 um between buses
+# PD keeps 0.47 um from MEM, so that less of its coupling lands on MEM
 namespace eval draw {
     variable buses {
-        VSS m2 0.50 0.60  MEM m2 1.50 0.30  SHIELD m3 1.50 0.90  PD m2 2.50 0.30
-        RSTN m2 3.20 0.30  IBIAS m2 3.90 0.30  TQ m2 4.60 0.30  VTH m2 5.30 0.30
-        VREF m2 6.00 0.30  IIN m2 6.70 0.30  SPIKE m2 7.40 0.30  VDDA m2 8.30 0.60
-        VDD m2 9.30 0.60
+        VSS m2 0.30 0.60  MEM m2 0.89 0.30  SHIELD m3 0.89 0.90  PD m2 1.66 0.30
+        RSTN m2 2.10 0.30  IBIAS m2 2.54 0.30  TQ m2 2.98 0.30  VTH m2 3.42 0.30
+        VREF m2 3.86 0.30  IIN m2 4.30 0.30  SPIKE m2 4.74 0.30  VDDA m2 5.33 0.60
+        VDD m2 6.07 0.60
     }
 }
 
@@ -378,6 +379,11 @@ proc draw::stub {name x y {size 0.3}} {
     lassign [bus $name $x $x] layer x1 y1 x2 y2
     set centre [expr {($y1 + $y2) / 2.0}]
     set half [expr {$size / 2.0}]
-    via m1 m2 $x $centre
+
+    # the via's metal2 runs along the bus, since a pad taller than the bus would come within 0.14 of the next one
+    setbox [expr {$x - 0.13}] [expr {$centre - 0.13}] [expr {$x + 0.13}] [expr {$centre + 0.13}]
+    paint via1
+    rect m1 [expr {$x - 0.13}] [expr {$centre - 0.18}] [expr {$x + 0.13}] [expr {$centre + 0.18}]
+    rect m2 [expr {$x - 0.18}] [expr {$centre - 0.13}] [expr {$x + 0.18}] [expr {$centre + 0.13}]
     return [rect m1 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$centre + 0.18}]]
 }
