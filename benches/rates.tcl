@@ -9,6 +9,15 @@ namespace eval rates {
     # a pulse high for longer than this at the window's end is a stuck SPIKE, not one the window cut off
     variable stuck_pulse 20e-9
     variable linearity_points {10 20 30 40 50 60 70 80 90 100}
+
+    # energy at the input that gives 1 MHz, over at least three periods after the first spike
+    variable energy_rate 1e6
+    variable energy_periods 6
+    variable energy_spikes 3
+
+    # currents below the linearity points, in % of full scale, and the distance from the line they may keep
+    variable range_points {5 2 1 0.5 0.2}
+    variable range_tolerance 0.1
 }
 
 # least-squares line through the points as {offset slope}
@@ -75,11 +84,37 @@ proc rates::window {model current} {
     return [expr {$periods / $rate}]
 }
 
-proc rates::deck {folder current stop} {
+# window of a current that may lie under the predicted leak, from the leak-free period there
+proc rates::low_window {model current} {
+    variable periods
+    if {[predict::rate $model $current] > 0} {
+        return [window $model $current]
+    }
+    if {$current <= 0} {
+        error "no window for a current of [format %.4g $current] A"
+    }
+    return [expr {$periods * ([dict get $model c_mem] * [dict get $model delta_v] / $current + [dict get $model t_ref])}]
+}
+
+# input current at which the prediction gives a rate, the inverse of predict::rate
+proc rates::current_for {model rate} {
+    if {![string is double -strict $rate] || $rate <= 0} {
+        error "rate '$rate' is not a positive number"
+    }
+    set ramp [expr {1.0 / $rate - [dict get $model t_ref]}]
+    if {$ramp <= 0} {
+        error "a rate of [format %.4g $rate] Hz leaves no time to integrate after T_ref"
+    }
+    return [expr {[dict get $model leak] + [dict get $model c_mem] * [dict get $model delta_v] / $ramp}]
+}
+
+# options -periods (windows in the stop time, for the step) and -supplies (also write supply.txt)
+proc rates::deck {folder current stop args} {
     variable steps_per_period
     variable periods
+    set options [dict merge [dict create -periods $periods -supplies 0] $args]
     file mkdir $folder
-    set step [format %.4g [expr {$stop / $periods / $steps_per_period}]]
+    set step [format %.4g [expr {$stop / [dict get $options -periods] / $steps_per_period}]]
     set chan [open [file join $folder run.sp] w]
     puts $chan "lif_neuron at [format %.4g $current] A for [format %.4g $stop] s"
     puts $chan ".include $::env(SIGNOFF_HEADER)"
@@ -101,6 +136,9 @@ proc rates::deck {folder current stop} {
     puts $chan "set num_threads=1"
     puts $chan "tran $step [format %.6g $stop]"
     puts $chan "wrdata rate.txt v(xdut.mem) v(spike) v(vdd)"
+    if {[dict get $options -supplies]} {
+        puts $chan "wrdata supply.txt i(vdd) i(vdda) v(vdd) v(vdda)"
+    }
     puts $chan ".endc"
     puts $chan ".end"
     close $chan
@@ -205,12 +243,12 @@ proc rates::write_counted {folder} {
     return $path
 }
 
-# counted rate at each point of a dict of name and current
-proc rates::run_points {model currents} {
+# counted rate at each point of a dict of name and current, in windows from the proc named by window
+proc rates::run_points {model currents {window window}} {
     set folders {}
     dict for {name current} $currents {
         set folder [file join $::env(SIGNOFF_DIR) $name]
-        deck $folder $current [window $model $current]
+        deck $folder $current [$window $model $current]
         lappend folders $folder
     }
     simulate $folders
@@ -219,6 +257,144 @@ proc rates::run_points {model currents} {
         dict set result $name [counted_rate $folder]
     }
     return $result
+}
+
+# columns of a supply.txt as {time i_vdd i_vdda v_vdd v_vdda}
+proc rates::load_supplies {path} {
+    if {![file readable $path]} {
+        error "no supply file $path"
+    }
+    set chan [open $path r]
+    set time {}
+    set vdd_current {}
+    set vdda_current {}
+    set vdd {}
+    set vdda {}
+    set line_number 0
+    while {[gets $chan line] >= 0} {
+        incr line_number
+        if {[string trim $line] eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 8} {
+            close $chan
+            error "$path line $line_number: expected 8 columns, found [llength $fields]"
+        }
+        foreach value $fields {
+            if {![string is double -strict $value]} {
+                close $chan
+                error "$path line $line_number: '$value' is not a number"
+            }
+        }
+        lassign $fields t i_vdd t2 i_vdda t3 v_vdd t4 v_vdda
+        lappend time $t
+        lappend vdd_current $i_vdd
+        lappend vdda_current $i_vdda
+        lappend vdd $v_vdd
+        lappend vdda $v_vdda
+    }
+    close $chan
+    if {[llength $time] < 2} {
+        error "$path holds no waveform"
+    }
+    return [list $time $vdd_current $vdda_current $vdd $vdda]
+}
+
+# energy drawn from VDD and VDDA between two times, trapezoidal on the samples, in J
+proc rates::energy {time vdd_current vdda_current vdd vdda from to} {
+    if {$to <= $from} {
+        error "an energy span must end after it starts, found [format %.6g $from] s to [format %.6g $to] s"
+    }
+    if {$from < [lindex $time 0] || $to > [lindex $time end]} {
+        error "the span [format %.6g $from] s to [format %.6g $to] s lies outside the samples"
+    }
+
+    # A supply that delivers current reads negative in ngspice.
+    # Trap-rule source currents ring from step to step by microamperes, and a trapezoidal sum on the solver's own points cancels that ringing, so the samples must be ngspice's own.
+    set total 0.0
+    set previous_time {}
+    foreach t $time i_vdd $vdd_current i_vdda $vdda_current v_vdd $vdd v_vdda $vdda {
+        set power [expr {-($i_vdd * $v_vdd + $i_vdda * $v_vdda)}]
+        if {$previous_time ne "" && $t > $previous_time} {
+            set start [expr {max($previous_time, $from)}]
+            set end [expr {min($t, $to)}]
+            if {$end > $start} {
+                set slope [expr {($power - $previous_power) / ($t - $previous_time)}]
+                set power_start [expr {$previous_power + $slope * ($start - $previous_time)}]
+                set power_end [expr {$previous_power + $slope * ($end - $previous_time)}]
+                set total [expr {$total + 0.5 * ($power_start + $power_end) * ($end - $start)}]
+            }
+        }
+        set previous_time $t
+        set previous_power $power
+    }
+    return $total
+}
+
+# first spike to the last complete one as {from to periods}, every spike between them complete
+proc rates::span {found least} {
+    set last -1
+    for {set k 0} {$k < [llength $found]} {incr k} {
+        if {[dict get [lindex $found $k] complete]} {
+            set last $k
+        }
+    }
+    if {$last < $least} {
+        error "the span holds [expr {max($last, 0)}] complete spikes after the first, fewer than $least"
+    }
+    for {set k 0} {$k <= $last} {incr k} {
+        if {![dict get [lindex $found $k] complete]} {
+            error "spike [expr {$k + 1}] of the span is incomplete, so the energy of a period is undefined"
+        }
+    }
+    return [list [dict get [lindex $found 0] rise] [dict get [lindex $found $last] rise] $last]
+}
+
+# energy of one period and the rate over the span of a run with supply.txt, as {J Hz}
+proc rates::energy_per_spike {folder} {
+    variable energy_spikes
+    set waveform [spikes::load [file join $folder rate.txt]]
+    set supplies [load_supplies [file join $folder supply.txt]]
+    if {[llength [lindex $supplies 0]] != [llength [lindex $waveform 0]]} {
+        error "[file join $folder supply.txt] holds [llength [lindex $supplies 0]] samples against [llength [lindex $waveform 0]] in rate.txt"
+    }
+    lassign [trim {*}$waveform] time mem spike vdd
+    lassign [span [spikes::find $time $mem $spike $vdd] $energy_spikes] from to periods
+    set energy [energy {*}$supplies $from $to]
+    return [list [expr {$energy / $periods}] [expr {$periods / ($to - $from)}]]
+}
+
+# run at one current with supply.txt, in a window of energy_periods at the target rate
+proc rates::energy_point {folder current} {
+    variable energy_rate
+    variable energy_periods
+    deck $folder $current [expr {$energy_periods / $energy_rate}] -periods $energy_periods -supplies 1
+    simulate [list $folder]
+}
+
+# least current from which every point up to full scale lies within the tolerance of the line, relative to the line there
+proc rates::least_current {line_currents line_rates currents rates tolerance} {
+    lassign [line $line_currents $line_rates] offset slope
+    set points {}
+    foreach current $currents rate $rates {
+        lappend points [list $current $rate]
+    }
+    set least {}
+    foreach point [lsort -real -decreasing -index 0 $points] {
+        lassign $point current rate
+        set expected [expr {$offset + $slope * $current}]
+        if {$expected <= 0 || abs($rate - $expected) > $tolerance * $expected} {
+            break
+        }
+        set least $current
+    }
+    if {$least eq ""} {
+        error "no point lies within [format %g [expr {100.0 * $tolerance}]]% of the line, not even the greatest current"
+    }
+    return $least
+}
+
+proc rates::range_db {full_scale least} {
+    return [expr {20.0 * log10($full_scale / $least)}]
 }
 
 proc rates::number {value what} {
@@ -230,8 +406,11 @@ proc rates::number {value what} {
 
 proc rates::main {{bench ""}} {
     variable linearity_points
-    if {$bench ni {rate linearity accuracy}} {
-        error "usage: tclsh benches/rates.tcl rate|linearity|accuracy"
+    variable energy_rate
+    variable range_points
+    variable range_tolerance
+    if {$bench ni {rate linearity accuracy energy mc range}} {
+        error "usage: tclsh benches/rates.tcl rate|linearity|accuracy|energy|mc|range"
     }
     foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)]} {
@@ -276,6 +455,39 @@ proc rates::main {{bench ""}} {
             dict for {name rate} [run_points $model $currents] {
                 puts "predict_err_pct = [format %.3f [error_pct $rate [dict get $predicted $name]]]"
             }
+        }
+        energy {
+
+            # predicted current, then one step through the model from the rate it gave
+            set predicted [file join $::env(SIGNOFF_DIR) predicted]
+            energy_point $predicted [current_for $model $energy_rate]
+            set first [counted_rate $predicted]
+            if {$first <= 0} {
+                error "no two complete spikes at the predicted current for [format %.4g $energy_rate] Hz"
+            }
+            set current [current_for $model [expr {$energy_rate * $energy_rate / $first}]]
+            set corrected [file join $::env(SIGNOFF_DIR) corrected]
+            energy_point $corrected $current
+            lassign [energy_per_spike $corrected] energy rate
+            puts "energy_pj = [format %.4f [expr {$energy * 1e12}]]"
+            puts "rate_mhz = [format %.4f [expr {$rate / 1e6}]]"
+            puts "input_na = [format %.3f [expr {$current * 1e9}]]"
+        }
+        mc {
+            set rates [run_points $model [dict create mid_scale [expr {0.5 * $full_scale}]]]
+            puts "rate_mid_mhz = [format %.5f [expr {[dict get $rates mid_scale] / 1e6}]]"
+        }
+        range {
+            set currents {}
+            foreach percent [concat $linearity_points $range_points] {
+                dict set currents percent_$percent [expr {$full_scale * $percent / 100.0}]
+            }
+            set rates [run_points $model $currents low_window]
+            set count [llength $linearity_points]
+            set line_currents [lrange [dict values $currents] 0 $count-1]
+            set line_rates [lrange [dict values $rates] 0 $count-1]
+            set least [least_current $line_currents $line_rates [dict values $currents] [dict values $rates] $range_tolerance]
+            puts "range_db = [format %.2f [range_db $full_scale $least]]"
         }
     }
 }
