@@ -12,7 +12,7 @@ CHARACTERISE = $(TARGET) sizer/rate-sizer.tcl sizer/lib/characterise.tcl sizer/l
 	sizer/lib/netlist.tcl sizer/lib/sizes.tcl sizer/lib/target.tcl sizer/lib/corners.tcl $(wildcard sizer/decks/*) \
 	benches/spikes.tcl layout/draw.tcl layout/tile.tcl $(wildcard cells/*.tcl)
 
-.PHONY: all characterise size netlist layout predict extract check-loop test signoff clean
+.PHONY: all characterise size netlist layout predict extract check-loop lifcheck datasheet test signoff clean
 
 all: netlist layout predict
 
@@ -48,6 +48,12 @@ build/extracted/lif_neuron.spice: build/gds/lif_neuron.gds $(SPICE)
 
 check-loop: netlist extract
 	$(TCLSH) benches/study/loopcheck.tcl
+
+lifcheck: extract
+	$(TCLSH) checks/lifcheck.tcl
+
+datasheet:
+	$(TCLSH) doc/datasheet.tcl build/signoff/neuron build/sizer doc/datasheet.md
 
 test: check-loop
 	$(TCLSH) tests/all.tcl

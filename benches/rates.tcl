@@ -417,7 +417,8 @@ proc rates::main {{bench ""}} {
             error "$name is not set"
         }
     }
-    set corner $::env(SIGNOFF_CORNER)
+    # a corner outside the prediction, such as a crossing of the ranges, borrows the windows of a named one
+    set corner [expr {[info exists ::env(SIZER_CORNER)] ? $::env(SIZER_CORNER) : $::env(SIGNOFF_CORNER)}]
     set path [expr {[info exists ::env(SIZER_PREDICT)] ? $::env(SIZER_PREDICT) : "build/sizer/predict.tcl"}]
     set prediction [predict::load $path]
     set model [model $prediction $corner]

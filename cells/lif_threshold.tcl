@@ -8,9 +8,9 @@ namespace eval threshold {
 
     # columns left to right: one device of a row, or an nfet above a pfet on one gate line
     variable columns {
-        {1 TQ} {1 TC} {1 L2} {1 L3 h} {1 T1} {1 T2 h}
+        {1 TQ} {1 TC} {1 L2} {1 L3 h} {1 T1} {1 T2 h} {1 T9} {1 TS}
         {2 L1} {2 T0} {2 T3} {2 T4} {2 T5}
-        {pair T6 T7} {pair S2N1 S2P1} {pair S2N2 S2P2} {pair S3N1 S3P1} {pair S3N2 S3P2}
+        {1 T6} {2 T7} {pair S2N1 S2P1} {pair S2N2 S2P2} {pair S3N1 S3P1} {pair S3N2 S3P2}
         {pair N1 N3} {pair N2 N4} {pair E1N E1P} {pair E2N E2P} {pair E3N E3P} {pair E4N E4P}
         {pair R1N R1P} {pair R2N R2P} {pair R3N R3P}
     }

@@ -19,10 +19,10 @@ namespace eval characterise {
         lappend rate_currents [expr {3e-9 * (80.0 / 3.0) ** ($i / 6.0)}]
     }
 
-    # the window holds this many estimated periods, each from 50 fF and 0.8 V, which is longer than any
+    # the window holds this many estimated periods, each from 50 fF and 1.2 V, which is longer than any
     # corner's own, and the first of them starts from MEM at VDD
     variable estimate_c 50e-15
-    variable estimate_swing 0.8
+    variable estimate_swing 1.2
     variable window_periods 6
     variable least_spikes 4
 

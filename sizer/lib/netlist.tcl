@@ -116,8 +116,14 @@ proc netlist::threshold {s} {
     lappend body [Mos T3 p M1 M1 VDD VDD $lw $ll]
     lappend body [Mos T4 p C1 M1 VDD VDD $lw $ll]
     lappend body [Mos T5 p C1 RSTN VDD VDD 0.42 $logic]
-    lappend body [Mos T6 n O1 C1 VSS VSS 0.42 $logic]
+    # C1 falls only to about the tail node, near 1 V at ff_hot, so the stage after it is a pfet against a
+    # sink from IBIAS and TQ rather than an inverter, which would conduct through while C1 creeps down
+    lappend body [Mos T6 n O1 IBIAS VSS VSS [dict get $s stage1.idle.w] [dict get $s stage1.idle.l]]
+    lappend body [Mos TS n O1 TQ VSS VSS $tw $tl]
     lappend body [Mos T7 p O1 C1 VDD VDD 0.84 $logic]
+
+    # O1 is pulled down during the reset pulse, because its sink is only nanoamperes
+    lappend body [Mos T9 n O1 RST VSS VSS 0.42 $logic]
 
     # leak toward VDD
     lappend body [Mos L1 n LB IBIAS VSS VSS [dict get $s leak.sink.w] [dict get $s leak.sink.l]]
@@ -149,7 +155,7 @@ proc netlist::threshold {s} {
     for {set i 1} {$i <= $stages} {incr i} {
         set output [expr {$i == $stages ? "X" : "E$i"}]
         set nl [expr {$i == 1 ? [dict get $s delay.slow.l] : $logic}]
-        set pl [expr {$i == 2 ? 0.5 : $logic}]
+        set pl [expr {$i == 2 ? 2 : $logic}]
         lappend body [Mos E${i}N n $output $input VSS VSS 0.42 $nl]
         lappend body [Mos E${i}P p $output $input VDD VDD 0.42 $pl]
         set input $output

@@ -43,7 +43,7 @@ choice stage1.idle.w 0.42
 choice stage1.idle.l 4
 choice stage1.track.w 1
 choice stage1.track.l 1
-choice stage1.track.ratio 3
+choice stage1.track.ratio 2
 choice leak.sink.w 0.42
 choice leak.sink.l 8
 choice leak.mirror.w 1
@@ -51,11 +51,11 @@ choice leak.mirror.l 1
 choice leak.out.w 1
 choice leak.out.l 2
 choice chain.n.w 0.42
-choice chain.n.l 0.5
-choice chain.p.w 1
-choice chain.p.l 0.5
+choice chain.n.l 0.35
+choice chain.p.w 0.55
+choice chain.p.l 0.35
 choice logic.l 0.18
-choice oneshot.w 2
-choice delay.slow.l 8
+choice oneshot.w 4
+choice delay.slow.l 1
 choice delay.stages 2
 choice spike.w 6

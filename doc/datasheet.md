@@ -1,0 +1,115 @@
+<!-- written by tclsh doc/datasheet.tcl from build/signoff/neuron/report.json, build/signoff/neuron/spec/table.md, build/signoff/neuron/spec/values.csv, the linearity waveforms under build/signoff/neuron/spec, signoff/neuron.toml, signoff/neuron.limits.toml, build/sizer/characterisation.tcl, build/sizer/sizes.tcl, build/sizer/size.txt, build/sizer/predict.tcl and build/sizer/provisional.tcl -->
+# lif_neuron
+
+lif_neuron is a leaky integrate-and-fire neuron on SKY130 1.8 V devices. Its input current is summed at IIN, which a regulated cascode holds at VREF, and a pfet copy carries it into a stack of N = 3 diode-connected nfet_01v8_lvt devices. The stack's voltage drives an integrator stack of M = 3 such devices, so that the two stacks form a translinear loop and the membrane current follows the input at every corner.
+
+The membrane MEM falls from VDD until a comparator against VTH fires the threshold chain. A one-shot then resets MEM through a pfet switch and gives one rail-to-rail pulse on SPIKE. The firing rate rises in proportion to the input up to the full scale of 67.1 nA.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | integrator, threshold chain, reset and SPIKE buffer, 1.8 V (1.62 V to 1.98 V) |
+| VDDA | supply | converter and bias mirrors, same range as VDD |
+| VSS | ground | substrate and ground |
+| IIN | input | summing node of the synapse currents, held at VREF, current drawn out of the pin |
+| VREF | input | voltage of the summing node, 0.3 V |
+| VTH | input | threshold of stage 1, 1.2 V |
+| IBIAS | input | bias current sunk into the neuron, 10 nA |
+| SPIKE | output | one rail-to-rail pulse for each spike, into at most 100 fF, at least 0.4 ns wide at half of VDD |
+
+MEM and PD are labelled in the layout's top cell so that benches can probe them.
+
+## Runs
+
+Each figure below names the run that made it. The layout's hash is the first 12 characters of the SHA-256 of build/gds/lif_neuron.gds that the sign-off run recorded.
+
+| Run | Made by | Files |
+|---|---|---|
+| sign-off | signoff 1.6c, configuration neuron, layout dfbbf7a5f270, verdict PARTIAL | build/signoff/neuron/report.json, build/signoff/neuron/spec/table.md and build/signoff/neuron/spec/values.csv |
+| characterisation | rate-sizer characterise neuron.tcl | build/sizer/characterisation.tcl |
+| sizing | rate-sizer size neuron.tcl characterisation.tcl | build/sizer/sizes.tcl and build/sizer/size.txt |
+| prediction | rate-sizer predict sizes.tcl characterisation.tcl | build/sizer/predict.tcl |
+
+## Specification
+
+Every row must hold at every corner. The figures are those of the sign-off run (signoff 1.6c, configuration neuron, layout dfbbf7a5f270) on the extracted layout. The worst figure is the least of a row's values for a lower limit and the greatest for an upper limit, picked from values.csv and checked against the run's table. A statistic over mismatch samples is taken from the run's table. A stretch row is printed and gates nothing.
+
+| Row | Limit | Worst | Unit | Corner | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| firing rate at full-scale input, complete spikes only (rate_fs) | at least 1 MHz | 1.1753 | MHz | fs_hot | 1.1753 | 1.7428 | met |
+| rate against input current, deviation from the best-fit line over 10% to 100% of the input range, in % of the full-scale rate (linearity) | at most 5 % | 0.623 | % | ss_cold | 0.331 | 0.623 | met |
+| energy per spike at 1 MHz, whole neuron from all supplies (energy) | at most 2 pJ | none | pJ | none | none | none | not measured |
+| idle power of integrator, threshold chain and reset (idle_power) | at most 50 nW | 26.173 | nW | ff_hot | 4.2984 | 26.173 | met |
+| Monte Carlo spread of the rate at mid-scale input (mc_spread) | at most 0.1 as sigma/mean of 40 samples | none |  | none | none | none | not measured |
+| neuron cell area (area) | at most 400 um2 | 3387.9 | um2 | the bounding box of lif_neuron | 3387.9 | 3387.9 | missed |
+| converter supply current (converter_current) | at most 2 uA | 0.021722 | uA | ff_hot | 0.020229 | 0.021722 | met (stretch) |
+| input dynamic range (dynamic_range) | at least 40 dB | none | dB | none | none | none | not measured (stretch) |
+| sizing tool's predicted rate against ngspice at three input currents (accuracy) | at most 15 % | 9.462 | % | fs_cold | 0.32 | 9.462 | met |
+| Verilog-A model's rate against the transistor view at five input currents, in % of the full-scale rate (model_agreement) | at most 5 % | none | % | none | none | none | not measured |
+| spikes at zero input, over the idle bench's window (idle_quiet) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| complete spikes after the supplies ramp from 0 V with MEM at 0 V and full-scale input (powerup) | at least 2 | 14 |  | ff_hot | 14 | 27 | met |
+| net current into MEM held at the nominal V_TH with zero input, positive toward VDD (leak_at_threshold) | at least 1 pA | 207.29 | pA | ff_hot | 207.29 | 706.42 | met |
+
+The run's verdict is PARTIAL. Its checks and the items of each that did not pass are these.
+
+| Check | Status | Items not passing |
+|---|---|---|
+| lock | pass | none |
+| drc | pass | none |
+| lvs | pass | none |
+| pex | pass | none |
+| spec | open | energy, mc_spread, area, model_agreement |
+
+Each item that is not met or not built stands below with its reason.
+
+| Check | Item | Status | Reason |
+|---|---|---|---|
+| spec | energy | fail | not built: no energy bench yet |
+| spec | mc_spread | fail | not built: no Monte Carlo bench yet |
+| spec | area | fail | 3870 um2 against 400 um2: one row of leaf cells, 26.1 um high under a 9.9 um bus band, in which the converter (38.9 um wide) and the threshold chain (74.4 um wide) alone hold 2900 um2 |
+| spec | model_agreement | fail | not built: needs the Verilog-A model |
+| spec | dynamic_range | not measured (stretch) | there is no [[bench]] named range yet |
+
+## Rate curve
+
+The curve is given at tt and at fs_hot, the slowest corner, where rate_fs has its worst figure. Predicted rates come from the prediction's model f = 1 / (C_mem·ΔV / (I − I_leak) + T_ref) at each corner (rate-sizer predict sizes.tcl characterisation.tcl). Simulated rates are the complete spikes that benches/rates.tcl counts in the waveforms that the sign-off run left (signoff 1.6c, configuration neuron, layout dfbbf7a5f270), from its linearity bench. A point that no run simulated reads not simulated.
+
+| Input (% of full scale) | Current (nA) | Predicted at tt (MHz) | Simulated at tt (MHz) | Predicted at fs_hot (MHz) | Simulated at fs_hot (MHz) |
+|---|---|---|---|---|---|
+| 10 | 6.71 | 0.1391 | 0.1450 | 0.1164 | 0.1211 |
+| 20 | 13.43 | 0.2867 | 0.2895 | 0.2370 | 0.2412 |
+| 30 | 20.14 | 0.4343 | 0.4324 | 0.3574 | 0.3601 |
+| 40 | 26.86 | 0.5819 | 0.5741 | 0.4779 | 0.4780 |
+| 50 | 33.57 | 0.7294 | 0.7148 | 0.5983 | 0.5955 |
+| 60 | 40.28 | 0.8769 | 0.8547 | 0.7187 | 0.7125 |
+| 70 | 47.00 | 1.0243 | 0.9939 | 0.8391 | 0.8287 |
+| 80 | 53.71 | 1.1717 | 1.1325 | 0.9594 | 0.9446 |
+| 90 | 60.43 | 1.3190 | 1.2706 | 1.0797 | 1.0602 |
+| 100 | 67.14 | 1.4663 | 1.4082 | 1.2000 | 1.1753 |
+
+## Sizing
+
+η_n is the slope of an n-high stack's top voltage against ln I over n·VT, and K2 the exponent of the integrator's rate against its gate voltage, both fitted by the characterisation (rate-sizer characterise neuron.tcl). N is the height whose own η_N meets round(1/(K2·η_N·VT)) = N, chosen by the sizing (rate-sizer size neuron.tcl characterisation.tcl). The layout is built with N = 3 and M = 3.
+
+| Corner | N | 1 − N·η_N·VT·K2 | η_1 | η_2 | η_3 | η_4 | K2 (1/V) |
+|---|---|---|---|---|---|---|---|
+| tt | 3 | +0.037 | 1.3085 | 1.4069 | 1.4966 | 1.5778 | 8.289 |
+| ss_cold | 3 | +0.062 | 1.3329 | 1.4197 | 1.4937 | 1.5572 | 10.422 |
+| ff_hot | 3 | +0.036 | 1.2869 | 1.4000 | 1.5103 | 1.6169 | 6.893 |
+| fs_cold | 3 | +0.054 | 1.3327 | 1.4185 | 1.4914 | 1.5538 | 10.520 |
+| sf_cold | 3 | +0.064 | 1.3332 | 1.4251 | 1.5056 | 1.5764 | 10.310 |
+| fs_hot | 3 | +0.029 | 1.2977 | 1.4033 | 1.5025 | 1.5951 | 6.977 |
+
+C_mem is the sum of a cap_mim_m3_1 device of 2.80 µm by 2.80 µm, MEM's wiring in the integrator, the threshold chain and the 4 reset units, and the devices on MEM. The MIM is sized at tt as the part of C_mem's floor of 50.0 fF that the other parts leave. The MIM follows the kit's capacitor corner, and the devices are the rest of the prediction's C_mem at each corner.
+
+| Corner | Capacitor corner | C_mem (fF) | MIM (fF) | Wiring (fF) | Devices (fF) |
+|---|---|---|---|---|---|
+| tt | nom | 50.4 | 17.4 | 22.4 | 10.6 |
+| ss_cold | high | 59.9 | 20.7 | 22.4 | 16.8 |
+| ff_hot | low | 44.8 | 14.5 | 22.4 | 7.9 |
+| fs_cold | nom | 56.6 | 17.4 | 22.4 | 16.8 |
+| sf_cold | nom | 50.9 | 17.4 | 22.4 | 11.1 |
+| fs_hot | nom | 51.1 | 17.4 | 22.4 | 11.3 |
+
+The full scale is 67.1 nA, set by fs_hot, the corner that needs the most input for the target rate at full scale (rate-sizer size neuron.tcl characterisation.tcl).
