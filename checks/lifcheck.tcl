@@ -1,3 +1,4 @@
+package require csv
 source [file join [file dirname [file normalize [info script]]] .. sizer lib corners.tcl]
 source [file join [file dirname [file normalize [info script]]] .. sizer lib size.tcl]
 source [file join [file dirname [file normalize [info script]]] .. benches rates.tcl]
@@ -293,7 +294,8 @@ proc lifcheck::values {path} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [split $line ,]
+        # signoff quotes a field that holds a comma, such as a Monte Carlo row's where
+        set fields [csv::split $line]
         if {[llength $fields] != 5} {
             error "$path line $number: expected 5 fields, found [llength $fields]"
         }

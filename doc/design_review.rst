@@ -40,9 +40,9 @@ The design review of the plan gave findings R1 to R10. They are kept here with t
    * - R5
      - major
      - Energy at ff_hot and fs_hot exceeds 2 pJ with a weak inverter stage 1 and a 0.45 µA converter.
-     - Stage 1's tail is 1 nA from IBIAS at rest plus a copy of the input current while the neuron integrates. The OTA tail is 5 nA.
-     - Energy bench at ff_hot and fs_hot with one point compared against a hand calculation.
-     - no
+     - Stage 1's tail is 1 nA from IBIAS at rest plus two copies of the input current while the neuron integrates, the OTA tail is 5 nA, and stage 1 drives O1 through a pfet against a small sink instead of an inverter (doc/reports/energy.md). The row is still missed at 2.15 pJ at fs_hot.
+     - The energy bench at every corner in signoff, tests/unit/rates.test (a synthetic span against a hand figure, and swapped supplies fail), and the tt comparison of the energy study, where the supplies' average currents over the span reproduced the bench's figure.
+     - bench yes, row missed
    * - R6
      - major
      - Idle power measured on one supply pin includes the converter.
@@ -53,8 +53,8 @@ The design review of the plan gave findings R1 to R10. They are kept here with t
      - major
      - C_mem under-counted, so the rate falls short of 1.2 MHz.
      - C_mem counts every capacitance of MEM, the MIM is the remainder, full scale is chosen at the slowest corner.
-     - lifcheck with the extracted C_mem, and the rate bench at ss_cold with cap high.
-     - rate bench yes, lifcheck no
+     - checks/lifcheck.tcl in CI after signoff, which brackets every reported rate from the extracted C_mem, the measured leak, ΔV and T_ref, and the rate bench at ss_cold with cap high.
+     - yes
    * - R8
      - minor
      - Signed error figures meet a lone max by being negative.

@@ -309,4 +309,13 @@ foreach name {PDK_ROOT SIZER_PREDICT} {
         set ::env($name) [dict get $saved_environment $name]
     }
 }
+test lifcheck-quoted-where {a Monte Carlo row whose where holds a comma is read} -body {
+    set path [makeFile "row,where,value,unit,netlist\nmc_spread,\"tt, sigma/mean of 40 samples\",0.0498,,layout\nrate_fs,tt,1.2,MHz,layout" quoted.csv]
+    dict keys [lifcheck::values $path]
+} -match glob -result {*}
+
+test lifcheck-short-row {a row of four fields fails} -body {
+    lifcheck::values [makeFile "row,where,value,unit,netlist\nrate_fs,tt,1.2,MHz" short.csv]
+} -returnCodes error -match glob -result {*expected 5 fields, found 4}
+
 cleanupTests

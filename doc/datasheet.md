@@ -3,7 +3,7 @@
 
 lif_neuron is a leaky integrate-and-fire neuron on SKY130 1.8 V devices. Its input current is summed at IIN, which a regulated cascode holds at VREF, and a pfet copy carries it into a stack of N = 3 diode-connected nfet_01v8_lvt devices. The stack's voltage drives an integrator stack of M = 3 such devices, so that the two stacks form a translinear loop and the membrane current follows the input at every corner.
 
-The membrane MEM falls from VDD until a comparator against VTH fires the threshold chain. A one-shot then resets MEM through a pfet switch and gives one rail-to-rail pulse on SPIKE. The firing rate rises in proportion to the input up to the full scale of 67.1 nA.
+The membrane MEM falls from VDD until a comparator against VTH fires the threshold chain. A one-shot then resets MEM through a pfet switch and gives one rail-to-rail pulse on SPIKE. The firing rate rises in proportion to the input up to the full scale of 65.4 nA.
 
 ## Ports
 
@@ -26,32 +26,32 @@ Each figure below names the run that made it. The layout's hash is the first 12 
 
 | Run | Made by | Files |
 |---|---|---|
-| sign-off | signoff 1.6c, configuration neuron, layout dfbbf7a5f270, verdict PARTIAL | build/signoff/neuron/report.json, build/signoff/neuron/spec/table.md and build/signoff/neuron/spec/values.csv |
+| sign-off | signoff 1.6c, configuration neuron, layout 7700865c467e, verdict FAIL | build/signoff/neuron/report.json, build/signoff/neuron/spec/table.md and build/signoff/neuron/spec/values.csv |
 | characterisation | rate-sizer characterise neuron.tcl | build/sizer/characterisation.tcl |
 | sizing | rate-sizer size neuron.tcl characterisation.tcl | build/sizer/sizes.tcl and build/sizer/size.txt |
 | prediction | rate-sizer predict sizes.tcl characterisation.tcl | build/sizer/predict.tcl |
 
 ## Specification
 
-Every row must hold at every corner. The figures are those of the sign-off run (signoff 1.6c, configuration neuron, layout dfbbf7a5f270) on the extracted layout. The worst figure is the least of a row's values for a lower limit and the greatest for an upper limit, picked from values.csv and checked against the run's table. A statistic over mismatch samples is taken from the run's table. A stretch row is printed and gates nothing.
+Every row must hold at every corner. The figures are those of the sign-off run (signoff 1.6c, configuration neuron, layout 7700865c467e) on the extracted layout. The worst figure is the least of a row's values for a lower limit and the greatest for an upper limit, picked from values.csv and checked against the run's table. A statistic over mismatch samples is taken from the run's table. A stretch row is printed and gates nothing.
 
 | Row | Limit | Worst | Unit | Corner | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| firing rate at full-scale input, complete spikes only (rate_fs) | at least 1 MHz | 1.1753 | MHz | fs_hot | 1.1753 | 1.7428 | met |
-| rate against input current, deviation from the best-fit line over 10% to 100% of the input range, in % of the full-scale rate (linearity) | at most 5 % | 0.623 | % | ss_cold | 0.331 | 0.623 | met |
-| energy per spike at 1 MHz, whole neuron from all supplies (energy) | at most 2 pJ | none | pJ | none | none | none | not measured |
-| idle power of integrator, threshold chain and reset (idle_power) | at most 50 nW | 26.173 | nW | ff_hot | 4.2984 | 26.173 | met |
-| Monte Carlo spread of the rate at mid-scale input (mc_spread) | at most 0.1 as sigma/mean of 40 samples | none |  | none | none | none | not measured |
-| neuron cell area (area) | at most 400 um2 | 3387.9 | um2 | the bounding box of lif_neuron | 3387.9 | 3387.9 | missed |
+| firing rate at full-scale input, complete spikes only (rate_fs) | at least 1 MHz | 1.1226 | MHz | fs_hot | 1.1226 | 1.587 | met |
+| rate against input current, deviation from the best-fit line over 10% to 100% of the input range, in % of the full-scale rate (linearity) | at most 5 % | 0.568 | % | ss_cold | 0.501 | 0.568 | met |
+| energy per spike at 1 MHz, whole neuron from all supplies (energy) | at most 2 pJ | 2.1451 | pJ | fs_hot | 1.2598 | 2.1451 | missed |
+| idle power of integrator, threshold chain and reset (idle_power) | at most 50 nW | 25.638 | nW | ff_hot | 4.2968 | 25.638 | met |
+| Monte Carlo spread of the rate at mid-scale input (mc_spread) | at most 0.1 as sigma/mean of 40 samples | 0.049826 |  | tt, sigma/mean of 40 samples | 0.049826 | 0.049826 | met |
+| neuron cell area (area) | at most 400 um2 | 3488.1 | um2 | the bounding box of lif_neuron | 3488.1 | 3488.1 | missed |
 | converter supply current (converter_current) | at most 2 uA | 0.021722 | uA | ff_hot | 0.020229 | 0.021722 | met (stretch) |
-| input dynamic range (dynamic_range) | at least 40 dB | none | dB | none | none | none | not measured (stretch) |
-| sizing tool's predicted rate against ngspice at three input currents (accuracy) | at most 15 % | 9.462 | % | fs_cold | 0.32 | 9.462 | met |
+| input dynamic range (dynamic_range) | at least 40 dB | 20 | dB | tt | 20 | 20 | missed (stretch) |
+| sizing tool's predicted rate against ngspice at three input currents (accuracy) | at most 15 % | 10.991 | % | sf_cold | 1.018 | 10.991 | met |
 | Verilog-A model's rate against the transistor view at five input currents, in % of the full-scale rate (model_agreement) | at most 5 % | none | % | none | none | none | not measured |
 | spikes at zero input, over the idle bench's window (idle_quiet) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| complete spikes after the supplies ramp from 0 V with MEM at 0 V and full-scale input (powerup) | at least 2 | 14 |  | ff_hot | 14 | 27 | met |
-| net current into MEM held at the nominal V_TH with zero input, positive toward VDD (leak_at_threshold) | at least 1 pA | 207.29 | pA | ff_hot | 207.29 | 706.42 | met |
+| complete spikes after the supplies ramp from 0 V with MEM at 0 V and full-scale input (powerup) | at least 2 | 17 |  | fs_hot | 17 | 22 | met |
+| net current into MEM held at the nominal V_TH with zero input, positive toward VDD (leak_at_threshold) | at least 1 pA | 209.83 | pA | ff_hot | 209.83 | 706.84 | met |
 
-The run's verdict is PARTIAL. Its checks and the items of each that did not pass are these.
+The run's verdict is FAIL. Its checks and the items of each that did not pass are these.
 
 | Check | Status | Items not passing |
 |---|---|---|
@@ -59,34 +59,38 @@ The run's verdict is PARTIAL. Its checks and the items of each that did not pass
 | drc | pass | none |
 | lvs | pass | none |
 | pex | pass | none |
-| spec | open | energy, mc_spread, area, model_agreement |
+| lef | n/a | none |
+| spec | fail | energy, area, model_agreement, pending/mc_spread |
+| rebuilt | n/a | none |
+| goals | n/a | none |
+| faults | pass | none |
 
 Each item that is not met or not built stands below with its reason.
 
 | Check | Item | Status | Reason |
 |---|---|---|---|
 | spec | energy | fail | not built: no energy bench yet |
-| spec | mc_spread | fail | not built: no Monte Carlo bench yet |
 | spec | area | fail | 3870 um2 against 400 um2: one row of leaf cells, 26.1 um high under a 9.9 um bus band, in which the converter (38.9 um wide) and the threshold chain (74.4 um wide) alone hold 2900 um2 |
 | spec | model_agreement | fail | not built: needs the Verilog-A model |
-| spec | dynamic_range | not measured (stretch) | there is no [[bench]] named range yet |
+| spec | pending/mc_spread | fail | nothing fails under the pending row neuron:spec:mc_spread: remove the row |
+| spec | dynamic_range | missed (stretch) | 20 dB (at least 40) at tt; 6 values from 20 to 20, 6 outside |
 
 ## Rate curve
 
-The curve is given at tt and at fs_hot, the slowest corner, where rate_fs has its worst figure. Predicted rates come from the prediction's model f = 1 / (C_mem·ΔV / (I − I_leak) + T_ref) at each corner (rate-sizer predict sizes.tcl characterisation.tcl). Simulated rates are the complete spikes that benches/rates.tcl counts in the waveforms that the sign-off run left (signoff 1.6c, configuration neuron, layout dfbbf7a5f270), from its linearity bench. A point that no run simulated reads not simulated.
+The curve is given at tt and at fs_hot, the slowest corner, where rate_fs has its worst figure. Predicted rates come from the prediction's model f = 1 / (C_mem·ΔV / (I − I_leak) + T_ref) at each corner (rate-sizer predict sizes.tcl characterisation.tcl). Simulated rates are the complete spikes that benches/rates.tcl counts in the waveforms that the sign-off run left (signoff 1.6c, configuration neuron, layout 7700865c467e), from its linearity bench. A point that no run simulated reads not simulated.
 
 | Input (% of full scale) | Current (nA) | Predicted at tt (MHz) | Simulated at tt (MHz) | Predicted at fs_hot (MHz) | Simulated at fs_hot (MHz) |
 |---|---|---|---|---|---|
-| 10 | 6.71 | 0.1391 | 0.1450 | 0.1164 | 0.1211 |
-| 20 | 13.43 | 0.2867 | 0.2895 | 0.2370 | 0.2412 |
-| 30 | 20.14 | 0.4343 | 0.4324 | 0.3574 | 0.3601 |
-| 40 | 26.86 | 0.5819 | 0.5741 | 0.4779 | 0.4780 |
-| 50 | 33.57 | 0.7294 | 0.7148 | 0.5983 | 0.5955 |
-| 60 | 40.28 | 0.8769 | 0.8547 | 0.7187 | 0.7125 |
-| 70 | 47.00 | 1.0243 | 0.9939 | 0.8391 | 0.8287 |
-| 80 | 53.71 | 1.1717 | 1.1325 | 0.9594 | 0.9446 |
-| 90 | 60.43 | 1.3190 | 1.2706 | 1.0797 | 1.0602 |
-| 100 | 67.14 | 1.4663 | 1.4082 | 1.2000 | 1.1753 |
+| 10 | 6.54 | 0.1338 | 0.1387 | 0.1163 | 0.1208 |
+| 20 | 13.07 | 0.2762 | 0.2730 | 0.2368 | 0.2366 |
+| 30 | 19.61 | 0.4185 | 0.4047 | 0.3573 | 0.3504 |
+| 40 | 26.15 | 0.5608 | 0.5344 | 0.4777 | 0.4628 |
+| 50 | 32.68 | 0.7030 | 0.6634 | 0.5981 | 0.5745 |
+| 60 | 39.22 | 0.8452 | 0.7911 | 0.7185 | 0.6853 |
+| 70 | 45.76 | 0.9874 | 0.9186 | 0.8389 | 0.7953 |
+| 80 | 52.30 | 1.1296 | 1.0459 | 0.9593 | 0.9048 |
+| 90 | 58.83 | 1.2717 | 1.1731 | 1.0796 | 1.0138 |
+| 100 | 65.37 | 1.4138 | 1.2988 | 1.2000 | 1.1226 |
 
 ## Sizing
 
@@ -94,22 +98,22 @@ The curve is given at tt and at fs_hot, the slowest corner, where rate_fs has it
 
 | Corner | N | 1 − N·η_N·VT·K2 | η_1 | η_2 | η_3 | η_4 | K2 (1/V) |
 |---|---|---|---|---|---|---|---|
-| tt | 3 | +0.037 | 1.3085 | 1.4069 | 1.4966 | 1.5778 | 8.289 |
-| ss_cold | 3 | +0.062 | 1.3329 | 1.4197 | 1.4937 | 1.5572 | 10.422 |
-| ff_hot | 3 | +0.036 | 1.2869 | 1.4000 | 1.5103 | 1.6169 | 6.893 |
-| fs_cold | 3 | +0.054 | 1.3327 | 1.4185 | 1.4914 | 1.5538 | 10.520 |
-| sf_cold | 3 | +0.064 | 1.3332 | 1.4251 | 1.5056 | 1.5764 | 10.310 |
-| fs_hot | 3 | +0.029 | 1.2977 | 1.4033 | 1.5025 | 1.5951 | 6.977 |
+| tt | 3 | +0.050 | 1.3085 | 1.4069 | 1.4966 | 1.5778 | 8.183 |
+| ss_cold | 3 | +0.060 | 1.3329 | 1.4197 | 1.4937 | 1.5572 | 10.439 |
+| ff_hot | 3 | +0.055 | 1.2869 | 1.4000 | 1.5103 | 1.6169 | 6.755 |
+| fs_cold | 3 | +0.056 | 1.3327 | 1.4185 | 1.4914 | 1.5538 | 10.499 |
+| sf_cold | 3 | +0.069 | 1.3332 | 1.4251 | 1.5056 | 1.5764 | 10.261 |
+| fs_hot | 3 | +0.045 | 1.2977 | 1.4033 | 1.5025 | 1.5951 | 6.866 |
 
-C_mem is the sum of a cap_mim_m3_1 device of 2.80 µm by 2.80 µm, MEM's wiring in the integrator, the threshold chain and the 4 reset units, and the devices on MEM. The MIM is sized at tt as the part of C_mem's floor of 50.0 fF that the other parts leave. The MIM follows the kit's capacitor corner, and the devices are the rest of the prediction's C_mem at each corner.
+C_mem is the sum of a cap_mim_m3_1 device of 2.65 µm by 2.65 µm, MEM's wiring in the integrator, the threshold chain and the 5 reset units, and the devices on MEM. The MIM is sized at tt as the part of C_mem's floor of 50.0 fF that the other parts leave. The MIM follows the kit's capacitor corner, and the devices are the rest of the prediction's C_mem at each corner.
 
 | Corner | Capacitor corner | C_mem (fF) | MIM (fF) | Wiring (fF) | Devices (fF) |
 |---|---|---|---|---|---|
-| tt | nom | 50.4 | 17.4 | 22.4 | 10.6 |
-| ss_cold | high | 59.9 | 20.7 | 22.4 | 16.8 |
-| ff_hot | low | 44.8 | 14.5 | 22.4 | 7.9 |
-| fs_cold | nom | 56.6 | 17.4 | 22.4 | 16.8 |
-| sf_cold | nom | 50.9 | 17.4 | 22.4 | 11.1 |
-| fs_hot | nom | 51.1 | 17.4 | 22.4 | 11.3 |
+| tt | nom | 50.3 | 15.7 | 24.0 | 10.6 |
+| ss_cold | high | 59.4 | 18.7 | 24.0 | 16.6 |
+| ff_hot | low | 44.4 | 13.0 | 24.0 | 7.4 |
+| fs_cold | nom | 56.6 | 15.7 | 24.0 | 16.9 |
+| sf_cold | nom | 50.6 | 15.7 | 24.0 | 10.9 |
+| fs_hot | nom | 50.3 | 15.7 | 24.0 | 10.6 |
 
-The full scale is 67.1 nA, set by fs_hot, the corner that needs the most input for the target rate at full scale (rate-sizer size neuron.tcl characterisation.tcl).
+The full scale is 65.4 nA, set by fs_hot, the corner that needs the most input for the target rate at full scale (rate-sizer size neuron.tcl characterisation.tcl).
