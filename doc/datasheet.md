@@ -26,7 +26,7 @@ Each figure below names the run that made it. The layout's hash is the first 12 
 
 | Run | Made by | Files |
 |---|---|---|
-| sign-off | signoff 1.6c, configuration neuron, layout 7700865c467e, verdict FAIL | build/signoff/neuron/report.json, build/signoff/neuron/spec/table.md and build/signoff/neuron/spec/values.csv |
+| sign-off | signoff 1.6c, configuration neuron, layout 7700865c467e, verdict OPEN | build/signoff/neuron/report.json, build/signoff/neuron/spec/table.md and build/signoff/neuron/spec/values.csv |
 | characterisation | rate-sizer characterise neuron.tcl | build/sizer/characterisation.tcl |
 | sizing | rate-sizer size neuron.tcl characterisation.tcl | build/sizer/sizes.tcl and build/sizer/size.txt |
 | prediction | rate-sizer predict sizes.tcl characterisation.tcl | build/sizer/predict.tcl |
@@ -51,7 +51,7 @@ Every row must hold at every corner. The figures are those of the sign-off run (
 | complete spikes after the supplies ramp from 0 V with MEM at 0 V and full-scale input (powerup) | at least 2 | 17 |  | fs_hot | 17 | 22 | met |
 | net current into MEM held at the nominal V_TH with zero input, positive toward VDD (leak_at_threshold) | at least 1 pA | 209.83 | pA | ff_hot | 209.83 | 706.84 | met |
 
-The run's verdict is FAIL. Its checks and the items of each that did not pass are these.
+The run's verdict is OPEN. Its checks and the items of each that did not pass are these.
 
 | Check | Status | Items not passing |
 |---|---|---|
@@ -60,7 +60,7 @@ The run's verdict is FAIL. Its checks and the items of each that did not pass ar
 | lvs | pass | none |
 | pex | pass | none |
 | lef | n/a | none |
-| spec | fail | energy, area, model_agreement, pending/mc_spread |
+| spec | open | energy, area, model_agreement |
 | rebuilt | n/a | none |
 | goals | n/a | none |
 | faults | pass | none |
@@ -69,10 +69,9 @@ Each item that is not met or not built stands below with its reason.
 
 | Check | Item | Status | Reason |
 |---|---|---|---|
-| spec | energy | fail | not built: no energy bench yet |
-| spec | area | fail | 3870 um2 against 400 um2: one row of leaf cells, 26.1 um high under a 9.9 um bus band, in which the converter (38.9 um wide) and the threshold chain (74.4 um wide) alone hold 2900 um2 |
+| spec | energy | fail | 2.15 pJ at fs_hot and 2.14 pJ at ff_hot against 2 pJ: each spike switches about 250 fF of the chain's own nodes and the 100 fF SPIKE load at 1.98 V; attempts and the levers left are in doc/reports/energy.md |
+| spec | area | fail | 3488 um2 against 400 um2, best 3388 um2: the device cells with their rings alone take 829 um2 at the sizes that the mismatch budget sets; three attempts in doc/reports/area.md |
 | spec | model_agreement | fail | not built: needs the Verilog-A model |
-| spec | pending/mc_spread | fail | nothing fails under the pending row neuron:spec:mc_spread: remove the row |
 | spec | dynamic_range | missed (stretch) | 20 dB (at least 40) at tt; 6 values from 20 to 20, 6 outside |
 
 ## Rate curve
