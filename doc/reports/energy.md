@@ -13,4 +13,6 @@ In attempt 1 the comparator's output C1 can fall only to about the tail node, ne
 
 In the extracted run of attempt 3 at fs_hot, one period of 1 µs splits into about 0.27 pJ of steady VDD current (135 nA, most of it stage 1's tail), 0.39 pJ of VDDA current (0.2 µA: the input itself, the two pfet copies and 20 nA of bias) and 1.37 pJ in the 4 ns around the spike. The spike's share matches the capacitance that it switches: 100 fF of SPIKE load and about 250 fF of the chain's own nodes, of which RSTN held 78 fF (31 fF of wiring, and the 29 fF gate of the release delay's long nfet, which attempt 4 removed), the SPIKE buffer's inner node 24 fF and SPIKE's own wiring 28 fF, at 1.98 V squared.
 
+A fifth try, with the stage-1 tail at one times the input, gave 2.13 pJ at ff_hot and 2.09 pJ at fs_hot (energy bench, signoff sim) and was not kept: the slower stage 1 overshoots V_TH further, so 1 MHz needs about 8% more input, whose copies on VDDA take back most of what the tail saved.
+
 The row stays open at 2.15 pJ. The levers that are left are SPIKE's bus, which runs from the threshold cell's left edge to its buffer (19 fF), RSTN's wiring across the reset units and the threshold cell (31 fF), and the pfet copy that feeds TQ, which could run at half the input current on VDDA (about 0.06 pJ).
