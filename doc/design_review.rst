@@ -16,7 +16,7 @@ The design review of the plan gave findings R1 to R10. They are kept here with t
    * - R1
      - critical
      - MEM headroom at the cold 1.62 V corners. An inverter as stage 1 trips below the integrator's second level, so the top device leaves saturation and the full-scale rate collapses.
-     - Stage 1 is a referenced nfet_01v8 comparator against the VTH pin. Its output node is followed by a small inverter, because a five-transistor stage with an nfet pair can only reach the rail on the side that rests high. fs_cold is a locked corner.
+     - Stage 1 is a referenced nfet_01v8 comparator against the VTH pin. Its output rests high, because a five-transistor stage with an nfet pair reaches the rail only on that side, and it drives a pfet against a sink of a few nanoamperes, which keeps the next stage out of through current while the output creeps down to about 1 V. fs_cold is a locked corner.
      - benches/study/headroom.sp at six corners (doc/reports/headroom.md), the rate bench at ss_cold, fs_cold and sf_cold in signoff, and the headroom table of the size command, which stops on a negative margin (tests/unit/size.test has a case 10 mV past each bound).
      - yes
    * - R2
