@@ -125,17 +125,8 @@ proc spikes::rate {found} {
     return [expr {$counted / $span}]
 }
 
-proc spikes::rate_figures {path} {
-    lassign [load $path] time mem spike vdd
-    set found [find $time $mem $spike $vdd]
-    set rate [rate $found]
-    puts "rate_fs_mhz = [format %.4f [expr {$rate / 1e6}]]"
-
-    # no spike reads as a zero rate, never as a voided run
-    if {[llength $found] == 0} {
-        puts stderr "spikes: no spike in $path, so t_ref, the crossing and the reset level are not printed"
-        return
-    }
+# the widest pulse, the lowest crossing and the lowest reset level of the spikes found in path
+proc spikes::worst {found path} {
     set widths {}
     set crossing {}
     set level {}
@@ -149,9 +140,25 @@ proc spikes::rate_figures {path} {
     if {[llength $widths] == 0} {
         error "no spike in $path ends inside the window"
     }
-    puts "t_ref_ns = [format %.3f [expr {[tcl::mathfunc::max {*}$widths] * 1e9}]]"
-    puts "v_th_cross_v = [format %.4f [tcl::mathfunc::min {*}$crossing]]"
-    puts "reset_level_v = [format %.4f [tcl::mathfunc::min {*}$level]]"
+    return [dict create t_ref [tcl::mathfunc::max {*}$widths] crossing [tcl::mathfunc::min {*}$crossing] \
+        reset [tcl::mathfunc::min {*}$level]]
+}
+
+proc spikes::rate_figures {path} {
+    lassign [load $path] time mem spike vdd
+    set found [find $time $mem $spike $vdd]
+    set rate [rate $found]
+    puts "rate_fs_mhz = [format %.4f [expr {$rate / 1e6}]]"
+
+    # no spike reads as a zero rate, never as a voided run
+    if {[llength $found] == 0} {
+        puts stderr "spikes: no spike in $path, so t_ref, the crossing and the reset level are not printed"
+        return
+    }
+    set worst [worst $found $path]
+    puts "t_ref_ns = [format %.3f [expr {[dict get $worst t_ref] * 1e9}]]"
+    puts "v_th_cross_v = [format %.4f [dict get $worst crossing]]"
+    puts "reset_level_v = [format %.4f [dict get $worst reset]]"
 }
 
 proc spikes::idle_figures {path leak_path} {

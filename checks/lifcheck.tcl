@@ -391,21 +391,7 @@ proc lifcheck::waveform_point {folder} {
     if {[llength $found] == 0} {
         error "no spike in [file join $folder rate.txt]"
     }
-    set widths {}
-    set crossing {}
-    set level {}
-    foreach entry $found {
-        if {[dict get $entry width] ne ""} {
-            lappend widths [dict get $entry width]
-        }
-        lappend crossing [dict get $entry before]
-        lappend level [dict get $entry after]
-    }
-    if {[llength $widths] == 0} {
-        error "no spike in [file join $folder rate.txt] ends inside the window"
-    }
-    return [dict create rate [spikes::rate $found] t_ref [tcl::mathfunc::max {*}$widths] \
-        crossing [tcl::mathfunc::min {*}$crossing] reset [tcl::mathfunc::min {*}$level]]
+    return [dict merge [dict create rate [spikes::rate $found]] [spikes::worst $found [file join $folder rate.txt]]]
 }
 
 # every reported rate point of a corner as {name current rate crossing reset t_ref}
