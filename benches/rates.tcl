@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] spikes.tcl]
 source [file join [file dirname [info script]] .. sizer lib predict.tcl]
 
 namespace eval rates {
+    variable benches [file dirname [file normalize [info script]]]
     variable periods 4
     variable parallel 2
     variable steps_per_period 2000
@@ -14,6 +15,10 @@ namespace eval rates {
     variable energy_rate 1e6
     variable energy_periods 6
     variable energy_spikes 3
+
+    # The corrected run must land within 3% of 1 MHz, counted over its own span of spikes.
+    # The converter's share of a spike's energy goes as the period, so 3% off the rate moves the figure by under 1%.
+    variable energy_rate_tolerance 0.03
 
     # currents below the linearity points, in % of full scale, and the distance from the line they may keep
     variable range_points {5 2 1 0.5 0.2}
@@ -61,10 +66,17 @@ proc rates::deviation {currents rates full_scale} {
 }
 
 proc rates::error_pct {simulated predicted} {
-    if {![string is double -strict $predicted] || $predicted <= 0} {
+    if {![spikes::finite $predicted] || $predicted <= 0} {
         error "predicted rate '$predicted' is not a positive number"
     }
     return [expr {100.0 * abs($simulated - $predicted) / $predicted}]
+}
+
+# predicted and simulated rate beside the error magnitude, so that a log shows the sign
+proc rates::accuracy_lines {simulated predicted} {
+    set error [error_pct $simulated $predicted]
+    return [format "predicted_mhz = %.5f\nsimulated_mhz = %.5f\npredict_err_pct = %.3f" \
+        [expr {$predicted / 1e6}] [expr {$simulated / 1e6}] $error]
 }
 
 proc rates::model {prediction corner} {
@@ -98,7 +110,7 @@ proc rates::low_window {model current} {
 
 # input current at which the prediction gives a rate, the inverse of predict::rate
 proc rates::current_for {model rate} {
-    if {![string is double -strict $rate] || $rate <= 0} {
+    if {![spikes::finite $rate] || $rate <= 0} {
         error "rate '$rate' is not a positive number"
     }
     set ramp [expr {1.0 / $rate - [dict get $model t_ref]}]
@@ -144,8 +156,8 @@ proc rates::deck {folder current stop args} {
     close $chan
 }
 
-# ngspice on each folder's run.sp, a few at once
-proc rates::simulate {folders} {
+# ngspice on each folder's run.sp, a few at once, each of which must write the named waveform
+proc rates::simulate {folders {waveform rate.txt}} {
     variable parallel
     variable running 0
     variable failures {}
@@ -153,7 +165,7 @@ proc rates::simulate {folders} {
     while {[llength $waiting] > 0 || $running > 0} {
         while {$running < $parallel && [llength $waiting] > 0} {
             set waiting [lassign $waiting folder]
-            start $folder
+            start $folder $waveform
         }
         vwait [namespace current]::running
     }
@@ -162,20 +174,20 @@ proc rates::simulate {folders} {
     }
 }
 
-proc rates::start {folder} {
+proc rates::start {folder waveform} {
     variable running
     set here [pwd]
     cd $folder
-    file delete rate.txt
+    file delete $waveform
     set pipe [open |[list ngspice -b run.sp 2>@1] r]
     cd $here
     set log [open [file join $folder run.log] w]
     fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list [namespace current]::collect $pipe $log $folder]
+    fileevent $pipe readable [list [namespace current]::collect $pipe $log $folder $waveform]
     incr running
 }
 
-proc rates::collect {pipe log folder} {
+proc rates::collect {pipe log folder waveform} {
     variable running
     variable failures
     puts -nonewline $log [read $pipe]
@@ -185,7 +197,7 @@ proc rates::collect {pipe log folder} {
     fconfigure $pipe -blocking 1
     set status [catch {close $pipe} message]
     close $log
-    set problem [check $folder]
+    set problem [check $folder $waveform]
     if {$status && $problem eq ""} {
         set problem "ngspice ended with an error ($message)"
     }
@@ -196,7 +208,7 @@ proc rates::collect {pipe log folder} {
 }
 
 # first error line of a run, or why its waveform is missing
-proc rates::check {folder} {
+proc rates::check {folder {waveform rate.txt}} {
     set chan [open [file join $folder run.log] r]
     set text [read $chan]
     close $chan
@@ -205,8 +217,8 @@ proc rates::check {folder} {
             return [string trim $line]
         }
     }
-    if {![file exists [file join $folder rate.txt]] || [file size [file join $folder rate.txt]] == 0} {
-        return "no waveform rate.txt"
+    if {![file exists [file join $folder $waveform]] || [file size [file join $folder $waveform]] == 0} {
+        return "no waveform $waveform"
     }
     return ""
 }
@@ -259,6 +271,29 @@ proc rates::run_points {model currents {window window}} {
     return $result
 }
 
+# the power-up deck with the full-scale current of the prediction
+proc rates::powerup_deck {folder full_scale} {
+    variable benches
+    set template [file join $benches powerup.sp]
+    if {![file readable $template]} {
+        error "no power-up deck $template"
+    }
+    set chan [open $template r]
+    set lines [split [string trimright [read $chan]] \n]
+    close $chan
+    if {![regexp -line {^IIN\s+iin\s+0\s+\{full_scale\}\s*$} [join $lines \n]]} {
+        error "$template does not drive IIN from {full_scale}"
+    }
+    file mkdir $folder
+    set chan [open [file join $folder run.sp] w]
+    puts $chan [lindex $lines 0]
+    puts $chan ".include $::env(SIGNOFF_HEADER)"
+    puts $chan ".include $::env(SIGNOFF_NETLIST)"
+    puts $chan ".param full_scale=[format %.6g $full_scale]"
+    puts $chan [join [lrange $lines 1 end] \n]
+    close $chan
+}
+
 # columns of a supply.txt as {time i_vdd i_vdda v_vdd v_vdda}
 proc rates::load_supplies {path} {
     if {![file readable $path]} {
@@ -280,9 +315,9 @@ proc rates::load_supplies {path} {
             error "$path line $line_number: expected 8 columns, found [llength $fields]"
         }
         foreach value $fields {
-            if {![string is double -strict $value]} {
+            if {![spikes::finite $value]} {
                 close $chan
-                error "$path line $line_number: '$value' is not a number"
+                error "$path line $line_number: '$value' is not a finite number"
             }
         }
         lassign $fields t i_vdd t2 i_vdda t3 v_vdd t4 v_vdda
@@ -371,6 +406,31 @@ proc rates::energy_point {folder current} {
     simulate [list $folder]
 }
 
+# the corrected energy run's counted rate, which must lie within the tolerance of the target
+proc rates::judge_energy_rate {rate} {
+    variable energy_rate
+    variable energy_rate_tolerance
+    if {![spikes::finite $rate]} {
+        error "the corrected run's rate '$rate' is not a number"
+    }
+    if {!(abs($rate - $energy_rate) <= $energy_rate_tolerance * $energy_rate)} {
+        error [format "the corrected run fires at %.4f MHz, outside %.4f MHz +/- %g%%, so its energy is not the energy at 1 MHz" \
+            [expr {$rate / 1e6}] [expr {$energy_rate / 1e6}] [expr {100.0 * $energy_rate_tolerance}]]
+    }
+    return $rate
+}
+
+# the mid-scale rate of one mismatch sample, where a dead sample has no rate at all
+proc rates::mid_scale_rate {rate} {
+    if {![spikes::finite $rate]} {
+        error "the mid-scale rate '$rate' is not a number"
+    }
+    if {$rate <= 0} {
+        error "no two complete spikes at mid scale, so this sample has no rate and the spread over samples is undefined"
+    }
+    return [format "rate_mid_mhz = %.5f" [expr {$rate / 1e6}]]
+}
+
 # least current from which every point up to full scale lies within the tolerance of the line, relative to the line there
 proc rates::least_current {line_currents line_rates currents rates tolerance} {
     lassign [line $line_currents $line_rates] offset slope
@@ -398,7 +458,7 @@ proc rates::range_db {full_scale least} {
 }
 
 proc rates::number {value what} {
-    if {![string is double -strict $value] || $value <= 0} {
+    if {![spikes::finite $value] || $value <= 0} {
         error "$what '$value' is not a positive number"
     }
     return $value
@@ -409,8 +469,8 @@ proc rates::main {{bench ""}} {
     variable energy_rate
     variable range_points
     variable range_tolerance
-    if {$bench ni {rate linearity accuracy energy mc range}} {
-        error "usage: tclsh benches/rates.tcl rate|linearity|accuracy|energy|mc|range"
+    if {$bench ni {rate linearity accuracy energy mc range powerup}} {
+        error "usage: tclsh benches/rates.tcl rate|linearity|accuracy|energy|mc|range|powerup"
     }
     foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)]} {
@@ -454,7 +514,7 @@ proc rates::main {{bench ""}} {
                 dict set predicted percent_$percent [number [dict get $point rate] "rate of the $percent% point"]
             }
             dict for {name rate} [run_points $model $currents] {
-                puts "predict_err_pct = [format %.3f [error_pct $rate [dict get $predicted $name]]]"
+                puts [accuracy_lines $rate [dict get $predicted $name]]
             }
         }
         energy {
@@ -470,13 +530,20 @@ proc rates::main {{bench ""}} {
             set corrected [file join $::env(SIGNOFF_DIR) corrected]
             energy_point $corrected $current
             lassign [energy_per_spike $corrected] energy rate
-            puts "energy_pj = [format %.4f [expr {$energy * 1e12}]]"
             puts "rate_mhz = [format %.4f [expr {$rate / 1e6}]]"
             puts "input_na = [format %.3f [expr {$current * 1e9}]]"
+            judge_energy_rate $rate
+            puts "energy_pj = [format %.4f [expr {$energy * 1e12}]]"
         }
         mc {
             set rates [run_points $model [dict create mid_scale [expr {0.5 * $full_scale}]]]
-            puts "rate_mid_mhz = [format %.5f [expr {[dict get $rates mid_scale] / 1e6}]]"
+            puts [mid_scale_rate [dict get $rates mid_scale]]
+        }
+        powerup {
+            set folder [file join $::env(SIGNOFF_DIR) powerup]
+            powerup_deck $folder $full_scale
+            simulate [list $folder] powerup.txt
+            spikes::powerup_figures [file join $folder powerup.txt]
         }
         range {
             set currents {}

@@ -7,6 +7,11 @@ namespace eval spikes {
     variable min_width 0.4e-9
 }
 
+# string is double takes nan and inf, which no figure or sample may be
+proc spikes::finite {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} finite] && $finite}]
+}
+
 # columns of a wrdata file as {time mem spike vdd} lists
 proc spikes::load {path} {
     if {![file readable $path]} {
@@ -27,9 +32,9 @@ proc spikes::load {path} {
             error "$path line $line_number: expected 6 columns, found [llength $fields]"
         }
         foreach value $fields {
-            if {![string is double -strict $value]} {
+            if {![finite $value]} {
                 close $chan
-                error "$path line $line_number: '$value' is not a number"
+                error "$path line $line_number: '$value' is not a finite number"
             }
         }
         lassign $fields t m t2 sp t3 v
@@ -170,7 +175,7 @@ proc spikes::idle_figures {path leak_path} {
     set chan [open $leak_path r]
     set fields [regexp -all -inline {\S+} [::read $chan]]
     close $chan
-    if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 1]]} {
+    if {[llength $fields] != 2 || ![finite [lindex $fields 1]]} {
         error "$leak_path: expected one leak value, found '$fields'"
     }
 
@@ -205,8 +210,7 @@ if {[info script] eq $::argv0} {
         switch -- [lindex $::argv 0] {
             rate {spikes::rate_figures [file join $folder rate.txt]}
             idle {spikes::idle_figures [file join $folder idle.txt] [file join $folder leak.txt]}
-            powerup {spikes::powerup_figures [file join $folder powerup.txt]}
-            default {error "usage: tclsh benches/spikes.tcl rate|idle|powerup"}
+            default {error "usage: tclsh benches/spikes.tcl rate|idle"}
         }
     } message]} {
         puts stderr "spikes: $message"

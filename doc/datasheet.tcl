@@ -588,7 +588,7 @@ proc datasheet::femto {value} {
 }
 
 # the datasheet's text from a sign-off run's folder, the sizer's folder and the run's configuration
-proc datasheet::build {report_folder sizer_folder config_path} {
+proc datasheet::build {report_folder sizer_folder config_path source} {
     variable ports
     variable cell
     variable layout
@@ -643,7 +643,7 @@ proc datasheet::build {report_folder sizer_folder config_path} {
         }
     }
 
-    set signoff_run "signoff [dict get $report version], configuration [dict get $report name], layout [dict get $report layout_hash]"
+    set signoff_run "signoff [dict get $report version], configuration [dict get $report name], $source"
     set made_by [dict get $sizer made_by]
     set spec_folder [file join $report_folder spec]
 
@@ -695,7 +695,7 @@ proc datasheet::build {report_folder sizer_folder config_path} {
 
     lappend out "## Runs"
     lappend out ""
-    lappend out "Each figure below names the run that made it. The layout's hash is the first 12 characters of the SHA-256 of $layout that the sign-off run recorded."
+    lappend out "Each figure below names the run that made it. A run is named by the signoff version and the commit of the sources that were built, which a fresh build of that commit reproduces. The GDS itself carries Magic's time of writing, so its hash changes from build to build."
     lappend out ""
     set run_rows [list [list sign-off "$signoff_run, verdict [dict get $report verdict]" [list_words [list $report_path $table_path $values_path]]]]
     set sizer_runs {}
@@ -818,6 +818,27 @@ proc datasheet::build {report_folder sizer_folder config_path} {
     return "[join $out \n]\n"
 }
 
+# the commit that was built, and whether tracked files other than the datasheet differ from it
+proc datasheet::source_name {output {folder .}} {
+    if {[catch {exec git -C $folder rev-parse --short=12 HEAD} commit]} {
+        error "no git commit names the sources in $folder, $commit"
+    }
+    if {[catch {exec git -C $folder status --porcelain --untracked-files=no} changes]} {
+        error "git status failed in $folder, $changes"
+    }
+    set changed {}
+    foreach line [split $changes \n] {
+        set path [string range $line 3 end]
+        if {$path ne "" && $path ne $output} {
+            lappend changed $path
+        }
+    }
+    if {[llength $changed] > 0} {
+        return "commit $commit with [llength $changed] changed files ([join $changed {, }])"
+    }
+    return "commit $commit"
+}
+
 # figures of a run on another layout than the one built here would be named wrongly
 proc datasheet::check_layout {report path} {
     variable layout
@@ -850,7 +871,7 @@ proc datasheet::main {args} {
     set report [report [file join $report_folder report.json]]
     check_layout $report $layout
     set config [file join signoff [dict get $report name].toml]
-    write $output [build $report_folder $sizer_folder $config]
+    write $output [build $report_folder $sizer_folder $config [source_name $output]]
     return $output
 }
 

@@ -22,10 +22,14 @@ proc loopcheck::judge_margins {results points} {
                 continue
             }
             set margin [dict get $values $point margin]
+            if {![spikes::finite $margin]} {
+                lappend failures "$corner $point: phase margin '$margin' is not a finite number"
+                continue
+            }
             if {$least eq {} || $margin < [lindex $least 2]} {
                 set least [list $corner $point $margin]
             }
-            if {$margin < $min_margin} {
+            if {!($margin >= $min_margin)} {
                 lappend failures "$corner $point: phase margin $margin degrees, under $min_margin"
             }
         }
@@ -43,10 +47,14 @@ proc loopcheck::judge_step {results} {
             continue
         }
         set overshoot [dict get $values {} overshoot_pct]
+        if {![spikes::finite $overshoot]} {
+            lappend failures "$corner: step overshoot '$overshoot' is not a finite number"
+            continue
+        }
         if {$worst eq {} || $overshoot > [lindex $worst 1]} {
             set worst [list $corner $overshoot]
         }
-        if {$overshoot > $max_overshoot} {
+        if {!($overshoot <= $max_overshoot)} {
             lappend failures "$corner: the step overshoots by $overshoot %, over $max_overshoot"
         }
     }
@@ -71,8 +79,12 @@ proc loopcheck::main {} {
     foreach line [concat $loop_failures $step_failures] {
         puts "loop: $line"
     }
-    puts "loop: least phase margin [format %.1f [lindex $least 2]] degrees at [lindex $least 0], [lindex $least 1]"
-    puts "loop: largest step overshoot [format %.2f [lindex $worst 1]] % at [lindex $worst 0]"
+    if {$least ne {}} {
+        puts "loop: least phase margin [format %.1f [lindex $least 2]] degrees at [lindex $least 0], [lindex $least 1]"
+    }
+    if {$worst ne {}} {
+        puts "loop: largest step overshoot [format %.2f [lindex $worst 1]] % at [lindex $worst 0]"
+    }
     return [expr {[llength $loop_failures] + [llength $step_failures] == 0}]
 }
 

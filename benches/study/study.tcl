@@ -2,6 +2,7 @@
 namespace eval study {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
+source [file join $study::root benches spikes.tcl]
 
 # corners of a locked limits file as a dict: name -> {process vdd temp}
 proc study::corners {path} {
@@ -110,8 +111,8 @@ proc study::figures {log status} {
         if {[regexp {^point current = (\S+)} $line -> point]} {
             dict set points $point {}
         } elseif {[regexp {^([a-z_]+) = (\S+)$} $line -> key value]} {
-            if {![string is double -strict $value]} {
-                error "$log: $key = $value is not a number"
+            if {![spikes::finite $value]} {
+                error "$log: $key = $value is not a finite number"
             }
             dict set points $point $key $value
         }

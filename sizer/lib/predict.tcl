@@ -1,5 +1,9 @@
 namespace eval predict {}
 
+proc predict::finite {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} finite] && $finite}]
+}
+
 # the prediction dict of a predict.tcl file, read in a safe interpreter
 proc predict::load {path} {
     if {![file readable $path]} {
@@ -25,7 +29,7 @@ proc predict::load {path} {
     }
     dict for {corner model} [dict get $prediction corners] {
         foreach key {c_mem delta_v t_ref leak} {
-            if {![dict exists $model $key] || ![string is double -strict [dict get $model $key]]} {
+            if {![dict exists $model $key] || ![finite [dict get $model $key]]} {
                 error "prediction file $path: corner $corner has no number for $key"
             }
         }

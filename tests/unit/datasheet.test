@@ -36,7 +36,7 @@ proc edit {path from to} {
 
 proc build_case {run sizer} {
     global config
-    datasheet::build $run $sizer $config
+    datasheet::build $run $sizer $config "commit 0123456789ab"
 }
 
 proc entries {pairs} {
@@ -101,7 +101,7 @@ test datasheet-case {the case's datasheet names its writer, its run and the wors
     lassign [copy_case] run sizer
     set text [build_case $run $sizer]
     list [string match "<!-- written by tclsh doc/datasheet.tcl from $run/report.json, *" [lindex [split $text \n] 0]] \
-        [string match "*signoff 1.6c, configuration neuron, layout 13ffe17e68cb*" $text] \
+        [string match "*signoff 1.6c, configuration neuron, commit 0123456789ab*" $text] \
         [string match "*| at least 1 MHz | 1.1809 | MHz | fs_hot | 1.1809 | 1.7565 | met |*" $text] \
         [string match "*| at most 400 um2 | 3869.9 | um2 | the bounding box of lif_neuron | 3869.9 | 3869.9 | missed |*" $text] \
         [string match "*(energy) | at most 2 pJ | none | pJ | none | none | none | not measured |*" $text] \
@@ -194,6 +194,50 @@ test datasheet-layout-changed {a layout other than the run's fails} -body {
     datasheet::check_layout [datasheet::report $cases/run/report.json] $path
 } -returnCodes error -match glob -result {*other.gds (*) is not the layout of the sign-off run (13ffe17e68cb)}
 
+# a scratch repository with one commit of a source and a datasheet
+proc scratch_repository {name} {
+    global scratch
+    set folder [file join $scratch $name]
+    file mkdir [file join $folder doc]
+    foreach path {source.tcl doc/datasheet.md} {
+        set chan [open [file join $folder $path] w]
+        puts $chan $path
+        close $chan
+    }
+    exec git -C $folder init -q
+    exec git -C $folder add source.tcl doc/datasheet.md
+    exec git -C $folder -c user.name=test -c user.email=test@localhost commit -q -m one
+    return $folder
+}
+
+test datasheet-source-clean {a clean tree is named by its commit} -body {
+    set folder [scratch_repository clean]
+    set commit [exec git -C $folder rev-parse --short=12 HEAD]
+    expr {[datasheet::source_name doc/datasheet.md $folder] eq "commit $commit"}
+} -result 1
+
+test datasheet-source-datasheet {a rewritten datasheet alone leaves the tree clean} -body {
+    set folder [scratch_repository rewritten]
+    set chan [open [file join $folder doc datasheet.md] a]
+    puts $chan "new figures"
+    close $chan
+    string match "commit *" [datasheet::source_name doc/datasheet.md $folder]
+} -result 1
+
+test datasheet-source-changed {a changed source is named beside the commit} -body {
+    set folder [scratch_repository changed]
+    set chan [open [file join $folder source.tcl] a]
+    puts $chan "edit"
+    close $chan
+    regexp {^commit [0-9a-f]{12} with 1 changed files \(source.tcl\)$} [datasheet::source_name doc/datasheet.md $folder]
+} -result 1
+
+test datasheet-source-none {a folder outside git fails} -body {
+    set folder [file join $scratch plain]
+    file mkdir $folder
+    datasheet::source_name doc/datasheet.md $folder
+} -returnCodes error -match glob -result {no git commit names the sources in *}
+
 test datasheet-toml-garbled {an unread configuration line fails} -body {
     set path [file join $scratch garbled.toml]
     set chan [open $path w]
@@ -238,7 +282,7 @@ test datasheet-simulated-garbled {a garbled waveform fails} -body {
     puts $chan "1e-6 1.8 1e-6 x 1e-6 1.8"
     close $chan
     datasheet::simulated $spec tt 50 3.3645e-08
-} -returnCodes error -match glob -result {*rate.txt line 1102: 'x' is not a number}
+} -returnCodes error -match glob -result {*rate.txt line 1102: 'x' is not a finite number}
 
 file delete -force $scratch
 cleanupTests

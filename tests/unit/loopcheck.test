@@ -43,6 +43,18 @@ test loop-margin-missing {a point without a margin fails} -body {
     lindex [loopcheck::judge_margins $values $points] 0
 } -result {{tt 32n: no phase margin was measured}}
 
+test loop-margin-nan-after {a nan margin after a real one fails} -body {
+    lindex [loopcheck::judge_margins [margins [concat [full ss_cold 50] [full ff_hot nan]]] $points] 0
+} -result {{ff_hot 4n: phase margin 'nan' is not a finite number}}
+
+test loop-margin-nan-first {a nan margin before a real one fails and leaves the least margin real} -body {
+    loopcheck::judge_margins [margins [concat [full ff_hot NaN] [full ss_cold 50]]] $points
+} -result {{{ff_hot 4n: phase margin 'NaN' is not a finite number}} {ss_cold 4n 50}}
+
+test loop-margin-inf {an infinite margin fails} -body {
+    lindex [loopcheck::judge_margins [margins [full tt inf]] $points] 0
+} -result {{tt 4n: phase margin 'inf' is not a finite number}}
+
 proc steps {values} {
     set result [dict create]
     foreach {corner overshoot} $values {
@@ -71,10 +83,26 @@ test loop-step-missing {a corner without a step figure fails} -body {
     lindex [loopcheck::judge_step [dict create tt {}]] 0
 } -result {{tt: no overshoot was measured}}
 
+test loop-step-nan {a nan overshoot after a real one fails} -body {
+    lindex [loopcheck::judge_step [steps {tt 1 ff_hot nan}]] 0
+} -result {{ff_hot: step overshoot 'nan' is not a finite number}}
+
+test loop-step-inf {an infinite overshoot fails} -body {
+    lindex [loopcheck::judge_step [steps {tt -inf}]] 0
+} -result {{tt: step overshoot '-inf' is not a finite number}}
+
+test study-nan {a log with a nan margin fails} -body {
+    study::figures [makeFile "point current = 4n\nmargin = 67\npoint current = 6n\nmargin = nan\n" nan.log] 0
+} -returnCodes error -match glob -result {*margin = nan is not a finite number}
+
+test study-inf {a log with an inf overshoot fails} -body {
+    study::figures [makeFile "overshoot_pct = inf\n" inf.log] 0
+} -returnCodes error -match glob -result {*overshoot_pct = inf is not a finite number}
+
 test study-garbled {a garbled figure in a log fails} -body {
     set log [makeFile "point current = 4n\nmargin = 6x7\n" garbled.log]
     study::figures $log 0
-} -returnCodes error -match glob -result {*is not a number}
+} -returnCodes error -match glob -result {*is not a finite number}
 
 test study-error-line {a log with an ngspice error fails} -body {
     set log [makeFile "Error: no such vector xdut.pd\nmargin = 67\n" error.log]

@@ -234,7 +234,7 @@ test rates-command-bench {the command fails on an unknown bench} -body {
     } text]
     removeDirectory command_point
     list $status $text
-} -result {1 {rates: usage: tclsh benches/rates.tcl rate|linearity|accuracy|energy|mc|range}}
+} -result {1 {rates: usage: tclsh benches/rates.tcl rate|linearity|accuracy|energy|mc|range|powerup}}
 
 test rates-command-energy-missing {the energy command fails on a missing prediction} -body {
     command tests/cases/no_such_prediction.tcl tt energy
@@ -247,6 +247,94 @@ test rates-command-range-garbled {the range command fails on a garbled predictio
 test rates-command-mc-corner {the mc command fails on a corner the prediction lacks} -body {
     command tests/cases/predict_small.tcl ss_hot mc
 } -result {1 {rates: the prediction has no corner ss_hot} {}}
+
+test rates-command-mc-missing {the mc command fails on a missing prediction} -body {
+    command tests/cases/no_such_prediction.tcl tt mc
+} -result {1 {rates: no prediction file tests/cases/no_such_prediction.tcl} {}}
+
+test rates-command-mc-garbled {the mc command fails on a garbled prediction} -body {
+    command tests/cases/predict_garbled.tcl tt mc
+} -result {1 {rates: prediction file tests/cases/predict_garbled.tcl: corner tt has no number for c_mem} {}}
+
+test rates-command-accuracy-point {the accuracy command fails on a prediction without its 50% point} -body {
+    command tests/cases/predict_no_point.tcl tt accuracy
+} -result {1 {rates: the prediction has no 50% point at corner tt} {}}
+
+test rates-command-accuracy-garbled {the accuracy command fails on a garbled rate of a point} -body {
+    command tests/cases/predict_garbled_point.tcl tt accuracy
+} -result {1 {rates: rate of the 50% point '6.47x9e+05' is not a positive number} {}}
+
+test rates-command-accuracy-nan {the accuracy command fails on a rate of nan} -body {
+    command tests/cases/predict_nan_point.tcl tt accuracy
+} -result {1 {rates: rate of the 100% point 'nan' is not a positive number} {}}
+
+test rates-command-powerup-missing {the powerup command fails on a missing prediction} -body {
+    command tests/cases/no_such_prediction.tcl tt powerup
+} -result {1 {rates: no prediction file tests/cases/no_such_prediction.tcl} {}}
+
+test rates-mc-dead {a sample with no rate at mid scale fails} -body {
+    rates::mid_scale_rate 0.0
+} -returnCodes error -result {no two complete spikes at mid scale, so this sample has no rate and the spread over samples is undefined}
+
+test rates-mc-nan {a mid-scale rate of nan fails} -body {
+    rates::mid_scale_rate nan
+} -returnCodes error -result {the mid-scale rate 'nan' is not a number}
+
+test rates-mc-live {a live sample prints its rate} -body {
+    rates::mid_scale_rate 612345.6
+} -result {rate_mid_mhz = 0.61235}
+
+test rates-energy-rate-over-inside {a corrected run at 1.0299 MHz is accepted} -body {
+    rates::judge_energy_rate 1.0299e6
+} -result 1.0299e6
+
+test rates-energy-rate-over-outside {a corrected run at 1.0301 MHz fails} -body {
+    rates::judge_energy_rate 1.0301e6
+} -returnCodes error -result {the corrected run fires at 1.0301 MHz, outside 1.0000 MHz +/- 3%, so its energy is not the energy at 1 MHz}
+
+test rates-energy-rate-under-inside {a corrected run at 0.9701 MHz is accepted} -body {
+    rates::judge_energy_rate 0.9701e6
+} -result 0.9701e6
+
+test rates-energy-rate-under-outside {a corrected run at 0.9699 MHz fails} -body {
+    rates::judge_energy_rate 0.9699e6
+} -returnCodes error -match glob -result {the corrected run fires at 0.9699 MHz, outside*}
+
+test rates-energy-rate-double {a corrected run at 2 MHz fails} -body {
+    rates::judge_energy_rate 2e6
+} -returnCodes error -match glob -result {the corrected run fires at 2.0000 MHz*}
+
+test rates-energy-rate-garbled {a garbled rate fails} -body {
+    rates::judge_energy_rate 1e6x
+} -returnCodes error -result {the corrected run's rate '1e6x' is not a number}
+
+test rates-accuracy-lines-under {a simulated rate under the prediction is shown beside the error} -body {
+    rates::accuracy_lines 0.9e6 1.0e6
+} -result "predicted_mhz = 1.00000\nsimulated_mhz = 0.90000\npredict_err_pct = 10.000"
+
+test rates-accuracy-lines-over {a simulated rate over the prediction is shown beside the error} -body {
+    rates::accuracy_lines 1.1e6 1.0e6
+} -result "predicted_mhz = 1.00000\nsimulated_mhz = 1.10000\npredict_err_pct = 10.000"
+
+test rates-powerup-deck {the power-up deck drives IIN from the prediction's full scale} -setup {
+    set folder [makeDirectory deck_powerup]
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) /corner/header.spice
+    set ::env(SIGNOFF_NETLIST) /corner/cells.spice
+} -body {
+    rates::powerup_deck $folder 65.37e-9
+    set chan [open [file join $folder run.sp] r]
+    set lines [split [read $chan] \n]
+    close $chan
+    list [lindex $lines 0] [lmap line {{.include /corner/header.spice} {.include /corner/cells.spice} {.param full_scale=6.537e-08}
+        {IIN iin 0 {full_scale}} {set num_threads=1} {tran 1n 20u uic}} {
+        expr {$line in $lines}
+    }]
+} -cleanup {
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    removeDirectory deck_powerup
+} -result {{lif_neuron start from 0 V with full-scale input} {1 1 1 1 1 1}}
 
 proc small_model {} {
     rates::model [predict::load tests/cases/predict_small.tcl] tt
@@ -383,7 +471,7 @@ test rates-supply-missing {a missing supply file fails} -body {
 
 test rates-supply-garbled {a supply file with a garbled number fails} -body {
     rates::load_supplies tests/cases/supply_garbled.txt
-} -returnCodes error -result {tests/cases/supply_garbled.txt line 3: '-1.6256976O97e-07' is not a number}
+} -returnCodes error -result {tests/cases/supply_garbled.txt line 3: '-1.6256976O97e-07' is not a finite number}
 
 test rates-supply-columns {a rate file read as supplies fails} -body {
     rates::load_supplies tests/cases/supply_columns.txt

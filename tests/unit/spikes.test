@@ -106,7 +106,11 @@ test spikes-worst-order-b {the same picks with the worst values last} -body {
 test spikes-garbled {a garbled number fails} -body {
     set path [makeFile "0 1.8 0 0 0 1.8\n1e-9 1.7x 1e-9 0 1e-9 1.8\n" g1.txt]
     spikes::load $path
-} -returnCodes error -match glob -result {*is not a number*}
+} -returnCodes error -match glob -result {*'1.7x' is not a finite number}
+
+test spikes-nan {a sample of nan fails} -body {
+    spikes::load [makeFile "0 1.8 0 0 0 1.8\n1e-9 nan 1e-9 0 1e-9 1.8\n" g3.txt]
+} -returnCodes error -match glob -result {*'nan' is not a finite number}
 
 test spikes-columns {a short line fails} -body {
     set path [makeFile "0 1.8 0 0 0 1.8\n1e-9 1.7 1e-9 0\n" g2.txt]
@@ -125,8 +129,8 @@ test spikes-no-spike {a window without a spike reads zero and prints no t_ref} -
     list $status [regexp {rate_fs_mhz = 0.0000} $text] [regexp {t_ref} $text]
 } -result {0 1 0}
 
-proc idle_output {leak} {
-    set path [waveform idle.txt 1.8 {}]
+proc idle_output {leak {periods {}}} {
+    set path [waveform idle.txt 1.8 $periods]
     makeFile "0 $leak\n" leak.txt
     return [exec env SIGNOFF_DIR=[file dirname $path] tclsh benches/spikes.tcl idle]
 }
@@ -139,26 +143,48 @@ test spikes-leak-down {a net current that pulls MEM down counts as a spike} -bod
     idle_output -1e-12
 } -result {idle_spikes = 1}
 
+test spikes-idle-fired {two spikes in the idle window count with a leak toward VDD} -body {
+    set p {1e-6 1.2 1.8 1.8 1e-9}
+    idle_output 1e-12 [list $p $p]
+} -result {idle_spikes = 2}
+
+test spikes-idle-fired-held {spikes in the window and a net pull-down at V_TH add up} -body {
+    set p {1e-6 1.2 1.8 1.8 1e-9}
+    idle_output -1e-12 [list $p $p $p]
+} -result {idle_spikes = 4}
+
+test spikes-idle-partial {an incomplete spike in the idle window still counts} -body {
+    idle_output 1e-12 {{1e-6 1.2 1.5 1.8 1e-9}}
+} -result {idle_spikes = 1}
+
 test spikes-leak-garbled {a garbled leak point fails} -body {
     catch {idle_output nan1} text
     string match {*expected one leak value*} $text
 } -result 1
 
 proc powerup_output {path} {
-    set folder [file dirname $path]
-    file copy -force $path [file join $folder powerup.txt]
-    set status [catch {exec env SIGNOFF_DIR=$folder tclsh benches/spikes.tcl powerup} text]
-    file delete [file join $folder powerup.txt]
-    return -code $status $text
+    spikes::powerup_figures $path
 }
 
-# supply ramp from 0 V over the first microsecond, then spikes
+# supply ramp from 0 V over the first microsecond with spikes near its top, then spikes
 proc ramped {name spikes_before spikes_after} {
     set lines {}
     set t 0.0
+    set starts {}
+    for {set k 0} {$k < $spikes_before} {incr k} {
+        lappend starts [expr {920 + 20 * $k}]
+    }
     for {set i 0} {$i <= 1000} {incr i} {
         set v [expr {1.8 * $i / 1000.0}]
         lappend lines [format "%.12g %g %.12g %g %.12g %g" $t $v $t 0.0 $t $v]
+
+        # a 0.6 ns pulse at the supply of the moment, above 90% of the final VDD
+        if {$i in $starts} {
+            foreach {dt level} [list 1e-12 $v 0.6e-9 $v 0.601e-9 0.0] {
+                set u [expr {$t + $dt}]
+                lappend lines [format "%.12g %g %.12g %g %.12g %g" $u $v $u $level $u $v]
+            }
+        }
         set t [expr {$t + 1e-9}]
     }
     set path [waveform ${name}_tail.txt 1.8 [lrepeat $spikes_after {1e-6 1.2 1.8 1.8 1e-9}]]
@@ -173,10 +199,23 @@ proc ramped {name spikes_before spikes_after} {
 
 test spikes-powerup {complete spikes after the ramp are counted} -body {
     powerup_output [ramped p1 0 3]
-} -result {powerup_spikes = 3}
+} -output "powerup_spikes = 3\n"
 
 test spikes-powerup-none {no spike after the ramp reads zero} -body {
     powerup_output [ramped p2 0 0]
-} -result {powerup_spikes = 0}
+} -output "powerup_spikes = 0\n"
+
+test spikes-powerup-ramp {spikes while the supplies ramp are not counted} -body {
+    powerup_output [ramped p3 2 3]
+} -output "powerup_spikes = 3\n"
+
+test spikes-powerup-ramp-only {spikes only while the supplies ramp read zero} -body {
+    powerup_output [ramped p4 2 0]
+} -output "powerup_spikes = 0\n"
+
+test spikes-powerup-ramp-seen {the ramp's spikes are spikes to the counter, so only the settling filter drops them} -body {
+    lassign [spikes::load [ramped p5 2 0]] time mem spike vdd
+    llength [spikes::find $time $mem $spike $vdd]
+} -result 2
 
 cleanupTests

@@ -33,9 +33,8 @@ post = "tclsh benches/spikes.tcl idle"
 
 [[bench]]
 name = "powerup"
-deck = "benches/powerup.sp"
+command = "tclsh benches/rates.tcl powerup"
 cell = "lif_neuron"
-post = "tclsh benches/spikes.tcl powerup"
 
 [[spec]]
 name = "powerup"
