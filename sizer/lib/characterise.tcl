@@ -7,18 +7,6 @@ namespace eval characterise {
     # k/q in V/K
     variable boltzmann 8.617333262e-5
 
-    # sweeps, 6 points a decade from 1 nA to 100 nA
-    variable sweep {}
-    for {set i 0} {$i <= 12} {incr i} {
-        lappend sweep [format %.4g [expr {1e-9 * 10 ** ($i / 6.0)}]]
-    }
-
-    # integrator currents of the rate points, 3 nA to 80 nA, a fifth above the full scale that size picks
-    variable rate_currents {}
-    for {set i 0} {$i <= 6} {incr i} {
-        lappend rate_currents [expr {3e-9 * (80.0 / 3.0) ** ($i / 6.0)}]
-    }
-
     # the window holds this many estimated periods, each from 50 fF and 1.2 V, which is longer than any
     # corner's own, and the first of them starts from MEM at VDD
     variable estimate_c 50e-15
@@ -195,7 +183,6 @@ proc characterise::Store {corner key value} {
 }
 
 proc characterise::EtaJob {context corner} {
-    variable sweep
     set folder [file join [dict get $context folder] $corner eta]
     set cells [dict get $context cells]
     set stacks {}
@@ -213,14 +200,14 @@ proc characterise::EtaJob {context corner} {
         lappend tops v(top$n)
     }
     set text [Deck eta.sp [dict create header [Header [dict get $context corners $corner]] cells $cells \
-        stacks [join $stacks \n] currents $sweep alters [join $alters \n] tops [join $tops]]]
+        stacks [join $stacks \n] currents [dict get $context sweep] alters [join $alters \n] tops [join $tops]]]
     return [Spice $corner eta $folder $text [list characterise::EtaDone $context $corner]]
 }
 
 proc characterise::EtaDone {context corner folder} {
-    variable sweep
     set log [file join $folder run.log]
     set points [Figures $log]
+    set sweep [dict get $context sweep]
     if {[dict size $points] != [llength $sweep]} {
         error "$log: [dict size $points] sweep points, [llength $sweep] expected"
     }
@@ -251,16 +238,22 @@ proc characterise::EtaDone {context corner folder} {
         error "M = $height is taller than the swept stacks"
     }
     set gates {}
-    foreach current $::characterise::rate_currents {
-        lappend gates [Interpolate $currents [dict get $stack $height volts] $current] $current
+    foreach current [dict get $context rate] {
+        lappend gates [Interpolate $currents [dict get $stack $height volts] $current $height] $current
     }
     variable pending
     dict set pending $corner $gates
     return {}
 }
 
-# V at current I from a sweep, linear in ln I
-proc characterise::Interpolate {currents volts current} {
+# V at current I from the sweep of an n-high stack, linear in ln I
+proc characterise::Interpolate {currents volts current height} {
+    set first [lindex $currents 0]
+    set last [lindex $currents end]
+    if {$current < $first * (1 - 1e-9) || $current > $last * (1 + 1e-9)} {
+        error [format "the rate point at %.2f nA lies outside the sweep of the %d-high stack, %.2f nA to %.2f nA" \
+            [expr {$current * 1e9}] $height [expr {$first * 1e9}] [expr {$last * 1e9}]]
+    }
     set target [expr {log($current)}]
     for {set i 1} {$i < [llength $currents]} {incr i} {
         set a [expr {log([lindex $currents [expr {$i - 1}]])}]
@@ -338,7 +331,6 @@ proc characterise::RateDone {corner index pd folder} {
 }
 
 proc characterise::ConverterJob {context corner} {
-    variable sweep
     set sizes [dict get $context sizes]
     set folder [file join [dict get $context folder] $corner converter]
     set stack {}
@@ -350,15 +342,15 @@ proc characterise::ConverterJob {context corner} {
         set above $below
     }
     set text [Deck converter.sp [dict create header [Header [dict get $context corners $corner]] \
-        cells [dict get $context cells] stack [join $stack \n] currents $sweep \
+        cells [dict get $context cells] stack [join $stack \n] currents [dict get $context sweep] \
         track_w [dict get $sizes stage1.track.w] track_l [dict get $sizes stage1.track.l]]]
-    return [Spice $corner converter $folder $text [list characterise::ConverterDone $corner]]
+    return [Spice $corner converter $folder $text [list characterise::ConverterDone $context $corner]]
 }
 
-proc characterise::ConverterDone {corner folder} {
-    variable sweep
+proc characterise::ConverterDone {context corner folder} {
     set log [file join $folder run.log]
     set points [Figures $log]
+    set sweep [dict get $context sweep]
     if {[dict size $points] != [llength $sweep]} {
         error "$log: [dict size $points] sweep points, [llength $sweep] expected"
     }
@@ -559,8 +551,9 @@ proc characterise::execute {jobs jobs_limit} {
     }
 }
 
-# characterisation of the sizes (a dict or a sizes file) at the corners, into folder/characterisation.tcl
-proc characterise::run {sizes corners folder jobs {header "written by rate-sizer characterise"}} {
+# characterisation of the sizes (a dict or a sizes file) at the corners over the currents of sweeps (a dict
+# from characterise::sweeps), into folder/characterisation.tcl
+proc characterise::run {sizes corners sweeps folder jobs {header "written by rate-sizer characterise"}} {
     variable results
     variable runs
     variable boltzmann
@@ -579,7 +572,8 @@ proc characterise::run {sizes corners folder jobs {header "written by rate-sizer
 
     set results [dict create]
     set runs {}
-    set context [dict create sizes $sizes corners $corners folder $work cells $cells]
+    set context [dict create sizes $sizes corners $corners folder $work cells $cells \
+        sweep [dict get $sweeps sweep] rate [dict get $sweeps rate]]
 
     # the eta sweeps lead, because each corner's rate transients wait for its own sweep
     set first {}

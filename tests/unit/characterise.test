@@ -1,13 +1,17 @@
 package require tcltest
 namespace import ::tcltest::*
-source sizer/lib/sizes.tcl
-source sizer/lib/netlist.tcl
-source sizer/lib/characterise.tcl
+foreach library {sizes corners target netlist characterisation characterise} {
+    source sizer/lib/$library.tcl
+}
 
 set cases [file join [pwd] tests cases characterise]
 set first_cut [file join [pwd] tests cases first_cut.tcl]
 set work [makeDirectory characterise_work]
 set output [file join $work characterisation.tcl]
+set sweeps [characterise::sweeps [target::read sizer/targets/neuron.tcl]]
+
+# the 13-point sweep from 1 nA to 100 nA that the case logs hold
+set case_context [dict create sweep [characterise::grid 1e-9 1e-7]]
 
 proc loaded {path} {
     set reader [interp create -safe]
@@ -46,7 +50,7 @@ proc case_folder {case name file} {
 }
 
 test characterise-run-tt {every job at tt runs and the file is written} -body {
-    characterise::run $first_cut {tt {tt 1.8 27}} $work 8 "written by rate-sizer characterise test"
+    characterise::run $first_cut {tt {tt 1.8 27}} $sweeps $work 3 "written by rate-sizer characterise test"
     file exists $output
 } -match glob -output {characterise: 11 ngspice runs, 2 other runs, *} -result 1
 
@@ -103,17 +107,29 @@ test characterise-no-figure {a run that prints no figure fails} -body {
 
 test characterise-truncated {a sweep cut short fails} -body {
     set folder [case_folder eta_truncated.out truncated run.log]
-    characterise::EtaDone {} tt $folder
+    characterise::EtaDone $case_context tt $folder
 } -returnCodes error -match glob -result {*7 sweep points, 13 expected}
 
 test characterise-garbled {a garbled value in a sweep fails} -body {
     set folder [case_folder eta_garbled.out garbled run.log]
-    characterise::EtaDone {} tt $folder
+    characterise::EtaDone $case_context tt $folder
 } -returnCodes error -match glob -result {*unparsed line 'v(top3) = nan'}
 
 test characterise-missing-log {a missing log fails} -body {
-    characterise::EtaDone {} tt [file join $work nowhere]
+    characterise::EtaDone $case_context tt [file join $work nowhere]
 } -returnCodes error -match glob -result {no file *run.log}
+
+test characterise-gate-inside {a rate point at the sweep's top end takes the top voltage} -body {
+    characterise::Interpolate {1e-09 1e-08 1e-07} {0.6 0.8 1.0} 1e-07 3
+} -result 1.00000
+
+test characterise-gate-outside {a rate point just past the sweep fails, never extrapolated} -body {
+    characterise::Interpolate {1e-09 1e-08 1e-07} {0.6 0.8 1.0} 1.01e-07 3
+} -returnCodes error -result {the rate point at 101.00 nA lies outside the sweep of the 3-high stack, 1.00 nA to 100.00 nA}
+
+test characterise-gate-below {a rate point just under the sweep fails} -body {
+    characterise::Interpolate {1e-09 1e-08 1e-07} {0.6 0.8 1.0} 0.99e-09 3
+} -returnCodes error -match glob -result {the rate point at 0.99 nA lies outside*}
 
 test characterise-no-mim {an extracted integrator without its MIM fails} -body {
     set folder [case_folder extract_no_mim.spice no_mim sizer_lif_integrator.spice]
@@ -133,7 +149,7 @@ test characterise-header-rescap {a high corner exchanges the resistor and capaci
 test characterise-failed-fit {a fit past its bound fails and leaves no characterisation} -body {
     set saved $fit::eta_bound_mv
     set fit::eta_bound_mv 0.001
-    set status [catch {characterise::run $first_cut {tt {tt 1.8 27}} $work 8} message]
+    set status [catch {characterise::run $first_cut {tt {tt 1.8 27}} $sweeps $work 3} message]
     set fit::eta_bound_mv $saved
     list $status [string match {corner tt, job eta: eta fit: residual*} $message] [file exists $output]
 } -result {1 1 0}
