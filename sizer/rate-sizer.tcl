@@ -56,7 +56,13 @@ proc main {argv} {
             lassign $files target_file characterisation_file
             set target [target::read $target_file]
             set characterisation [characterise::load $characterisation_file]
-            set result [size::run $target $characterisation]
+            if {[catch {size::run $target $characterisation} result stop]} {
+                set code [dict get $stop -errorcode]
+                if {[lrange $code 0 1] eq {RATESIZER REPORT}} {
+                    puts [join [lindex $code 2] \n]
+                }
+                return -options $stop $result
+            }
             set folder [dict get $options -o]
             sizes::write [file join $folder sizes.tcl] [dict get $result sizes] [header size $files] \
                 [dict create full_scale [format %.4g [dict get $result full_scale]]]
@@ -85,7 +91,7 @@ proc main {argv} {
             dict for {name corner} [dict get $characterisation corners] {
                 set wiring [size::wiring [dict get $characterisation caps] [dict get $s reset.fingers]]
                 set provisional_wiring [size::wiring [dict get $characterisation caps] [dict get $provisional reset.fingers]]
-                dict set models $name [size::model $corner $wiring [dict get $s mim.w] [dict get $s mim.l] \
+                dict set models $name [size::model $name $corner $wiring [dict get $s mim.w] [dict get $s mim.l] \
                     $provisional $provisional_wiring]
             }
             set path [file join [dict get $options -o] predict.tcl]

@@ -31,15 +31,35 @@ proc size::interpolate {xs ys x} {
     }
 }
 
-# top voltage of an n-high stack at a current, and the current at a top voltage, both in ln I
-proc size::stack_voltage {stack current} {
-    set logs [lmap i [dict get $stack currents] {expr {log($i)}}]
-    return [interpolate $logs [dict get $stack volts] [expr {log($current)}]]
+# a characterised figure at a current, linear in ln I, failing with what names the figure and its corner
+# where the current lies outside the sweep
+proc size::lookup {what currents values current} {
+    set first [lindex $currents 0]
+    set last [lindex $currents end]
+    if {$current < $first * (1 - 1e-9) || $current > $last * (1 + 1e-9)} {
+        error [format "%s is wanted at %.1f nA, outside its characterised %.1f nA to %.1f nA" \
+            $what [expr {$current * 1e9}] [expr {$first * 1e9}] [expr {$last * 1e9}]]
+    }
+    set logs [lmap i $currents {expr {log($i)}}]
+    return [interpolate $logs $values [expr {log($current)}]]
 }
 
-proc size::stack_current {stack volts} {
-    set logs [lmap i [dict get $stack currents] {expr {log($i)}}]
-    return [expr {exp([interpolate [dict get $stack volts] $logs $volts])}]
+# top voltage of an n-high stack at a current, and the current at a top voltage
+proc size::stack_voltage {stack current what} {
+    return [lookup $what [dict get $stack currents] [dict get $stack volts] $current]
+}
+
+proc size::stack_current {stack volts what} {
+    set currents [dict get $stack currents]
+    set levels [dict get $stack volts]
+    set low [tcl::mathfunc::min {*}$levels]
+    set high [tcl::mathfunc::max {*}$levels]
+    if {$volts < $low - 1e-9 || $volts > $high + 1e-9} {
+        error [format "%s at %.4f V lies outside its characterised %.4f V to %.4f V (%.1f nA to %.1f nA)" \
+            $what $volts $low $high [expr {[lindex $currents 0] * 1e9}] [expr {[lindex $currents end] * 1e9}]]
+    }
+    set logs [lmap i $currents {expr {log($i)}}]
+    return [expr {exp([interpolate $levels $logs $volts])}]
 }
 
 # the height n whose own eta meets round(1 / (K2 * eta_n * VT)) = n, with its residual
@@ -107,12 +127,13 @@ proc size::mim_side {capacitance cap} {
 
 # MEM's capacitance apart from the MIM and the wiring at one corner, from the rates of the extracted leaves,
 # which carry the provisional MIM and the wiring of the provisional reset units
-proc size::device_capacitance {corner sizes wiring} {
-    set stack [dict get $corner stack [dict get $sizes M]]
+proc size::device_capacitance {name corner sizes wiring} {
+    set height [dict get $sizes M]
+    set stack [dict get $corner stack $height]
     set leak [dict get $corner leak]
     set values {}
     foreach point [dict get $corner rates] {
-        set current [stack_current $stack [dict get $point v]]
+        set current [stack_current $stack [dict get $point v] "the integrator's gate of a rate point at $name, on the $height-high stack,"]
         set dv [expr {[dict get $point reset] - [dict get $point crossing]}]
         set period [expr {1.0 / [dict get $point rate] - [dict get $point t_ref]}]
         if {$current <= $leak || $dv <= 0 || $period <= 0} continue
@@ -132,8 +153,8 @@ proc size::mean_point {corner key} {
 }
 
 # rate model of one corner: MEM's capacitance, swing, dead time and leak
-proc size::model {corner wiring mim_w mim_l provisional provisional_wiring} {
-    set device [device_capacitance $corner $provisional $provisional_wiring]
+proc size::model {name corner wiring mim_w mim_l provisional provisional_wiring} {
+    set device [device_capacitance $name $corner $provisional $provisional_wiring]
     set c_mem [expr {$device + $wiring + [mim_capacitance $mim_w $mim_l [dict get $corner cap]]}]
     set delta_v [expr {[mean_point $corner reset] - [mean_point $corner crossing]}]
     return [dict create c_mem $c_mem delta_v $delta_v t_ref [mean_point $corner t_ref] \
@@ -219,27 +240,32 @@ proc size::headroom {corners sizes full_scale low_fraction} {
     set m [dict get $sizes M]
     dict for {name corner} $corners {
         set vdd [dict get $corner vdd]
-        set pd [stack_voltage [dict get $corner stack $n] $full_scale]
-        lappend rows [dict create corner $name row PD value $pd margin [expr {$vdd - $pd - $headroom_pd}]]
+        set pd [stack_voltage [dict get $corner stack $n] $full_scale "PD at $name, the top of the $n-high stack,"]
+        lappend rows [dict create corner $name row PD value $pd margin [expr {$vdd - $pd - $headroom_pd}] \
+            current $full_scale rule [format "VDDA - V(PD) >= %.2f V" $headroom_pd]]
         if {$m > 1} {
-            set level [stack_voltage [dict get $corner stack [expr {$m - 1}]] $full_scale]
+            set level [stack_voltage [dict get $corner stack [expr {$m - 1}]] $full_scale \
+                "MEM's headroom at $name, level [expr {$m - 1}] of the integrator,"]
         } else {
             set level 0.0
         }
-        lappend rows [dict create corner $name row MEM value $level margin [expr {$vth_pin - $level - $headroom_mem}]]
+        lappend rows [dict create corner $name row MEM value $level margin [expr {$vth_pin - $level - $headroom_mem}] \
+            current $full_scale rule [format "V_TH >= V(level %d) + %.2f V" [expr {$m - 1}] $headroom_mem]]
         set converter [dict get $corner converter]
         set least {}
         foreach current [list [expr {$low_fraction * $full_scale}] $full_scale] {
-            set logs [lmap i [dict get $converter currents] {expr {log($i)}}]
-            set cg [interpolate $logs [dict get $converter cg] [expr {log($current)}]]
-            set tail [interpolate $logs [dict get $converter tail] [expr {log($current)}]]
+            set cg [lookup "the cascode gate at $name" [dict get $converter currents] [dict get $converter cg] $current]
+            set tail [lookup "the OTA's tail at $name" [dict get $converter currents] [dict get $converter tail] $current]
             set margin [expr {min($tail - $headroom_cg - $cg, $cg - $headroom_cg)}]
             if {$least eq {} || $margin < [lindex $least 1]} {
-                set least [list $cg $margin]
+                set least [list $cg $margin $current]
             }
         }
-        lappend rows [dict create corner $name row CG value [lindex $least 0] margin [lindex $least 1]]
-        lappend rows [dict create corner $name row IIN value $vref_pin margin [expr {$vref_pin - $synapse_vds}]]
+        lassign $least cg margin current
+        lappend rows [dict create corner $name row CG value $cg margin $margin current $current \
+            rule [format "V(CG) %.2f V inside the OTA's output range" $headroom_cg]]
+        lappend rows [dict create corner $name row IIN value $vref_pin margin [expr {$vref_pin - $synapse_vds}] \
+            current $full_scale rule [format "V_DS of the synapse legs >= %.2f V" $synapse_vds]]
     }
     return $rows
 }
@@ -283,13 +309,13 @@ proc size::run {target characterisation} {
     set provisional_wiring [wiring $caps $fingers]
     for {set pass 0} {$pass < 4} {incr pass} {
         set wiring [wiring $caps $fingers]
-        set rest [expr {[device_capacitance [dict get $corners tt] $provisional $provisional_wiring] + $wiring}]
+        set rest [expr {[device_capacitance tt [dict get $corners tt] $provisional $provisional_wiring] + $wiring}]
         set side [mim_side [expr {[dict get $goal cmem_floor] - $rest}] nom]
         dict set sizes mim.w $side
         dict set sizes mim.l $side
         set models {}
         dict for {name corner} $corners {
-            dict set models $name [model $corner $wiring $side $side $provisional $provisional_wiring]
+            dict set models $name [model $name $corner $wiring $side $side $provisional $provisional_wiring]
         }
         lassign [reset $corners $models $sizes] next rows
         if {$next == $fingers} break
@@ -314,15 +340,31 @@ proc size::run {target characterisation} {
             [expr {[dict get $row narrow] * 1e9}] $size::min_width [dict get $row left]]
     }
 
-    # headroom, stopping on a negative margin
-    set table [headroom $corners $sizes $current [lindex [dict get $goal range] 0]]
+    # headroom, stopping on a negative margin with the table in the error's code
+    set need [format "target rate_fs %s needs %.1f nA at full scale (set by %s)" [dict get $goal rate_fs] \
+        [expr {$current * 1e9}] $slowest]
+    if {[catch {headroom $corners $sizes $current [lindex [dict get $goal range] 0]} table]} {
+        return -code error -errorcode [list RATESIZER REPORT $report] "$need, but $table"
+    }
     foreach row $table {
         lappend report [format "headroom %-8s %-3s %.3f V, margin %+.3f V" [dict get $row corner] [dict get $row row] \
             [dict get $row value] [dict get $row margin]]
     }
     set least [least $table]
     if {[dict get $least margin] < 0} {
-        error "headroom of [dict get $least row] at [dict get $least corner] is negative: [format %.3f [dict get $least margin]] V"
+        set message [format "%s, which the design cannot reach: at %.1f nA the headroom row %s at %s has a margin of %.3f V (%.3f V, where %s is needed)" \
+            $need [expr {[dict get $least current] * 1e9}] [dict get $least row] [dict get $least corner] \
+            [dict get $least margin] [dict get $least value] [dict get $least rule]]
+        set others {}
+        foreach row $table {
+            if {[dict get $row margin] < 0 && $row ne $least} {
+                lappend others [format "%s at %s %.3f V" [dict get $row row] [dict get $row corner] [dict get $row margin]]
+            }
+        }
+        if {[llength $others]} {
+            append message ", also negative: [join $others {, }]"
+        }
+        return -code error -errorcode [list RATESIZER REPORT $report] $message
     }
     return [dict create sizes $sizes report $report full_scale $current slowest $slowest models $models]
 }

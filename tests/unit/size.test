@@ -128,6 +128,22 @@ test size-interpolate-outside {interpolation outside the sweep fails} -body {
     size::interpolate {1 2 3} {1 2 3} 3.5
 } -returnCodes error -match glob -result {*lies outside*}
 
+test size-lookup-inside {a figure at the sweep's top current is the top value} -body {
+    size::lookup "PD at tt" {1e-09 1e-08 1e-07} {0.6 0.8 1.0} 1e-07
+} -result 1.0
+
+test size-lookup-above {a figure just over the sweep is named in nA, never in ln I} -body {
+    size::lookup "PD at tt" {1e-09 1e-08 1e-07} {0.6 0.8 1.0} 1.005e-07
+} -returnCodes error -result {PD at tt is wanted at 100.5 nA, outside its characterised 1.0 nA to 100.0 nA}
+
+test size-lookup-below {a figure just under the sweep is named} -body {
+    size::lookup "the cascode gate at ss_cold" {1e-09 1e-08 1e-07} {0.6 0.8 1.0} 0.995e-09
+} -returnCodes error -result {the cascode gate at ss_cold is wanted at 1.0 nA, outside its characterised 1.0 nA to 100.0 nA}
+
+test size-stack-current-outside {a gate voltage over the stack's sweep is named with its range in V and nA} -body {
+    size::stack_current {currents {1e-09 1e-08 1e-07} volts {0.6 0.8 1.0}} 1.02 "a rate point at tt"
+} -returnCodes error -result {a rate point at tt at 1.0200 V lies outside its characterised 0.6000 V to 1.0000 V (1.0 nA to 100.0 nA)}
+
 test predict-hand {one predicted rate against C_mem * dV / I + T_ref by hand} -body {
     # 50 fF x 0.8 V / 50 nA = 800 ns, plus 2 ns: 1.2469 MHz
     format %.4f [expr {[predict::rate [model 50e-15 0.8 2e-9 0] 50e-9] / 1e6}]
@@ -167,5 +183,34 @@ test size-fitted-garbled {a garbled fitted eta stops size} -body {
     dict set broken corners tt eta 3 eta -1.5
     size::run [target::read sizer/targets/neuron.tcl] $broken
 } -returnCodes error -result {eta and K2 must be positive}
+
+# the 2 MHz target characterised by its own sweeps, and against the 1.2 MHz characterisation
+set fast_target [target::read tests/cases/targets/rate_2mhz.tcl]
+set fast [characterise::load tests/cases/sizer/rate_2mhz/characterisation.tcl]
+
+test size-2mhz-headroom {the 2 MHz target stops on PD at fs_cold, naming the target, the current, the row and the margin} -body {
+    size::run $fast_target $fast
+} -returnCodes error -result {target rate_fs 2.0e6 needs 110.0 nA at full scale (set by fs_hot), which the design cannot reach: at 110.0 nA the headroom row PD at fs_cold has a margin of -0.035 V (1.505 V, where VDDA - V(PD) >= 0.15 V is needed), also negative: PD at ss_cold -0.005 V}
+
+test size-2mhz-table {the stop carries the whole headroom table} -body {
+    catch {size::run $fast_target $fast} message options
+    set report [lindex [dict get $options -errorcode] 2]
+    list [lrange [dict get $options -errorcode] 0 1] [llength [lsearch -all $report headroom*]] \
+        [lsearch -inline $report {headroom fs_cold  PD*}]
+} -result {{RATESIZER REPORT} 24 {headroom fs_cold  PD  1.505 V, margin -0.035 V}}
+
+test size-2mhz-old-sweep {the 2 MHz target against the 1 nA to 100 nA characterisation names what lies outside, in nA} -body {
+    size::run $fast_target $fitted
+} -returnCodes error -result {target rate_fs 2.0e6 needs 112.1 nA at full scale (set by fs_hot), but PD at tt, the top of the 3-high stack, is wanted at 112.1 nA, outside its characterised 1.0 nA to 100.0 nA}
+
+test size-2mhz-command {size on the 2 MHz target prints the headroom table, writes no sizes and stops} -body {
+    set folder [makeDirectory size_2mhz]
+    set status [catch {exec tclsh sizer/rate-sizer.tcl size tests/cases/targets/rate_2mhz.tcl \
+        tests/cases/sizer/rate_2mhz/characterisation.tcl -o $folder 2>@1} output]
+    set lines [split $output \n]
+    list $status [file exists [file join $folder sizes.tcl]] [lsearch -inline $lines {headroom fs_cold  PD*}] \
+        [string match {rate-sizer: target rate_fs 2.0e6 needs 110.0 nA*PD at fs_cold has a margin of -0.035 V*} \
+        [lsearch -inline $lines rate-sizer:*]]
+} -result {1 0 {headroom fs_cold  PD  1.505 V, margin -0.035 V} 1}
 
 cleanupTests
