@@ -86,15 +86,19 @@ proc characterise::sweeps {target} {
         error [format "target range %s needs rate points down to %.2f nA (half of %s of the %.1f nA full-scale estimate), under the least current of %.1f nA that the rate transients characterise" \
             [dict get $goal range] [expr {$low * 1e9}] $fraction [expr {$estimate * 1e9}] [expr {$least_current * 1e9}]]
     }
-    set sweep [grid $low $high]
-    set top [lindex $sweep end]
     set width [expr {[dict get $choices unit.w] * [dict get $choices unit.fingers]}]
     set length [dict get $choices unit.l]
     set limit [expr {$weak_inversion * $width / $length}]
-    if {$top > $limit * (1 + 1e-9)} {
+    if {$high > $limit * (1 + 1e-9)} {
         error [format "target rate_fs %s with cmem_floor %s needs about %.1f nA at full scale, and the stack sweep must reach %.1f nA, past %.1f nA, the most that a %g/%g um stack unit carries in weak inversion" \
-            [dict get $goal rate_fs] [dict get $goal cmem_floor] [expr {$estimate * 1e9}] [expr {$top * 1e9}] \
+            [dict get $goal rate_fs] [dict get $goal cmem_floor] [expr {$estimate * 1e9}] [expr {$high * 1e9}] \
             [expr {$limit * 1e9}] $width $length]
+    }
+
+    # a grid point past the limit gives way to the limit itself, which still covers the need
+    set sweep [grid $low $high]
+    if {[lindex $sweep end] > $limit} {
+        lset sweep end [format %.4g $limit]
     }
 
     set rate {}

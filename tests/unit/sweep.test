@@ -47,7 +47,7 @@ test sweep-dead-time {a period within the dead time stops and names rate_fs} -bo
     sweeps_of sizer/targets/neuron.tcl dead.tcl {^target rate_fs .*$} {target rate_fs 5e8}
 } -returnCodes error -match glob -result {target rate_fs 5e8 leaves no time to integrate: its period of 2.00 ns*}
 
-test sweep-dead-time-inside {a period just over the dead time leaves the estimate to the weak-inversion limit} -body {
+test sweep-dead-time-inside {a period just over the dead time passes the dead-time stop and meets the weak-inversion limit} -body {
     sweeps_of sizer/targets/neuron.tcl live.tcl {^target rate_fs .*$} {target rate_fs 4.9e8}
 } -returnCodes error -match glob -result {target rate_fs 4.9e8 with cmem_floor 50e-15 needs about * past 320.0 nA*}
 
@@ -79,15 +79,20 @@ test sweep-2mhz {the 2 MHz target's rate points reach past its 109 nA and its ra
 
 # limits
 
-test sweep-weak-inside {a 4 MHz target on 3.96/1 um fingers reaches 316.2 nA under its 316.8 nA limit} -body {
+test sweep-weak-inside {a 4 MHz target on 3.34/1 um fingers needs 266.6 nA, under its 267.2 nA limit, which ends the sweep} -body {
     set case [variant sizer/targets/neuron.tcl four.tcl {^target rate_fs .*$} {target rate_fs 4e6}]
-    lindex [dict get [sweeps_of $case inside.tcl {^choice unit\.w .*$} {choice unit.w 3.96}] sweep] end
+    lindex [dict get [sweeps_of $case inside.tcl {^choice unit\.w .*$} {choice unit.w 3.34}] sweep] end
+} -result 2.672e-07
+
+test sweep-weak-grid {the same target on 4/1 um fingers ends on the grid point of 316.2 nA, under its 320 nA limit} -body {
+    set case [variant sizer/targets/neuron.tcl four.tcl {^target rate_fs .*$} {target rate_fs 4e6}]
+    lindex [dict get [characterise::sweeps [target::read $case]] sweep] end
 } -result 3.162e-07
 
-test sweep-weak-outside {the same target on 3.95/1 um fingers goes past its 316.0 nA limit and is named} -body {
+test sweep-weak-outside {the same target on 3.33/1 um fingers goes past its 266.4 nA limit and is named} -body {
     set case [variant sizer/targets/neuron.tcl four.tcl {^target rate_fs .*$} {target rate_fs 4e6}]
-    sweeps_of $case outside.tcl {^choice unit\.w .*$} {choice unit.w 3.95}
-} -returnCodes error -match glob -result {target rate_fs 4e6 with cmem_floor 50e-15 needs about 231.9 nA at full scale, and the stack sweep must reach 316.2 nA, past 316.0 nA, the most that a 15.8/1 um stack unit*}
+    sweeps_of $case outside.tcl {^choice unit\.w .*$} {choice unit.w 3.33}
+} -returnCodes error -match glob -result {target rate_fs 4e6 with cmem_floor 50e-15 needs about 231.9 nA at full scale, and the stack sweep must reach 266.6 nA, past 266.4 nA, the most that a 13.32/1 um stack unit*}
 
 test sweep-least-inside {a range from 0.058 puts the lowest rate point just over 2 nA} -body {
     nano [lindex [dict get [sweeps_of sizer/targets/neuron.tcl low.tcl {^target range .*$} {target range 0.058 1.0}] rate] 0]
@@ -102,6 +107,6 @@ test sweep-beyond-command {characterise on the 5 MHz target stops before any run
     file delete -force $folder
     set status [catch {exec tclsh sizer/rate-sizer.tcl characterise tests/cases/targets/rate_5mhz.tcl -o $folder -j 1 2>@1} output]
     list $status [file exists $folder] [lindex [split $output \n] 0]
-} -result {1 0 {rate-sizer: target rate_fs 5.0e6 with cmem_floor 50e-15 needs about 290.4 nA at full scale, and the stack sweep must reach 464.2 nA, past 320.0 nA, the most that a 16/1 um stack unit carries in weak inversion}}
+} -result {1 0 {rate-sizer: target rate_fs 5.0e6 with cmem_floor 50e-15 needs about 290.4 nA at full scale, and the stack sweep must reach 334.0 nA, past 320.0 nA, the most that a 16/1 um stack unit carries in weak inversion}}
 
 cleanupTests
