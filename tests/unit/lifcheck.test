@@ -309,10 +309,10 @@ foreach name {PDK_ROOT SIZER_PREDICT} {
         set ::env($name) [dict get $saved_environment $name]
     }
 }
-test lifcheck-quoted-where {a Monte Carlo row whose where holds a comma is read} -body {
+test lifcheck-quoted-where {a Monte Carlo row whose where holds a comma keeps it whole, without its quotes} -body {
     set path [makeFile "row,where,value,unit,netlist\nmc_spread,\"tt, sigma/mean of 40 samples\",0.0498,,layout\nrate_fs,tt,1.2,MHz,layout" quoted.csv]
-    dict keys [lifcheck::values $path]
-} -match glob -result {*}
+    lifcheck::values $path
+} -result {{mc_spread {tt, sigma/mean of 40 samples}} {{0.0498 {} layout}} {rate_fs tt} {{1.2 MHz layout}}}
 
 test lifcheck-short-row {a row of four fields fails} -body {
     lifcheck::values [makeFile "row,where,value,unit,netlist\nrate_fs,tt,1.2,MHz" short.csv]
