@@ -1,0 +1,1 @@
+* parameters_fet_ss for the hold tests

@@ -1,0 +1,16 @@
+* a two-section library for the hold tests
+.lib tt
+.param corner_factor=1
+.include continuous/parameters_fet_tt.spice
+.include continuous/parameters_res_nom.spice
+.include continuous/parameters_cap_nom.spice
+.include rescap/res_typical__cap_typical.spice
+.endl tt
+
+.lib ss
+.param corner_factor=1
+.include continuous/parameters_fet_ss.spice
+.include continuous/parameters_res_nom.spice
+.include continuous/parameters_cap_nom.spice
+.include rescap/res_typical__cap_typical.spice
+.endl ss
