@@ -6,6 +6,8 @@ TCLSH ?= tclsh
 SIZER = $(TCLSH) sizer/rate-sizer.tcl
 export PDK_ROOT ?= /opt/pdk
 
+CORNERS = tt ss_cold ff_hot fs_cold sf_cold fs_hot
+HOLDS = $(patsubst %,build/lifcheck/%/hold.txt,$(CORNERS))
 LEAVES = lif_stack_unit lif_integrator lif_reset_unit lif_threshold lif_converter
 SPICE = $(patsubst %,build/spice/%.spice,$(LEAVES) lif_neuron)
 CHARACTERISE = $(TARGET) sizer/rate-sizer.tcl sizer/lib/characterise.tcl sizer/lib/characterisation.tcl sizer/lib/fit.tcl \
@@ -49,7 +51,11 @@ build/extracted/lif_neuron.spice: build/gds/lif_neuron.gds $(SPICE)
 check-loop: netlist extract
 	$(TCLSH) benches/study/loopcheck.tcl
 
-lifcheck: extract
+$(HOLDS) &: build/extracted/lif_neuron.spice build/signoff/neuron/spec/values.csv build/sizer/predict.tcl \
+		checks/hold.tcl checks/hold.sp checks/lifcheck.tcl sizer/lib/corners.tcl
+	$(TCLSH) checks/hold.tcl
+
+lifcheck: extract $(HOLDS)
 	$(TCLSH) checks/lifcheck.tcl
 
 datasheet:

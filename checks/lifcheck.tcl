@@ -1,12 +1,10 @@
 package require csv
+package require md5
 source [file join [file dirname [file normalize [info script]]] .. sizer lib corners.tcl]
 source [file join [file dirname [file normalize [info script]]] .. sizer lib size.tcl]
 source [file join [file dirname [file normalize [info script]]] .. benches rates.tcl]
 
 namespace eval lifcheck {
-    variable leak_factor 2.0
-    variable steps 2000
-
     # figures printed twice, once rounded by the bench and once by signoff
     variable printed_tolerance 1.5e-3
     variable current_tolerance 1e-5
@@ -25,6 +23,21 @@ namespace eval lifcheck {
         pfet_01v8_lvt {cj 0.85 cjsw 0.11 cjswg 0.27 overlap 0.03}
     }
     variable mim_models {cap_mim_m3_1 cap_mim_m3_2}
+
+    # The two stepped ramps of a hold run gave the time of an unstepped ramp to within 0.3% at every corner,
+    # and the ramp time on every other grid voltage must stay within step_tolerance of the full grid.
+    variable ramp_tolerance 0.01
+    variable step_tolerance 0.005
+
+    # Only the slow bound adds dead_time. The ramp ends at RSTN's falling edge and starts again at the reset
+    # level, 1 ns to 2 ns outside SPIKE's width at half VDD.
+    variable dead_time 3e-9
+
+    # the hold ramp must start within this of a point's reset level
+    variable reset_tolerance 0.01
+
+    # the hold run's leak must match the idle bench's, held the same way
+    variable leak_tolerance 0.01
 }
 
 # a SPICE number with an optional scale suffix
@@ -231,47 +244,227 @@ proc lifcheck::capacitance {parts cap} {
     return [list $low [expr {$low + [dict get $parts devices]}] $mim]
 }
 
-# time for MEM to fall from top to bottom under C dV/dt = I - I_leak(V), Simpson's rule, Inf where the net current runs out
-proc lifcheck::period {capacitance current leak bottom top} {
-    variable steps
-    if {$top <= $bottom} {
+# figures of a hold.txt: netlist digest, leak, and each ramp {current crossing reset release kick runs}
+# where runs maps each stepped current to its {volts time ...} pairs
+proc lifcheck::hold_results {path} {
+    if {![file readable $path]} {
+        error "no hold results $path"
+    }
+    set chan [open $path r]
+    set lines [split [read $chan] \n]
+    close $chan
+    set result [dict create ramps {}]
+    set ramp {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set where "$path line $number"
+        if {[regexp {^netlist ([0-9A-Fa-f]{32}) \S+$} $line -> digest]} {
+            dict set result netlist [string tolower $digest]
+            continue
+        }
+        set patterns {
+            leak {^leak amps = (\S+)$} {amps}
+            point {^point current = (\S+) crossing = (\S+) reset = (\S+) release = (\S+)$} {current crossing reset release}
+            kick {^kick volts = (\S+) drop = (\S+)$} {volts drop}
+            fall {^fall volts = (\S+) step = (\S+) time = (\S+)$} {volts step time}
+        }
+        set kind {}
+        foreach {name pattern keys} $patterns {
+            set found [regexp -inline $pattern $line]
+            if {[llength $found] > 0} {
+                set kind $name
+                set figures {}
+                foreach key $keys value [lrange $found 1 end] {
+                    if {![string is double -strict $value]} {
+                        error "$where: $key '$value' is not a number"
+                    }
+                    dict set figures $key $value
+                }
+                break
+            }
+        }
+        switch -- $kind {
+            leak {
+                dict set result leak [dict get $figures amps]
+            }
+            point {
+                if {$ramp ne ""} {
+                    dict lappend result ramps $ramp
+                }
+                set ramp [dict merge $figures [dict create runs {}]]
+            }
+            kick - fall {
+                if {$ramp eq ""} {
+                    error "$where: a $kind line before any point line"
+                }
+                if {$kind eq "kick"} {
+                    dict set ramp kick [dict get $figures drop]
+                } else {
+                    set runs [dict get $ramp runs]
+                    dict lappend runs [dict get $figures step] [dict get $figures volts] [dict get $figures time]
+                    dict set ramp runs $runs
+                }
+            }
+            default {
+                error "$where: unparsed line '$line'"
+            }
+        }
+    }
+    if {$ramp ne ""} {
+        dict lappend result ramps $ramp
+    }
+    foreach key {netlist leak} {
+        if {![dict exists $result $key]} {
+            error "$path has no $key line"
+        }
+    }
+    if {[llength [dict get $result ramps]] == 0} {
+        error "$path holds no ramp"
+    }
+    return $result
+}
+
+# the ramp that a hold run made at a point's current
+proc lifcheck::find_ramp {hold current path} {
+    variable current_tolerance
+    foreach ramp [dict get $hold ramps] {
+        if {abs([dict get $ramp current] - $current) <= $current_tolerance * $current} {
+            if {![dict exists $ramp kick]} {
+                error "$path: the ramp at [format %.5g $current] A has no kick line"
+            }
+            return $ramp
+        }
+    }
+    error "$path holds no ramp at [format %.5g $current] A"
+}
+
+# intervals {top bottom capacitance current} of a ramp from its reset level down, taking every stride-th
+# grid voltage, with MEM's capacitance and its net discharge current from the two stepped runs
+proc lifcheck::intervals {ramp {stride 1}} {
+    set runs [dict get $ramp runs]
+    set at "the ramp at [format %.5g [dict get $ramp current]] A"
+    if {[dict size $runs] != 2} {
+        error "$at has [dict size $runs] stepped runs, not two"
+    }
+    lassign [lsort -real -decreasing [dict keys $runs]] high low
+    if {$high == $low} {
+        error "$at steps the same current twice"
+    }
+    set levels {}
+    set times {}
+    foreach step [list $high $low] {
+        set run_levels [list [dict get $ramp reset]]
+        set run_times [list [dict get $ramp release]]
+        set k 0
+        foreach {volts time} [dict get $runs $step] {
+            if {$k % $stride == $stride - 1} {
+                lappend run_levels $volts
+                lappend run_times $time
+            }
+            incr k
+        }
+        lappend levels $run_levels
+        lappend times $run_times
+    }
+    if {[lindex $levels 0] ne [lindex $levels 1]} {
+        error "$at times its two runs at different voltages"
+    }
+    set levels [lindex $levels 0]
+    if {[llength $levels] < 2} {
+        error "$at has no grid voltage under its reset level"
+    }
+
+    set result {}
+    for {set i 1} {$i < [llength $levels]} {incr i} {
+        set top [lindex $levels $i-1]
+        set bottom [lindex $levels $i]
+        set fall [expr {$top - $bottom}]
+        set first [expr {[lindex $times 0 $i] - [lindex $times 0 $i-1]}]
+        set second [expr {[lindex $times 1 $i] - [lindex $times 1 $i-1]}]
+        if {$fall <= 0 || $first <= 0 || $second <= 0} {
+            error "$at does not fall steadily from $top V to $bottom V"
+        }
+        set slow [expr {$fall / $first}]
+        set fast [expr {$fall / $second}]
+        if {$fast == $slow} {
+            error "$at falls equally fast under both steps from $top V to $bottom V, so C_mem is undefined"
+        }
+        if {$fast < $slow} {
+            error "$at falls faster under the larger step from $top V to $bottom V, a slope difference of [format %.4g [expr {$fast - $slow}]] V/s"
+        }
+        set capacitance [expr {($high - $low) / ($fast - $slow)}]
+        lappend result [list $top $bottom $capacitance [expr {$capacitance * $slow + $high}]]
+    }
+    return $result
+}
+
+# time for MEM to fall from one level to a lower one with no step, Inf where the net current runs out
+proc lifcheck::ramp_time {intervals from to} {
+    if {$from <= $to} {
         return 0.0
     }
-    set width [expr {($top - $bottom) / $steps}]
-    set sum 0.0
-    for {set i 0} {$i <= $steps} {incr i} {
-        set volts [expr {$bottom + $i * $width}]
-        set net [expr {$current - [{*}$leak $volts]}]
-        if {$net <= 0} {
+    if {$from > [lindex $intervals 0 0] + 1e-9 || $to < [lindex $intervals end 1] - 1e-9} {
+        error "the hold ramp covers [lindex $intervals 0 0] V to [lindex $intervals end 1] V, not $from V to $to V"
+    }
+    set total 0.0
+    foreach interval $intervals {
+        lassign $interval top bottom capacitance current
+        set share [expr {min($top, $from) - max($bottom, $to)}]
+        if {$share <= 0} continue
+        if {$current <= 0} {
             return Inf
         }
-        set weight [expr {$i == 0 || $i == $steps ? 1 : ($i % 2 ? 4 : 2)}]
-        set sum [expr {$sum + $weight * $capacitance / $net}]
+        set total [expr {$total + $capacitance * $share / $current}]
     }
-    return [expr {$sum * $width / 3.0}]
+    return $total
 }
 
-proc lifcheck::constant_leak {value volts} {
-    return $value
+# MEM's capacitance over a swing, weighted by voltage
+proc lifcheck::swing_capacitance {intervals from to} {
+    set charge 0.0
+    foreach interval $intervals {
+        lassign $interval top bottom capacitance
+        set share [expr {min($top, $from) - max($bottom, $to)}]
+        if {$share > 0} {
+            set charge [expr {$charge + $capacitance * $share}]
+        }
+    }
+    return [expr {$charge / ($from - $to)}]
 }
 
-# rate bracket {low high} in Hz of one point
-proc lifcheck::bracket {c_low c_high current leak vdd point} {
-    variable leak_factor
+# rate bracket {low high} in Hz of one point from its hold ramp
+proc lifcheck::bracket {ramp point} {
+    variable ramp_tolerance
+    variable step_tolerance
+    variable dead_time
+    variable reset_tolerance
     foreach key {crossing reset t_ref} {
         set $key [dict get $point $key]
     }
     if {$reset <= $crossing} {
         error "the reset level $reset V is not above the crossing $crossing V"
     }
+    set start [dict get $ramp reset]
+    if {$reset > $start + 1e-6 || $reset < $start - $reset_tolerance} {
+        error "the hold ramp starts at $start V, not at the reset level $reset V"
+    }
 
-    # Above VDD the reset switch's drains and the leak device conduct toward VDD, exponentially in the overshoot,
-    # so the fast bound gives that part of the ramp no time. Below VDD the leak stays under twice its value at V_TH,
-    # and its least value is taken as the same size toward VSS, because it falls through zero in the last 50 mV under VDD.
-    set slow [list [namespace current]::constant_leak [expr {max(0.0, $leak_factor * $leak)}]]
-    set fast [list [namespace current]::constant_leak [expr {-abs($leak)}]]
-    set fast_time [expr {[period $c_low $current $fast $crossing [expr {min($reset, $vdd)}]] + $t_ref}]
-    set slow_time [expr {[period $c_high $current $slow $crossing $reset] + $t_ref}]
+    # RSTN's falling edge drops MEM past the end of the ramp in no time, by up to the kick that the hold run measured
+    set fine [intervals $ramp]
+    set slow [ramp_time $fine $reset $crossing]
+    set fast [ramp_time $fine $reset [expr {min($crossing + [dict get $ramp kick], $reset)}]]
+    if {$slow != Inf} {
+        set coarse [ramp_time [intervals $ramp 2] $reset $crossing]
+        if {abs($coarse - $slow) > $step_tolerance * $slow} {
+            error "the ramp time on every other grid voltage differs from the full grid by [format %.2f [expr {100.0 * abs($coarse - $slow) / $slow}]]%"
+        }
+    }
+    set widen [expr {$ramp_tolerance + $step_tolerance}]
+    set slow_time [expr {$slow * (1.0 + $widen) + $t_ref + $dead_time}]
+    set fast_time [expr {$fast * (1.0 - $widen) + $t_ref}]
     if {$fast_time <= 0} {
         error "no time between spikes at the fast bound"
     }
@@ -480,16 +673,32 @@ proc lifcheck::points {report corner values prediction} {
 }
 
 # judged lines of one corner and the number of rates outside their brackets
-proc lifcheck::corner {report corner parts values prediction} {
+proc lifcheck::corner {report corner parts values prediction hold path} {
+    variable leak_tolerance
     set settings [corners::get $corner]
     lassign [capacitance $parts [dict get $settings cap]] c_low c_high mim
-    set leak [expr {[one_value $values leak_at_threshold $corner pA] * 1e-12}]
-    set lines [list [format "%s: C_mem %.2f to %.2f fF (MIM %.2f fF at cap %s), leak %.1f pA, VDD %.2f V" \
-        $corner [expr {$c_low * 1e15}] [expr {$c_high * 1e15}] [expr {$mim * 1e15}] [dict get $settings cap] \
-        [expr {$leak * 1e12}] [dict get $settings vdd]]]
+
+    # the hold run at this corner must reproduce the idle bench's leak
+    set leak [one_value $values leak_at_threshold $corner pA]
+    set held [expr {[dict get $hold leak] * 1e12}]
+    if {abs($held - $leak) > $leak_tolerance * abs($leak)} {
+        error "$path: the hold run's leak is [format %.2f $held] pA, the idle bench's $leak pA"
+    }
+
+    set points [points $report $corner $values $prediction]
+    set full_scale [lindex $points 0]
+    set ramp [find_ramp $hold [dict get $full_scale current] $path]
+    set c_mem [swing_capacitance [intervals $ramp] [dict get $full_scale reset] [dict get $full_scale crossing]]
+    set lines [list [format "%s: C_mem %.2f fF over the full-scale swing, hand count %.2f to %.2f fF (MIM %.2f fF at cap %s), kick %.3f V, leak %.1f pA, VDD %.2f V" \
+        $corner [expr {$c_mem * 1e15}] [expr {$c_low * 1e15}] [expr {$c_high * 1e15}] [expr {$mim * 1e15}] \
+        [dict get $settings cap] [dict get $ramp kick] $leak [dict get $settings vdd]]]
+    if {$c_mem < $c_low || $c_mem > $c_high} {
+        error "[lindex $lines 0]: the measured C_mem lies outside the hand count"
+    }
+
     set outside 0
-    foreach point [points $report $corner $values $prediction] {
-        lassign [bracket $c_low $c_high [dict get $point current] $leak [dict get $settings vdd] $point] low high
+    foreach point $points {
+        lassign [bracket [find_ramp $hold [dict get $point current] $path] $point] low high
         set rate [dict get $point rate]
         set verdict [expr {$rate >= $low && $rate <= $high ? "inside" : "outside"}]
         if {$verdict eq "outside"} {
@@ -503,9 +712,9 @@ proc lifcheck::corner {report corner parts values prediction} {
     return [list $lines $outside]
 }
 
-proc lifcheck::main {{report build/signoff/neuron} {extracted build/extracted/lif_neuron.spice} args} {
+proc lifcheck::main {{report build/signoff/neuron} {extracted build/extracted/lif_neuron.spice} {holds build/lifcheck} args} {
     if {[llength $args] > 0} {
-        error "usage: tclsh checks/lifcheck.tcl ?REPORT_FOLDER? ?EXTRACTED_NETLIST?"
+        error "usage: tclsh checks/lifcheck.tcl ?REPORT_FOLDER? ?EXTRACTED_NETLIST? ?HOLD_FOLDER?"
     }
     set passed 1
     set parts [mem_parts $extracted]
@@ -518,13 +727,21 @@ proc lifcheck::main {{report build/signoff/neuron} {extracted build/extracted/li
         puts "lifcheck: $extracted is not the netlist that the benches ran, $simulated has [describe_parts $simulated_parts]"
         set passed 0
     }
+    set digest [string tolower [md5::md5 -hex -file $extracted]]
 
     set values [values [file join $report spec values.csv]]
     set path [expr {[info exists ::env(SIZER_PREDICT)] ? $::env(SIZER_PREDICT) : "build/sizer/predict.tcl"}]
     set prediction [predict::load $path]
     rates::number [dict get $prediction full_scale] "full scale"
     foreach corner [dict keys $corners::table] {
-        if {[catch {corner $report $corner $parts $values $prediction} result]} {
+        set path [file join $holds $corner hold.txt]
+        if {[catch {
+            set hold [hold_results $path]
+            if {[dict get $hold netlist] ne $digest} {
+                error "$path was run on another netlist than $extracted"
+            }
+            corner $report $corner $parts $values $prediction $hold $path
+        } result]} {
             puts "lifcheck: $corner: $result"
             set passed 0
             continue

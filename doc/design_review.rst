@@ -53,7 +53,7 @@ The design review of the plan gave findings R1 to R10. They are kept here with t
      - major
      - C_mem under-counted, so the rate falls short of 1.2 MHz.
      - C_mem counts every capacitance of MEM, the MIM is the remainder, full scale is chosen at the slowest corner.
-     - checks/lifcheck.tcl in CI after signoff, which brackets every reported rate from the extracted C_mem, the measured leak, ΔV and T_ref, and the rate bench at ss_cold with cap high.
+     - checks/lifcheck.tcl in CI after signoff, which brackets every reported rate from C_mem and the membrane current that hold runs measure on the extracted netlist, each waveform's swing and T_ref, and compares C_mem with the extracted MIM, coupling and devices. The rate bench at ss_cold with cap high.
      - yes
    * - R8
      - minor

@@ -1,2 +1,2 @@
-lif_neuron at 1e-07 A
-IIN iin 0 1e-07
+lif_neuron at 6.537e-08 A for 3.023e-06 s
+IIN iin 0 6.537e-08

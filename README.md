@@ -34,7 +34,7 @@ The target file gives the rate at full scale at the slowest corner, the input ra
 
 The project needs tclsh 8.6 with tcllib, GNU make, patch, Magic 8.3, Netgen, ngspice, KLayout, the sky130A kit under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command of this machine. `.ci/run` installs the Debian packages that are missing.
 
-The project's own checks run beside signoff: `make check-loop` (phase margin and input step, part of `make test`), `make lifcheck` (the rate bracket from the extracted C_mem, after a signoff run) and `make datasheet`, which writes doc/datasheet.md from the last signoff run and the tool's outputs.
+The project's own checks run beside signoff: `make check-loop` (phase margin and input step, part of `make test`), `make lifcheck` (hold runs of the extracted neuron at every corner, then the rate bracket from the C_mem and membrane current that they measure, after a signoff run) and `make datasheet`, which writes doc/datasheet.md from the last signoff run and the tool's outputs.
 
 `signoff run signoff/neuron.toml` checks DRC, LVS and extraction of the layout and runs every bench of the specification on the extracted netlist at every corner. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every figure and item of the specification not met or not built yet.
 
