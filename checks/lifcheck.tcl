@@ -29,8 +29,10 @@ namespace eval lifcheck {
     variable ramp_tolerance 0.01
     variable step_tolerance 0.005
 
-    # Only the slow bound adds dead_time. The ramp ends at RSTN's falling edge and starts again at the reset
-    # level, 1 ns to 2 ns outside SPIKE's width at half VDD.
+    # Only the slow bound adds these. The released ramps ran from 0.3% longer to 2.5% shorter than the rate
+    # bench's from the reset level to RSTN's edge, because stage 1 never switches in them. The ramp ends at
+    # RSTN's falling edge and starts again at the reset level, 1 ns to 2 ns outside SPIKE's width at half VDD.
+    variable release_tolerance 0.03
     variable dead_time 3e-9
 
     # the hold ramp must start within this of a point's reset level
@@ -439,6 +441,7 @@ proc lifcheck::swing_capacitance {intervals from to} {
 proc lifcheck::bracket {ramp point} {
     variable ramp_tolerance
     variable step_tolerance
+    variable release_tolerance
     variable dead_time
     variable reset_tolerance
     foreach key {crossing reset t_ref} {
@@ -463,7 +466,7 @@ proc lifcheck::bracket {ramp point} {
         }
     }
     set widen [expr {$ramp_tolerance + $step_tolerance}]
-    set slow_time [expr {$slow * (1.0 + $widen) + $t_ref + $dead_time}]
+    set slow_time [expr {$slow * (1.0 + $widen + $release_tolerance) + $t_ref + $dead_time}]
     set fast_time [expr {$fast * (1.0 - $widen) + $t_ref}]
     if {$fast_time <= 0} {
         error "no time between spikes at the fast bound"

@@ -234,17 +234,17 @@ test lifcheck-one-run {a ramp with one stepped run fails} -body {
     lifcheck::intervals $ramp
 } -returnCodes error -result {the ramp at 1e-07 A has 1 stepped runs, not two}
 
-# 1 / (1.2 us * 1.015 + 10 ns + 3 ns) and 1 / (1.2 us * 0.985 + 10 ns)
+# 1 / (1.2 us * 1.045 + 10 ns + 3 ns) and 1 / (1.2 us * 0.985 + 10 ns)
 test lifcheck-bracket-hand {constant C and current close the bracket on 1 / (C dV / I + t_ref) with the tolerances} -body {
     set point {crossing 0.5 reset 1.5 t_ref 10e-9}
     format "%.1f %.1f" {*}[lifcheck::bracket [synthetic_ramp 120e-15 100e-9 30e-9 1.5 0.4] $point]
-} -result {812347.7 838926.2}
+} -result {789266.0 838926.2}
 
 # 1 / (120 fF * 0.9 V / 100 nA * 0.985 + 10 ns)
 test lifcheck-bracket-kick {the fast bound ends the ramp the measured kick above the crossing} -body {
     set point {crossing 0.5 reset 1.5 t_ref 10e-9}
     format "%.1f %.1f" {*}[lifcheck::bracket [synthetic_ramp 120e-15 100e-9 30e-9 1.5 0.4 0.1] $point]
-} -result {812347.7 931272.1}
+} -result {789266.0 931272.1}
 
 test lifcheck-bracket-reset-low {a reset level under the crossing fails} -body {
     lifcheck::bracket [synthetic_ramp 100e-15 100e-9 30e-9 1.5 0.4] {crossing 1.0 reset 0.9 t_ref 0.0}
@@ -302,7 +302,7 @@ test lifcheck-case-lines {the case prints C_mem and the hand count at every corn
         [regexp {\ntt: C_mem 55.95 fF over the full-scale swing, hand count 39.12 to 76.65 fF} $output]
 } -result {6 1}
 
-# the case's bracket at tt is 1.212168 to 1.508062 MHz
+# the case's bracket at tt is 1.177522 to 1.508062 MHz
 test lifcheck-high-outside {a rate 0.1% over the fast bound fails} -body {
     set report [report_copy high_outside]
     set_rate $report tt 1.5096
@@ -318,14 +318,14 @@ test lifcheck-high-inside {a rate 0.1% under the fast bound passes} -body {
 
 test lifcheck-low-outside {a rate 0.1% under the slow bound fails} -body {
     set report [report_copy low_outside]
-    set_rate $report tt 1.2110
+    set_rate $report tt 1.1763
     set result [run_check $report]
-    list [verdict $result] [regexp {reported 1.2110 MHz  outside} [lindex $result 1]]
+    list [verdict $result] [regexp {reported 1.1763 MHz  outside} [lindex $result 1]]
 } -result {{1 lifcheck: FAIL} 1}
 
 test lifcheck-low-inside {a rate 0.1% over the slow bound passes} -body {
     set report [report_copy low_inside]
-    set_rate $report tt 1.2134
+    set_rate $report tt 1.1787
     verdict [run_check $report]
 } -result {0 lifcheck: PASS}
 
