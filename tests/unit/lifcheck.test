@@ -228,6 +228,14 @@ test lifcheck-slopes-reversed {a larger step that falls faster, a negative slope
     lifcheck::intervals $ramp
 } -returnCodes error -match glob -result {the ramp at 1e-07 A falls faster under the larger step from 1.5 V to 1.400 V, a slope difference of -*}
 
+test lifcheck-runs-order {two runs listed with the smaller step first give the same intervals} -body {
+    set ramp [synthetic_ramp 120e-15 100e-9 30e-9 1.5 0.5]
+    lassign [dict keys [dict get $ramp runs]] up down
+    set swapped $ramp
+    dict set swapped runs [dict create $down [dict get $ramp runs $down] $up [dict get $ramp runs $up]]
+    expr {[lifcheck::intervals $swapped] eq [lifcheck::intervals $ramp]}
+} -result 1
+
 test lifcheck-one-run {a ramp with one stepped run fails} -body {
     set ramp [synthetic_ramp 120e-15 100e-9 30e-9 1.5 0.5]
     dict unset ramp runs [lindex [dict keys [dict get $ramp runs]] 1]
