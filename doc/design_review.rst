@@ -23,7 +23,7 @@ The design review of the plan gave findings R1 to R10. They are kept here with t
      - critical
      - Input loop with two high-impedance nodes rings in the spike band, hidden by an ideal source on IIN.
      - Regulated cascode input with the OTA compensated by a 5 µm × 5 µm MIM at the cascode gate.
-     - The loop check in make test (benches/study/loopcheck.tcl): phase margin of at least 45° on the schematic at tt, ss_cold and ff_hot at 6 nA, 60 nA and weight codes 1, 8 and 15, and an input step from 6 nA to 60 nA on the extracted neuron that overshoots by at most 10%. The first cut gave 67.1° and 2.03%, both at ff_hot.
+     - The loop check in make test (benches/study/loopcheck.tcl): phase margin of at least 45° on the schematic at tt, ss_cold and ff_hot at 6 nA, 60 nA and weight codes 1, 8 and 15, and an input step from 6 nA to 60 nA on the extracted neuron that overshoots by at most 10%. The first cut gave 67.1° and 2.03%, both at ff_hot. A margin or an overshoot that reads nan or inf fails the check (tests/unit/loopcheck.test).
      - yes
    * - R3
      - major
@@ -59,7 +59,7 @@ The design review of the plan gave findings R1 to R10. They are kept here with t
      - minor
      - Signed error figures meet a lone max by being negative.
      - Error figures are printed as magnitudes.
-     - The accuracy bench prints predict_err_pct as a magnitude (tests/unit/rates.test has rates 10% under and 10% over). The model bench is not built yet.
+     - The accuracy bench prints predict_err_pct as a magnitude, with the predicted and the simulated rate of each point beside it so that the log shows the sign (tests/unit/rates.test has rates 10% under and 10% over). The model bench is not built yet.
      - accuracy yes, model no
    * - R9
      - minor
