@@ -99,3 +99,37 @@ Three cases were found later by reading the plan and the specification. Each was
      - SPIKE had no stated load or width. With 100 fF on it, the first cut's 2 µm output pfet reached only 1.17 V at ss_cold (72% of VDD), so spikes were lost.
      - The port table promises at most 100 fF and at least 0.4 ns at half of VDD. The SPIKE buffer is tapered to a 6 µm pfet, every bench loads SPIKE with 100 fF, and the spike counting refuses a narrower pulse.
      - Every bench deck, and tests/unit/spikes.test with pulses of 0.39 ns and 0.41 ns.
+
+Review of the compact floor plan
+--------------------------------
+
+The compact floor plan of three bands was reviewed by hand arithmetic from the kit's rules, with no simulation, and gave findings F1 to F3. They are kept here with the test or run that covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 20 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+     - Exists
+   * - F1
+     - critical
+     - The first cut's 64 devices do not fit the budget. The few-nA sinks of 4 µm and 8 µm length alone need about 20 µm of row, and an interdigitated stack array needs diffusion breaks between units.
+     - Every band is counted device by device before it is drawn. The few-nA sinks of the threshold band are mirrored from an IBIAS diode of W/L = 4 at ratios of 1/9.5 and 1/19, so T0 and T6 are 0.42/1 µm and L1 is 0.42/2 µm. Each stack is one row of whole units sharing diffusion.
+     - The count of the threshold band in doc/reports/area.md (127.2 µm² against 150 µm²) and lif_neuron.area_um2 in the signoff run.
+     - threshold band yes, stack and converter bands no
+   * - F2
+     - major
+     - Halving a stack unit's W at L = 1 µm raises V(PD) by about 92 mV at −40 °C, while fs_cold has 15 mV of PD margin at 16/1.
+     - Stack units shrink at constant W/L only, and the size command's headroom table judges every shrink at every corner.
+     - The headroom table of the size command, which stops on a negative margin, and tests/unit/size.test with a case 10 mV past each bound. The rate bench at fs_cold in signoff.
+     - yes, no shrink made yet
+   * - F3
+     - major
+     - With MEM on the MIM's metal3 plate, the VSS capm plate sits inside it, so the shield rule fails on a clean layout or the check must exempt the MIM.
+     - MEM is the capm top plate, strapped on metal4 and covered by VSS metal5, with the larger metal3 plate on VSS below it.
+     - The shield check and the shield-removed fault.
+     - no

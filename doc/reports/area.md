@@ -7,18 +7,62 @@ The area row asks for at most 400 µm². Every layout so far is one row of leaf 
 | 1 | first cut, every bus across every cell, 9.9 µm band at 0.7 µm pitch | 3876 |
 | 2 | buses only over the cells that use them, sized by the tool | 3870 |
 | 3 | band at 0.44 µm pitch (the metal2 minimum spacing between buses) | 3388 |
+| 4 | few-nA sinks of 1 µm and 2 µm length from an IBIAS diode of W/L = 4, the layout otherwise as before | 3352 |
 
-Attempt 3 cut 12% by height alone. Later changes to the threshold chain (an O1 stage of four devices in place of an inverter, a stage-1 load of 8 µm) brought the row back to about 3600 µm², which the pending list carries with the latest run's figure.
+Attempt 3 cut 12% by height alone. Attempt 4 comes from the signoff run of signoff/neuron.toml on main at ea11197 with the sizes of the next commit, and is the first step of the compact floor plan below. Later changes to the threshold chain (an O1 stage of four devices in place of an inverter, a stage-1 load of 8 µm) brought the row back to about 3600 µm², which the pending list carries with the latest run's figure.
 
-## Why the row is out of reach
+## The first cut's analysis, withdrawn
 
-The device cells of the neuron, each with the guard ring that the kit's generator draws and the latch-up rules need, add up to 829 µm² before any wiring (a KLayout sum of the drawn device cells of attempt 2, 60 cells for 61 devices). Their gates and MIM plates alone are 232 µm² (198.8 µm² of W × L and 33.4 µm² of capm). The largest items are fixed by the mismatch and headroom budgets of the architecture:
+An earlier version of this page held the row out of reach, because the device cells of the first cut with the guard ring that the kit's generator draws around each add up to 829 µm² before any wiring (a KLayout sum of the drawn device cells of attempt 2, 60 cells for 61 devices). That sum counts rings, one row of cells, long channels for the few-nA sinks and matched devices larger than the mismatch budget needs, none of which the compact floor plan keeps. The gates and MIM plates themselves are 232 µm² (198.8 µm² of W × L and 33.4 µm² of capm), and the count below closes the threshold band under its budget on paper. The claim is withdrawn. The row stays open until the three bands are drawn.
 
-| Devices | Gate or plate area (µm²) |
-|---|---|
-| six stack units, nfet_01v8_lvt 16/1 | 96.0 |
-| three pfet copies on D1, 4/4 | 48.0 |
-| integrator and compensation MIMs | 33.4 |
-| everything else | 54.8 |
+## Threshold band, counted before drawing
 
-A neuron under 400 µm² would therefore need smaller stack units and copies than the 5% and 3% shares of the mismatch budget allow, or devices without their own rings packed at the diffusion rules, and in either case a layout style other than the row under a bus band. The row is kept open in signoff/pending with its best figure.
+The band holds the threshold chain (stage 1 with its tail and output stage, the leak mirror, stages 2 and 3, the NAND one-shot, the release delay and the SPIKE buffer) and the reset switch, 43 devices in all. It is to be drawn as rows of standard-cell height (2.72 µm), each with a p half in the VDD n-well above an n half, and the second row is mirrored so that the two p halves share one well. The count was made from the sizes of sizer/targets/neuron.tcl with the few-nA sinks mirrored from an IBIAS diode four times wider than the first cut's (W/L = 4 in place of 1), so that T0 and T6 are 0.42/1 µm and L1 is 0.42/2 µm in place of 0.42/4 µm and 0.42/8 µm, at the same currents.
+
+Each device is counted along its row as a diffusion island: 0.29 µm at each contacted end (0.04 µm enclosure, 0.17 µm contact and 0.055 µm to the gate, rounded up to the grid), its gate lengths, 0.31 µm for each contacted source or drain between two fingers, and 0.21 µm between the gates of a series stack whose middle node has no contact. Islands stand 0.27 µm apart. A wide device folds into fingers of at most 1.0 µm in the p half and 0.75 µm in the n half, which leaves 0.97 µm of the 2.72 µm height for the rails, the tap strips and the gate contacts between the halves.
+
+| Device | Half | W (µm) | L (µm) | Fingers | Island (µm) |
+|---|---|---|---|---|---|
+| T3 and T4, stage-1 loads | p | 8 each | 0.5 | 8 each | 6.75 each |
+| T5 | p | 0.42 | 0.18 | 1 | 0.76 |
+| T7 | p | 0.84 | 0.18 | 1 | 0.76 |
+| L2 | p | 1 | 1 | 1 | 1.58 |
+| L3 | p | 1 | 2 | 1 | 2.58 |
+| S2P1 and S2P2 in series | p | 0.55 | 0.35 | 2 gates | 1.49 |
+| S3P1 and S3P2 in series | p | 0.55 | 0.35 | 2 gates | 1.49 |
+| N3 and N4 | p | 4 each | 0.18 | 4 each | 2.23 each |
+| E1P | p | 0.42 | 0.18 | 1 | 0.76 |
+| E2P | p | 0.42 | 2 | 1 | 2.58 |
+| R1P | p | 1 | 0.18 | 1 | 0.76 |
+| R2P | p | 2 | 0.18 | 2 | 1.25 |
+| R3P | p | 6 | 0.18 | 6 | 3.21 |
+| Reset switch | p | 5 | 0.25 | 5 | 3.07 |
+| T0 | n | 0.42 | 1 | 1 | 1.58 |
+| TQ | n | 1 | 1 | 2 | 2.89 |
+| TC | n | 2 | 1 | 3 | 4.20 |
+| T1 and T2, stage-1 pair | n | 4 each | 0.5 | 6 each | 5.13 each |
+| T6 | n | 0.42 | 1 | 1 | 1.58 |
+| TS | n | 1 | 1 | 2 | 2.89 |
+| T9 | n | 0.42 | 0.18 | 1 | 0.76 |
+| L1 | n | 0.42 | 2 | 1 | 2.58 |
+| S2N1 and S2N2 in series | n | 0.42 | 0.35 | 2 gates | 1.49 |
+| S3N1 and S3N2 in series | n | 0.42 | 0.35 | 2 gates | 1.49 |
+| N1 and N2 in series | n | 4 each | 0.18 | 12 gates | 6.15 |
+| E1N | n | 0.42 | 1 | 1 | 1.58 |
+| E2N | n | 0.42 | 0.18 | 1 | 0.76 |
+| R1N | n | 0.42 | 0.18 | 1 | 0.76 |
+| R2N | n | 1.5 | 0.18 | 2 | 1.25 |
+| R3N | n | 3 | 0.18 | 4 | 2.23 |
+
+| Half | Islands | Island length (µm) | With the gaps (µm) |
+|---|---|---|---|
+| p | 16 | 38.25 | 42.30 |
+| n | 17 | 42.45 | 46.77 |
+
+The n half sets the length. Two rows of 23.4 µm hold it, which makes the band 2 × 2.72 µm × 23.4 µm = 127.2 µm². That leaves 22.8 µm² (15%) of the 150 µm² budget for tap openings, gate-contact jogs and feedthroughs. With the first cut's sinks of 4 µm and 8 µm length the n half would be 12 µm longer, 58.8 µm in all, and the band 160 µm², which does not close.
+
+A first choice of a diode of W/L = 8 with sinks of 1 µm length (T0 and T6 of 0.84/1 µm, L1 of 0.42/1 µm) did not survive characterisation. At ff_hot the integrator's rate curve left the exponential fit by 6.4% against the 2% bound (its lowest point fell from 61 kHz to 36 kHz, with uneven periods), so size had nothing to work from. The cause was not traced further.
+
+The sizes counted above were built and signed off on the first cut's layout (signoff run of signoff/neuron.toml on main at ea11197 with only sizer/targets/neuron.tcl changed, the change that the next commit makes). Every row met before stayed met. The shorter leak sink raises the leak into MEM at 1.2 V, from 0.23 nA to 0.57 nA at ff_hot in characterisation's leak deck, because L1's drain stands far above the diode's and a 2 µm channel has less output resistance than an 8 µm one. leak_at_threshold reads 288 pA at its least (fs_cold), idle power 28.5 nW at ff_hot against 25.6 nW, and lif_neuron shrinks to 3352 µm² with the shorter sinks alone.
+
+The bias mirrors are matched devices, so the mismatch spread was run again beyond the fixed seeds. `signoff sim signoff/neuron.toml mc --corner tt --samples 200 -j 4` on the same build gave a spread of 4.71% (sigma 31.4 kHz about a mean near 0.67 MHz, samples from 0.582 MHz to 0.749 MHz), against 3.53% on the 40 fixed seeds of the signoff run and 4.4% for 200 samples of the first cut.
