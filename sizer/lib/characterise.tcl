@@ -634,13 +634,15 @@ proc characterise::run {sizes corners sweeps folder jobs {header "written by rat
 
 proc characterise::Format {results header} {
     set text "# $header\nset characterisation {\n    corners {\n"
+    # jobs finish in any order, so keys are written sorted and two runs give the same file
     dict for {corner values} [dict get $results corners] {
         append text "        $corner {\n"
-        dict for {key value} $values {
+        foreach key [lsort [dict keys $values]] {
+            set value [dict get $values $key]
             if {$key in {eta stack}} {
                 append text "            $key {\n"
-                dict for {n entry} $value {
-                    append text "                $n [list $entry]\n"
+                foreach n [lsort -dictionary [dict keys $value]] {
+                    append text "                $n [list [dict get $value $n]]\n"
                 }
                 append text "            }\n"
             } elseif {$key eq "rates"} {

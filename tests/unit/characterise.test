@@ -155,4 +155,13 @@ test characterise-failed-fit {a fit past its bound fails and leaves no character
 } -result {1 1 0}
 
 removeDirectory characterise_work
+test characterise-format-order {keys that jobs fill in either order give the same file} -body {
+    set first [dict create corners [dict create tt [dict create vt 0.0257 eta [dict create 2 {slope 1} 1 {slope 2}] k {k1 1}]] \
+        caps {} caps_source probe]
+    set second [dict create corners [dict create tt [dict create k {k1 1} eta [dict create 1 {slope 2} 2 {slope 1}] vt 0.0257]] \
+        caps {} caps_source probe]
+    list [expr {[characterise::Format $first header] eq [characterise::Format $second header]}] \
+        [regexp {eta \{\n +1 \{slope 2\}\n +2 \{slope 1\}} [characterise::Format $second header]]
+} -result {1 1}
+
 cleanupTests
