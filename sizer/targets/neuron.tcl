@@ -18,10 +18,10 @@ choice reset.w 1
 choice reset.l 0.25
 
 # converter
-choice bias.w 1
-choice bias.l 2
-choice bias.diode 2
-choice bias.ota 1
+choice bias.w 2
+choice bias.l 1
+choice bias.diode 4
+choice bias.ota 2
 choice ota.pair.w 1
 choice ota.pair.l 1
 choice ota.load.w 1
@@ -39,13 +39,13 @@ choice stage1.pair.w 4
 choice stage1.pair.l 0.5
 choice stage1.load.w 8
 choice stage1.load.l 0.5
-choice stage1.idle.w 0.42
-choice stage1.idle.l 4
+choice stage1.idle.w 0.84
+choice stage1.idle.l 1
 choice stage1.track.w 1
 choice stage1.track.l 1
 choice stage1.track.ratio 2
 choice leak.sink.w 0.42
-choice leak.sink.l 8
+choice leak.sink.l 1
 choice leak.mirror.w 1
 choice leak.mirror.l 1
 choice leak.out.w 1
