@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CORNERS = tt ss_cold ff_hot fs_cold sf_cold fs_hot
 HOLDS = $(patsubst %,build/lifcheck/%/hold.txt,$(CORNERS))
-LEAVES = lif_stack_unit lif_integrator lif_reset_unit lif_threshold lif_converter
+LEAVES = lif_stack_unit lif_integrator lif_threshold lif_converter
 SPICE = $(patsubst %,build/spice/%.spice,$(LEAVES) lif_neuron)
 CHARACTERISE = $(TARGET) sizer/rate-sizer.tcl sizer/lib/characterise.tcl sizer/lib/characterisation.tcl sizer/lib/fit.tcl \
 	sizer/lib/netlist.tcl sizer/lib/sizes.tcl sizer/lib/target.tcl sizer/lib/corners.tcl $(wildcard sizer/decks/*) \

@@ -1,33 +1,34 @@
 namespace eval threshold {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    variable ports {VDD VSS MEM VTH IBIAS TQ RSTN SPIKE}
-
-    # stubs from the first channel up to each bus
-    variable stubs {VSS 3 VDD 2 MEM 1 VTH 1 IBIAS 1 TQ 1 RSTN 1 SPIKE 1}
-
-    # columns left to right: one device of a row, or an nfet above a pfet on one gate line
-    variable columns {
-        {1 TQ} {1 TC} {1 L2} {1 L3 h} {1 T1} {1 T2 h} {1 T9} {1 TS}
-        {2 L1} {2 T0} {2 T3} {2 T4} {2 T5}
-        {1 T6} {2 T7} {pair S2N1 S2P1} {pair S2N2 S2P2} {pair S3N1 S3P1} {pair S3N2 S3P2}
-        {pair N1 N3} {pair N2 N4} {pair E1N E1P} {pair E2N E2P} {pair E3N E3P} {pair E4N E4P}
-        {pair R1N R1P} {pair R2N R2P} {pair R3N R3P}
+    # fingers of each row from left to right; a device stands for all its fingers, and a pair is interleaved
+    variable rows {
+        p {RS L3 L2 {T3 T4} T5 T7 S2P1 S2P2 S3P2 S3P1 N3 N4 E1P E2P R1P R2P R3P}
+        n {{T1 T2} TC TQ TS T0 T6 L1 T9 S2N1 S2N2 S3N2 S3N1 {N1 N2} E1N E2N R1N R2N R3N}
     }
 
-    # the stage 1 pair turns its gate to the band, so MEM and VTH reach their buses directly
-    variable gate_up {T1 T2}
-
-    # widest finger drawn; wider devices fold into parallel fingers, which lvs merges
+    # widest finger, so that a row stays within the standard-cell height of 2.72 um
     variable finger 2.0
 
-    variable margin 0.7
-    variable pitch 0.56
+    # x steps: gate edge to contact centre, contacts sharing diffusion, islands apart
+    variable contact 0.145
+    variable diffusion_gap 0.28
+    variable hvt_gap 0.5
+    variable margin 1.2
+    variable end_margin 1.4
+
+    # y steps: diffusion to gate contact, the two staggered gate contact levels, tap to diffusion
+    variable gate_contact 0.36
+    variable stagger 0.45
+    variable tap_gap 0.4
+
+    variable pitch 0.46
     variable track 0.26
-    variable wire 0.23
-    variable clear 0.52
-    variable slot_pitch 0.5
-    variable slot_edge 0.4
+    variable clear 0.36
+    variable feed_pitch 0.7
+
+    # MEM turns down from its top channel to stage 1's gates at this x, left of every other track
+    variable mem_x 0.45
 }
 
 # the generator's own device lines, so that every size is the netlist's
@@ -40,7 +41,7 @@ proc threshold::devices {s} {
     foreach line [split [netlist::threshold $s] \n] {
         if {![string match X* $line]} continue
         lassign $line name d g src b type
-        set device [dict create d $d g $g s $src b $b type [string range $type 14 end] nf 1]
+        set device [dict create d $d g $g s $src b $b type [string range $type 14 end] nf 1 m 1]
         foreach field [lrange $line 6 end] {
             lassign [split $field =] key value
             dict set device $key $value
@@ -50,595 +51,536 @@ proc threshold::devices {s} {
     return $devices
 }
 
-# parts of equal width no wider than a finger, on the 5 nm grid
-proc threshold::parts {w} {
+# fingers no wider than the row allows, each on the 5 nm grid
+proc threshold::fingers {device} {
     variable finger
-    set w [expr {double($w)}]
+    set nf [expr {[dict get $device nf] * [dict get $device m]}]
+    if {$nf > 1} {
+        return $nf
+    }
+    set w [expr {double([dict get $device w])}]
     set n 1
     while {$w / $n > $finger + 1e-9 || abs(round($w / $n * 200) - $w / $n * 200) > 1e-6} {incr n}
     return $n
-}
-
-proc threshold::fingers {device} {
-    set nf [dict get $device nf]
-    if {$nf > 1 || [dict get $device l] < 0.26} {return $nf}
-    return [parts [dict get $device w]]
-}
-
-# under l = 0.26 the generator interleaves gate contacts of fingers, so a wide short device is drawn as parallel devices
-proc threshold::divide {devices} {
-    variable columns
-    set result [dict create]
-    set names [dict create]
-    dict for {name device} $devices {
-        set n 1
-        if {[dict get $device nf] == 1 && [dict get $device l] < 0.26} {
-            set n [parts [dict get $device w]]
-        }
-        if {$n == 1} {
-            dict set result $name $device
-            dict set names $name [list $name]
-            continue
-        }
-        dict set device w [expr {double([dict get $device w]) / $n}]
-        set list {}
-        for {set i 1} {$i <= $n} {incr i} {
-            dict set result ${name}_$i $device
-            lappend list ${name}_$i
-        }
-        dict set names $name $list
-    }
-    set drawn {}
-    foreach column $columns {
-        lappend drawn {*}[lrange $column 1 [expr {[lindex $column 0] eq "pair" ? 2 : 1}]]
-    }
-    foreach name [dict keys $devices] {
-        if {$name ni $drawn} {error "threshold: the netlist has a device $name that no column places"}
-    }
-    set expanded {}
-    foreach column $columns {
-        # columns of devices that this netlist does not have, such as a shorter delay, are left out
-        if {![dict exists $devices [lindex $column 1]]} continue
-        if {[lindex $column 0] eq "pair"} {
-            set upper [dict get $names [lindex $column 1]]
-            set lower [dict get $names [lindex $column 2]]
-            foreach a $upper b $lower {
-                if {$a ne {} && $b ne {}} {
-                    lappend expanded [list pair $a $b]
-                } elseif {$a ne {}} {
-                    lappend expanded [list 1 $a]
-                } else {
-                    lappend expanded [list 2 $b]
-                }
-            }
-        } else {
-            foreach part [dict get $names [lindex $column 1]] {
-                lappend expanded [lreplace $column 1 1 $part]
-            }
-        }
-    }
-    return [list $result $expanded]
-}
-
-# device cells and their terminals relative to the origin, in the orientation used
-proc threshold::prepare {devices columns} {
-    variable gate_up
-    set placed [dict create]
-    foreach column $columns {
-        if {[lindex $column 0] eq "pair"} {
-            set members [list [list 1 [lindex $column 1] 0] [list 2 [lindex $column 2] 0]]
-        } else {
-            set members [list [list [lindex $column 0] [lindex $column 1] [expr {[lindex $column 2] eq "h"}]]]
-        }
-        foreach member $members {
-            lassign $member row name mirror
-            set device [dict get $devices $name]
-            set up [expr {$row == 2 || $name in $gate_up}]
-            set nf [fingers $device]
-            set params [list w [expr {double([dict get $device w]) / $nf}] l [dict get $device l] nf $nf \
-                topc $up botc [expr {!$up}]]
-            set type sky130_fd_pr__[dict get $device type]
-            set cell [draw::generate $type $params]
-            set orient [expr {$mirror ? "h" : "0"}]
-            set relative [dict create]
-            dict for {key rects} [dict get $draw::terminals $cell] {
-                set moved {}
-                foreach r $rects {lappend moved [draw::transform $r $orient 0 0]}
-                dict set relative $key $moved
-            }
-            dict set device row $row
-            dict set device up $up
-            dict set device orient $orient
-            dict set device params $params
-            dict set device cell $cell
-            dict set device relative $relative
-            dict set placed $name $device
-        }
-    }
-    return $placed
 }
 
 proc threshold::kind {device} {
     return [expr {[string match nfet* [dict get $device type]] ? "n" : "p"}]
 }
 
-# up to the next point of the 5 nm grid
-proc threshold::grid {x} {
-    return [format %.3f [expr {ceil($x * 200 - 1e-6) / 200.0}]]
+# one entry for each finger of a row, in order
+proc threshold::expand {devices order} {
+    set list {}
+    foreach item $order {
+        if {[llength $item] == 2} {
+            lassign $item a b
+            set count [fingers [dict get $devices $a]]
+            if {[fingers [dict get $devices $b]] != $count} {
+                error "threshold: $a and $b are interleaved but have different finger counts"
+            }
+            for {set i 0} {$i < $count} {incr i} {
+                lappend list {*}[expr {$i % 2 ? [list $b $a] : [list $a $b]}]
+            }
+            continue
+        }
+        set count [fingers [dict get $devices $item]]
+        for {set i 0} {$i < $count} {incr i} {
+            lappend list $item
+        }
+    }
+    return $list
 }
 
-# x of each device: rows fill from the left, a pair shares one centre
-proc threshold::place {placed columns} {
-    variable margin
-    set cursor [dict create 1 $margin 2 $margin]
-    set last [dict create 1 {} 2 {}]
-    set order [dict create 1 {} 2 {}]
-    foreach column $columns {
-        if {[lindex $column 0] eq "pair"} {
-            set names [lrange $column 1 2]
+proc threshold::width {devices name} {
+    set device [dict get $devices $name]
+    return [format %.3f [expr {double([dict get $device w]) * [dict get $device m] / [fingers $device]}]]
+}
+
+# fingers that can follow one another on one diffusion from a given net
+proc threshold::run_length {devices list start net} {
+    set count 0
+    set w [width $devices [lindex $list $start]]
+    for {set i $start} {$i < [llength $list]} {incr i} {
+        set name [lindex $list $i]
+        set device [dict get $devices $name]
+        if {[width $devices $name] != $w || $net ni [list [dict get $device d] [dict get $device s]]} break
+        set net [expr {$net eq [dict get $device d] ? [dict get $device s] : [dict get $device d]}]
+        incr count
+    }
+    return $count
+}
+
+# islands of shared diffusion: each a list of {name left right} with the nets either side of the gate
+proc threshold::chain {devices list} {
+    set islands {}
+    set island {}
+    set right {}
+    for {set i 0} {$i < [llength $list]} {incr i} {
+        set name [lindex $list $i]
+        set device [dict get $devices $name]
+        set d [dict get $device d]
+        set s [dict get $device s]
+        if {$island ne {} && [width $devices $name] == [width $devices [lindex $island end 0]] && $right in [list $d $s]} {
+            set left $right
         } else {
-            set names [list [lindex $column 1]]
+            if {$island ne {}} {lappend islands $island}
+            set island {}
+            set left [expr {[run_length $devices $list $i $d] >= [run_length $devices $list $i $s] ? $d : $s}]
         }
-        set centre -1e9
-        foreach name $names {
-            set device [dict get $placed $name]
-            set row [dict get $device row]
-            lassign [lindex [dict get $device relative bbox] 0] layer x1 y1 x2 y2
-            set gap 0
-            set previous [dict get $last $row]
-            if {$previous ne {}} {
-                set gap [expr {[kind $device] eq [kind [dict get $placed $previous]] ? 0.3 : 1.0}]
-            }
-            set centre [expr {max($centre, [dict get $cursor $row] + $gap - $x1)}]
-        }
-        set centre [grid $centre]
-        foreach name $names {
-            set device [dict get $placed $name]
-            set row [dict get $device row]
-            lassign [lindex [dict get $device relative bbox] 0] layer x1 y1 x2 y2
-            dict set placed $name x $centre
-            dict set cursor $row [expr {$centre + $x2}]
-            dict set last $row $name
-            dict lappend order $row $name
-        }
+        set right [expr {$left eq $d ? $s : $d}]
+        lappend island [list $name $left $right]
     }
-    set width [grid [expr {max([dict get $cursor 1], [dict get $cursor 2]) + $margin}]]
-    return [list $placed $order $width]
+    if {$island ne {}} {lappend islands $island}
+    return $islands
 }
 
-# extent of a terminal's rects along x or y, in cell coordinates
-proc threshold::span {device key axis} {
-    set offset [dict get $device $axis]
-    set low [expr {$axis eq "x" ? 1 : 2}]
-    set a1 1e9; set a2 -1e9
-    foreach r [dict get $device relative $key] {
-        set a1 [expr {min($a1, [lindex $r $low] + $offset)}]
-        set a2 [expr {max($a2, [lindex $r [expr {$low + 2}]] + $offset)}]
+# a net between two gates needs no contact when nothing else on the band touches it
+proc threshold::private {devices net} {
+    set count 0
+    dict for {name device} $devices {
+        if {[dict get $device g] eq $net} {return 0}
+        foreach key {d s} {
+            if {[dict get $device $key] eq $net} {incr count [fingers $device]}
+        }
     }
-    return [list $a1 $a2]
+    return [expr {$count == 2}]
 }
 
-# pins: net, channel, x, side (top pins come down from above, bottom pins rise from below)
-proc threshold::pins {placed} {
-    set pins {}
-    dict for {name device} $placed {
-        set x [dict get $device x]
-        set row [dict get $device row]
-        foreach key {d s g} {
-            set gate_up [dict get $device up]
-            set up [expr {$key eq "g" ? $gate_up : !$gate_up}]
-            if {$row == 1} {
-                set channel [expr {$up ? 0 : 1}]
+proc threshold::hvt {device} {
+    return [string match *hvt [dict get $device type]]
+}
+
+# x of every gate and contact of a row: gates {name x l w net}, contacts {net x w}
+proc threshold::place {devices islands} {
+    variable contact
+    variable diffusion_gap
+    variable hvt_gap
+    variable margin
+    set x $margin
+    set gates {}
+    set contacts {}
+    set spans {}
+    set previous_hvt {}
+    foreach island $islands {
+        set first [dict get $devices [lindex $island 0 0]]
+        set is_hvt [hvt $first]
+        if {$previous_hvt ne {}} {
+            set x [expr {$x + ($is_hvt != $previous_hvt || $is_hvt ? $hvt_gap : $diffusion_gap)}]
+        }
+        set previous_hvt $is_hvt
+        set w [width $devices [lindex $island 0 0]]
+        set start $x
+        lappend contacts [list [lindex $island 0 1] [expr {$x + $contact}] $w]
+        set x [expr {$x + 2 * $contact}]
+        set last [llength $island]
+        for {set i 0} {$i < $last} {incr i} {
+            lassign [lindex $island $i] name left right
+            set device [dict get $devices $name]
+            set l [dict get $device l]
+            lappend gates [list $name [expr {$x + $l / 2.0}] $l $w [dict get $device g]]
+            set x [expr {$x + $l}]
+            if {$i == $last - 1} {
+                lappend contacts [list $right [expr {$x + $contact}] $w]
+                set x [expr {$x + 2 * $contact}]
+            } elseif {[private $devices $right]} {
+                set next [dict get $devices [lindex $island [expr {$i + 1}] 0]]
+                set x [expr {$x + ([dict get $next g] eq [dict get $device g] ? 0.21 : 0.33)}]
             } else {
-                set channel [expr {$up ? 1 : 2}]
+                lappend contacts [list $right [expr {$x + $contact}] $w]
+                set x [expr {$x + 2 * $contact}]
             }
-            set side [expr {$up ? "bottom" : "top"}]
-            set rects [dict get $device relative $key]
-            if {$key eq "g"} {set rects [list [draw::bbox $rects]]}
-            foreach r $rects {
-                lassign [draw::center $r] px
-                lappend pins [list [dict get $device $key] $channel [expr {$px + $x}] $side [list $name $key]]
+        }
+        lappend spans [list $start $x $w $is_hvt]
+    }
+    return [dict create gates $gates contacts $contacts islands $spans end $x]
+}
+
+# gate contacts on two levels, so that neighbours of other nets keep poly apart
+proc threshold::levels {gates} {
+    set result {}
+    set previous {}
+    foreach gate $gates {
+        lassign $gate name x l w net
+        set level 0
+        if {$previous ne {}} {
+            lassign $previous pname px pl pw pnet plevel
+            set gap [expr {$x - $px - 0.27}]
+            if {$plevel == 0 && $gap < 0.21 && $pnet ne $net} {
+                set level 1
             }
+        }
+        set previous [list $name $x $l $w $net $level]
+        lappend result $previous
+    }
+    return $result
+}
+
+proc threshold::grid {x} {
+    return [format %.3f [expr {round($x * 200.0) / 200.0}]]
+}
+
+proc threshold::paint_box {layer x1 y1 x2 y2} {
+    draw::setbox [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+# via1 with its metal2 along the track, so that tracks sit at the pitch of the pads
+proc threshold::via1 {x y} {
+    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint_box m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    paint_box m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc threshold::via2 {x y} {
+    paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    paint_box m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    paint_box m3 [expr {$x - 0.165}] [expr {$y - 0.19}] [expr {$x + 0.165}] [expr {$y + 0.19}]
+}
+
+proc threshold::mcon {x y} {
+    draw::setbox [grid [expr {$x - 0.085}]] [grid [expr {$y - 0.085}]] [grid [expr {$x + 0.085}]] [grid [expr {$y + 0.085}]]
+    sky130::mcon_draw vert
+}
+
+# poly contact of one gate, narrow across the row
+proc threshold::gate_contact {x y} {
+    paint_box poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    paint_box li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    paint_box pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    mcon $x $y
+}
+
+# one row's diffusion, gates and contacts; the row grows up (sign 1) or down (sign -1) from base,
+# the gate side, and its supply contacts run in li to the tap strip at tap
+proc threshold::draw_row {devices row kind base sign tap} {
+    variable gate_contact
+    variable stagger
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set dc [expr {$kind eq "n" ? "ndc" : "pdc"}]
+    set supply [expr {$kind eq "n" ? "VSS" : "VDD"}]
+
+    foreach island [dict get $row islands] {
+        lassign $island x1 x2 w
+        paint_box $diff $x1 $base $x2 [expr {$base + $sign * $w}]
+    }
+
+    # gates, their channel type painted over the diffusion
+    set pins {}
+    foreach gate [levels [dict get $row gates]] {
+        lassign $gate name x l w net level
+        set device [dict get $devices $name]
+        set far [expr {$base + $sign * ($w + 0.13)}]
+        set y [expr {$base - $sign * ($gate_contact + $level * $stagger)}]
+        paint_box poly [expr {$x - $l / 2.0}] [expr {$y - $sign * 0.165}] [expr {$x + $l / 2.0}] $far
+        set type [dict get {nfet_01v8 nfet pfet_01v8 pfet pfet_01v8_hvt pfethvt} [dict get $device type]]
+        paint_box $type [expr {$x - $l / 2.0}] $base [expr {$x + $l / 2.0}] [expr {$base + $sign * $w}]
+        gate_contact $x $y
+        lappend pins [list $net $x $y gate]
+    }
+
+    # gate contacts of one net side by side share a poly bar
+    set previous {}
+    foreach gate [levels [dict get $row gates]] {
+        lassign $gate name x l w net level
+        if {$previous ne {}} {
+            lassign $previous px pnet plevel
+            if {$pnet eq $net && $plevel == $level && $x - $px < 0.6} {
+                set y [expr {$base - $sign * ($gate_contact + $level * $stagger)}]
+                paint_box poly $px [expr {$y - 0.165}] $x [expr {$y + 0.165}]
+            }
+        }
+        set previous [list $x $net $level]
+    }
+
+    # contacts, supplies strapped to the tap strip in li
+    foreach item [dict get $row contacts] {
+        lassign $item net x w
+        set near [expr {$base + $sign * 0.06}]
+        set far [expr {$base + $sign * ($w - 0.06)}]
+        paint_box $dc [expr {$x - 0.085}] $near [expr {$x + 0.085}] $far
+        if {$net eq $supply} {
+            paint_box li [expr {$x - 0.085}] [expr {$base - $sign * 0.02}] [expr {$x + 0.085}] $tap
+        } else {
+            paint_box li [expr {$x - 0.085}] [expr {$base - $sign * 0.02}] [expr {$x + 0.085}] [expr {$far + $sign * 0.08}]
+            set y [expr {$far - $sign * 0.085}]
+            mcon $x $y
+            lappend pins [list $net $x $y contact]
         }
     }
     return $pins
 }
 
-# free x positions for feedthroughs in the gaps of one row
-proc threshold::slots {placed order row} {
-    variable slot_pitch
-    variable slot_edge
-    set slots {}
-    set names [dict get $order $row]
-    foreach a [lrange $names 0 end-1] b [lrange $names 1 end] {
-        set right -1e9
-        set left 1e9
-        foreach key {d s g} {
-            lassign [span [dict get $placed $a] $key x] k1 k2
-            set right [expr {max($right, $k2)}]
-            lassign [span [dict get $placed $b] $key x] k1 k2
-            set left [expr {min($left, $k1)}]
-        }
-        set lo [expr {$right + $slot_edge}]
-        set hi [expr {$left - $slot_edge}]
-        if {$hi < $lo} continue
-        set count [expr {int(floor(($hi - $lo) / $slot_pitch + 1e-6)) + 1}]
-        set start [expr {($lo + $hi) / 2.0 - ($count - 1) * $slot_pitch / 2.0}]
-        for {set i 0} {$i < $count} {incr i} {
-            lappend slots [format %.3f [expr {$start + $i * $slot_pitch}]]
-        }
-    }
-    return $slots
-}
-
-proc threshold::mean {values} {
-    set sum 0.0
-    foreach v $values {set sum [expr {$sum + $v}]}
-    return [expr {$sum / [llength $values]}]
-}
-
-# how far x lies outside the pins of a net in one channel
-proc threshold::distance {x span channel} {
-    if {![dict exists $span $channel]} {return 0}
-    lassign [dict get $span $channel] lo hi
-    return [expr {max(0.0, $lo - $x, $x - $hi)}]
-}
-
-# a feedthrough must keep clear of pins of the channels it enters, except one it lines up with
-proc threshold::penalty {x net facing} {
+# tracks of one channel, filled from the top with nets whose upper neighbours are placed
+proc threshold::tracks {pins} {
     variable clear
-    foreach p $facing {
-        lassign $p other px
-        set apart [expr {abs($px - $x)}]
-        if {$apart < $clear && ($other ne $net || $apart > 0.01)} {return 1000}
-    }
-    return 0
-}
-
-proc threshold::route {placed order width} {
-    variable ports
-    variable stubs
-    variable clear
-    set pins [pins $placed]
-
-    # channels each net must reach
-    set present [dict create]
+    set span [dict create]
     foreach p $pins {
-        lassign $p net channel
-        dict set present $net $channel 1
-    }
-    foreach net $ports {dict set present $net 0 1}
-    dict for {net channels} $present {
-        if {[dict exists $channels 0] && [dict exists $channels 2]} {dict set present $net 1 1}
-    }
-
-    # feedthroughs: row 1 joins channels 0 and 1, row 2 joins 1 and 2, placed to add the least track
-    set free [dict create 1 [slots $placed $order 1] 2 [slots $placed $order 2]]
-    set facing [dict create 1 {} 2 {}]
-    foreach p $pins {
-        lassign $p net channel x side
-        if {$side eq "top" && $channel < 2} {dict lappend facing [expr {$channel + 1}] [list $net $x]}
-        if {$side eq "bottom" && $channel > 0} {dict lappend facing $channel [list $net $x]}
-    }
-    set feeds {}
-    dict for {net channels} $present {
-        set span [dict create]
-        foreach p $pins {
-            lassign $p n channel x
-            if {$n ne $net} continue
-            if {[dict exists $span $channel]} {
-                lassign [dict get $span $channel] lo hi
-                dict set span $channel [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-            } else {
-                dict set span $channel [list $x $x]
-            }
-        }
-        set rows {}
-        foreach row {1 2} {
-            if {[dict exists $channels [expr {$row - 1}]] && [dict exists $channels $row]} {lappend rows $row}
-        }
-        if {![llength $rows]} continue
-        set best {}
-        set cost 1e9
-        if {[llength $rows] == 2 && ![dict exists $span 1]} {
-            foreach x1 [dict get $free 1] {
-                set c1 [expr {[distance $x1 $span 0] + [penalty $x1 $net [dict get $facing 1]]}]
-                if {$c1 >= $cost} continue
-                foreach x2 [dict get $free 2] {
-                    set c [expr {$c1 + abs($x1 - $x2) + [distance $x2 $span 2] + [penalty $x2 $net [dict get $facing 2]]}]
-                    if {$c < $cost} {set cost $c; set best [list $x1 $x2]}
-                }
-            }
+        lassign $p net x side
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] lo hi
+            dict set span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
         } else {
-            foreach row $rows {
-                set cost 1e9
-                set pick {}
-                foreach x [dict get $free $row] {
-                    set c [expr {[distance $x $span [expr {$row - 1}]] + [distance $x $span $row] \
-                        + [penalty $x $net [dict get $facing $row]]}]
-                    if {$c < $cost} {set cost $c; set pick $x}
+            dict set span $net [list $x $x]
+        }
+    }
+    set above [dict create]
+    foreach a $pins {
+        lassign $a na xa sa
+        if {$sa ne "top"} continue
+        foreach b $pins {
+            lassign $b nb xb sb
+            if {$sb ne "bottom" || $na eq $nb} continue
+            if {abs($xa - $xb) < $clear} {dict set above $nb $na 1}
+        }
+    }
+    set left [dict keys $span]
+    set assigned [dict create]
+    set level 0
+    while {[llength $left]} {
+        set ready {}
+        foreach net $left {
+            set ok 1
+            if {[dict exists $above $net]} {
+                foreach upper [dict keys [dict get $above $net]] {
+                    if {![dict exists $assigned $upper]} {set ok 0; break}
                 }
-                lappend best $pick
             }
+            if {$ok} {lappend ready [list $net {*}[dict get $span $net]]}
         }
-        foreach row $rows x $best {
-            if {$x eq {}} {error "threshold: no slot left for $net in row $row"}
-            dict set free $row [lsearch -all -inline -not -exact [dict get $free $row] $x]
-            lappend feeds [list $net $row $x]
-            lappend pins [list $net [expr {$row - 1}] $x bottom [list feed $row]]
-            lappend pins [list $net $row $x top [list feed $row]]
+        if {![llength $ready]} {error "threshold: a channel has a cycle among $left"}
+        set end -1e9
+        foreach item [lsort -real -index 1 $ready] {
+            lassign $item net lo hi
+            if {$lo - $end < 0.6} continue
+            dict set assigned $net $level
+            set end $hi
+            set left [lsearch -all -inline -not -exact $left $net]
         }
+        incr level
     }
-
-    # stubs to the buses at x where nothing rises in channel 0
-    set rising {}
-    foreach p $pins {
-        lassign $p net channel x side
-        if {$channel == 0 && $side eq "bottom"} {lappend rising $x}
-    }
-    set taken $rising
-    set bus_stubs {}
-    foreach {net count} $stubs {
-        set xs {}
-        foreach p $pins {
-            lassign $p n channel x
-            if {$n eq $net && $channel == 0} {lappend xs $x}
-        }
-        set lo [tcl::mathfunc::min {*}$xs]
-        set hi [tcl::mathfunc::max {*}$xs]
-        for {set k 0} {$k < $count} {incr k} {
-            set target [expr {$count == 1 ? [mean $xs] : $lo + ($hi - $lo) * $k / ($count - 1.0)}]
-            set best {}
-            set cost 1e9
-            for {set x 1.2} {$x < $width - 1.2} {set x [expr {$x + 0.05}]} {
-                set ok 1
-                foreach t $taken {if {abs($t - $x) < $clear} {set ok 0; break}}
-                if {$ok && abs($x - $target) < $cost} {set cost [expr {abs($x - $target)}]; set best $x}
-            }
-            if {$best eq {}} {error "threshold: no room for a $net stub"}
-            set best [format %.3f $best]
-            lappend taken $best
-            lappend bus_stubs [list $net $best]
-            lappend pins [list $net 0 $best top [list stub]]
-        }
-    }
-
-    # tracks, filled from the top with nets whose upper neighbours are already placed
-    set tracks [dict create]
-    foreach channel {0 1 2} {
-        set span [dict create]
-        foreach p $pins {
-            lassign $p net c x
-            if {$c != $channel} continue
-            if {[dict exists $span $net]} {
-                lassign [dict get $span $net] lo hi
-                dict set span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-            } else {
-                dict set span $net [list $x $x]
-            }
-        }
-        set above [dict create]
-        foreach a $pins {
-            lassign $a na ca xa sa
-            if {$ca != $channel || $sa ne "top"} continue
-            foreach b $pins {
-                lassign $b nb cb xb sb
-                if {$cb != $channel || $sb ne "bottom" || $na eq $nb} continue
-                if {abs($xa - $xb) < $clear} {dict set above $nb $na 1}
-            }
-        }
-        set left [dict keys $span]
-        set assigned [dict create]
-        set level 0
-        while {[llength $left]} {
-            set ready {}
-            foreach net $left {
-                set ok 1
-                if {[dict exists $above $net]} {
-                    foreach upper [dict keys [dict get $above $net]] {
-                        if {![dict exists $assigned $upper]} {set ok 0; break}
-                    }
-                }
-                if {$ok} {lappend ready [list $net {*}[dict get $span $net]]}
-            }
-            if {![llength $ready]} {error "threshold: channel $channel has a cycle among $left"}
-            set end -1e9
-            foreach item [lsort -real -index 1 $ready] {
-                lassign $item net lo hi
-                if {$lo - $end < 0.8} continue
-                dict set assigned $net $level
-                set end $hi
-                set left [lsearch -all -inline -not -exact $left $net]
-            }
-            incr level
-        }
-        dict set tracks $channel [dict create levels $level nets $assigned span $span]
-    }
-    return [dict create pins $pins feeds $feeds stubs $bus_stubs tracks $tracks]
+    return [dict create levels $level nets $assigned span $span]
 }
 
-proc threshold::ytrack {channel net} {
-    variable tops
-    variable levelmap
-    variable pitch
-    return [expr {[dict get $tops $channel] - [dict get $levelmap $channel $net] * $pitch}]
-}
-
-proc threshold::mcon {x y} {
-    draw::setbox [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    sky130::mcon_draw vert
+# x for a feed in metal3 near the net's pins, clear of other feeds and of the MEM cover
+proc threshold::feed_x {lo hi taken from to} {
+    variable feed_pitch
+    set best {}
+    set cost 1e9
+    for {set x $from} {$x <= $to} {set x [expr {$x + 0.05}]} {
+        set ok 1
+        foreach t $taken {
+            if {abs($t - $x) < $feed_pitch} {set ok 0; break}
+        }
+        if {!$ok} continue
+        set c [expr {max(0.0, $lo - $x, $x - $hi)}]
+        if {$c < $cost - 1e-9} {set cost $c; set best [grid $x]}
+    }
+    if {$best eq {}} {error "threshold: no room for a feed"}
+    return $best
 }
 
 proc threshold::draw_cell {s} {
-    variable clear
+    variable rows
+    variable margin
+    variable end_margin
     variable pitch
     variable track
-    variable wire
+    variable tap_gap
+    variable gate_contact
+    variable stagger
+    variable mem_x
+    set devices [devices $s]
 
-    lassign [divide [devices $s]] devices columns
-    set placed [prepare $devices $columns]
-    lassign [place $placed $columns] placed order width
-    set routes [route $placed $order $width]
-    set tracks [dict get $routes tracks]
+    # every device of the netlist in exactly one row
+    set listed [concat {*}[concat {*}[dict values $rows]]]
+    dict for {name device} $devices {
+        if {$name ni $listed} {error "threshold: the netlist has a device $name that no row places"}
+    }
+    foreach kind {p n} {
+        set order {}
+        foreach item [dict get $rows $kind] {
+            if {[llength $item] == 2 || [dict exists $devices $item]} {lappend order $item}
+        }
+        set row($kind) [place $devices [chain $devices [expand $devices $order]]]
+        set tallest($kind) 0
+        foreach island [dict get $row($kind) islands] {
+            set tallest($kind) [expr {max($tallest($kind), [lindex $island 2])}]
+        }
+    }
+    set width [grid [expr {max([dict get $row(p) end], [dict get $row(n) end]) + $end_margin}]]
 
-    # heights: channel 0 under the band, row 1, channel 1, row 2, channel 2
-    set levels {}
-    foreach c {0 1 2} {lappend levels [dict get $tracks $c levels]}
+    # pins by channel: 0 above the p row, 1 between the rows, 2 below the n row
+    foreach item [dict get $row(p) contacts] {
+        lassign $item net x
+        if {$net ne "VDD"} {lappend pins(0) [list $net $x bottom]}
+    }
+    foreach gate [dict get $row(p) gates] {
+        lassign $gate name x l w net
+        lappend pins(1) [list $net $x top]
+    }
+    foreach gate [dict get $row(n) gates] {
+        lassign $gate name x l w net
+        lappend pins(1) [list $net $x bottom]
+    }
+    foreach item [dict get $row(n) contacts] {
+        lassign $item net x
+        if {$net ne "VSS"} {lappend pins(2) [list $net $x top]}
+    }
+
+    # MEM turns between channels 0 and 1 in metal2 at the left edge, under its VSS cover
+    lappend pins(0) [list MEM $mem_x via]
+    lappend pins(1) [list MEM $mem_x via]
+    set mem_right 0
+    foreach c {0 1} {
+        foreach p $pins($c) {
+            lassign $p net x
+            if {$net eq "MEM"} {set mem_right [expr {max($mem_right, $x)}]}
+        }
+    }
+    set cover_right [grid [expr {$mem_right + 0.6}]]
+
+    # feeds in metal3: nets in several channels, and nets that leave for their bus
+    set buses {VTH IBIAS TQ SPIKE}
+    set feeds [dict create]
+    set taken {}
+    set present [dict create]
+    foreach c {0 1 2} {
+        foreach p $pins($c) {dict set present [lindex $p 0] $c 1}
+    }
+    foreach net [lsort [dict keys $present]] {
+        if {$net eq "MEM"} continue
+        set channels [lsort -integer [dict keys [dict get $present $net]]]
+        if {[llength $channels] < 2 && $net ni $buses} continue
+        set lo 1e9
+        set hi -1e9
+        foreach c $channels {
+            foreach p $pins($c) {
+                lassign $p n x
+                if {$n eq $net} {set lo [expr {min($lo, $x)}]; set hi [expr {max($hi, $x)}]}
+            }
+        }
+        set x [feed_x $lo $hi $taken [expr {$cover_right + 0.6}] [expr {$width - $end_margin}]]
+        lappend taken $x
+        dict set feeds $net [list $x $channels]
+        foreach c $channels {lappend pins($c) [list $net $x via]}
+    }
+
+    # tracks and heights
+    foreach c {0 1 2} {set routed($c) [tracks $pins($c)]}
+    set levels0 [expr {max(1, [dict get $routed(0) levels])}]
     set top(0) -0.45
-    set row_top(1) [expr {$top(0) - ([lindex $levels 0] - 1) * $pitch - 0.55}]
-    set height 0
-    foreach n [dict get $order 1] {
-        lassign [lindex [dict get $placed $n relative bbox] 0] l x1 y1 x2 y2
-        set height [expr {max($height, $y2 - $y1)}]
-        dict set placed $n y [expr {$row_top(1) - $y2}]
-    }
-    set top(1) [expr {$row_top(1) - $height - 0.55}]
-    set row_top(2) [expr {$top(1) - ([lindex $levels 1] - 1) * $pitch - 0.55}]
-    set height 0
-    foreach n [dict get $order 2] {
-        lassign [lindex [dict get $placed $n relative bbox] 0] l x1 y1 x2 y2
-        set height [expr {max($height, $y2 - $y1)}]
-    }
-    set row_bottom(2) [expr {$row_top(2) - $height}]
-    foreach n [dict get $order 2] {
-        lassign [lindex [dict get $placed $n relative bbox] 0] l x1 y1 x2 y2
-        dict set placed $n y [expr {$row_bottom(2) - $y1}]
-    }
-    set top(2) [expr {$row_bottom(2) - 0.55}]
-    variable tops
-    variable levelmap
+    set tap(p) [expr {$top(0) - ($levels0 - 1) * $pitch - 0.5}]
+    set base(p) [expr {$tap(p) - 0.085 - $tap_gap - $tallest(p)}]
+    set top(1) [expr {$base(p) - $gate_contact - $stagger - 0.55}]
+    set levels1 [expr {max(1, [dict get $routed(1) levels])}]
+    set base(n) [expr {$top(1) - ($levels1 - 1) * $pitch - 0.55 - $stagger - $gate_contact}]
+    set tap(n) [expr {$base(n) - $tallest(n) - $tap_gap - 0.085}]
+    set top(2) [expr {$tap(n) - 0.5}]
     foreach c {0 1 2} {
-        dict set tops $c $top($c)
-        dict set levelmap $c [dict get $tracks $c nets]
-    }
-
-    # devices, the gate pads of several fingers joined by a bar
-    dict for {n device} $placed {
-        draw::device sky130_fd_pr__[dict get $device type] $n [dict get $device x] [dict get $device y] \
-            -orient [dict get $device orient] {*}[dict get $device params]
-        set pads [dict get $device relative g]
-        if {[llength $pads] > 1} {
-            draw::rect {*}[draw::transform [draw::bbox $pads] 0 [dict get $device x] [dict get $device y]]
+        set y($c) [dict create]
+        dict for {net level} [dict get $routed($c) nets] {
+            dict set y($c) $net [grid [expr {$top($c) - $level * $pitch}]]
         }
     }
 
-    # tracks on metal2
-    foreach c {0 1 2} {
-        dict for {net level} [dict get $tracks $c nets] {
-            lassign [dict get $tracks $c span $net] lo hi
-            set y [ytrack $c $net]
-            draw::rect m2 [expr {$lo - 0.2}] [expr {$y - $track / 2.0}] [expr {$hi + 0.2}] [expr {$y + $track / 2.0}]
+    # rows, wells and tap strips
+    set p_pins [draw_row $devices $row(p) p $base(p) 1 [expr {$tap(p) + 0.085}]]
+    set n_pins [draw_row $devices $row(n) n $base(n) -1 [expr {$tap(n) - 0.085}]]
+    paint_box nwell 0.3 [expr {$base(p) - 0.2}] [expr {$width - 0.3}] [expr {$tap(p) + 0.5}]
+    draw::tap 0.6 [expr {$tap(p) - 0.085}] [expr {$width - 0.75}] [expr {$tap(p) + 0.085}] ntap
+    draw::tap 0.6 [expr {$tap(n) - 0.085}] [expr {$width - 0.3}] [expr {$tap(n) + 0.085}] ptap
 
-            # MEM's track under a VSS cover on metal3, joined up to the band's shield
-            if {$net eq "MEM"} {
-                set bottom [expr {$y - $track / 2.0 - 0.3}]
-                set shield_bottom [lindex [draw::bus SHIELD 0 0] 2]
-                draw::rect m3 [expr {$lo - 0.5}] $bottom [expr {$hi + 0.5}] [expr {$shield_bottom + 0.1}]
+    # pins to their tracks, one via for pins of a net that share a pad
+    set vias [dict create]
+    foreach p [concat $p_pins $n_pins] {
+        lassign $p net x py what
+        set c [expr {$what eq "contact" ? ($py > $base(n) ? 0 : 2) : 1}]
+        set ty [dict get $y($c) $net]
+        paint_box m1 [expr {$x - 0.085}] [expr {min($py, $ty)}] [expr {$x + 0.085}] [expr {max($py, $ty)}]
+        set near 0
+        if {[dict exists $vias $c,$net]} {
+            foreach v [dict get $vias $c,$net] {
+                if {abs($v - $x) < 0.35} {set near 1}
             }
         }
-    }
-
-    # device pins down or up to their tracks, with rings tied where a supply terminal crosses them
-    foreach p [dict get $routes pins] {
-        lassign $p net channel x side owner
-        lassign $owner n key
-        if {$n in {feed stub}} continue
-        set device [dict get $placed $n]
-        set y [ytrack $channel $net]
-        lassign [span $device $key y] y1 y2
-        set w [expr {$key eq "g" ? $wire : [lindex [dict get $device relative $key] 0 3] - [lindex [dict get $device relative $key] 0 1]}]
-        set from [expr {($y1 + $y2) / 2.0}]
-        draw::wire m1 [list $x $from $x $y] $w
-        draw::via m1 m2 $x $y
-        set supply [expr {[kind $device] eq "n" ? "VSS" : "VDD"}]
-        if {$key ne "g" && $net eq $supply} {
-            set ring {}
-            foreach r [dict get $device relative b] {
-                if {[lindex $r 3] - [lindex $r 1] > [lindex $r 4] - [lindex $r 2]} {lappend ring $r}
-            }
-            set ring [lsort -real -index 2 $ring]
-            set r [lindex $ring [expr {$y > $from ? "end" : 0}]]
-            mcon $x [expr {([lindex $r 2] + [lindex $r 4]) / 2.0 + [dict get $device y]}]
+        if {!$near} {
+            via1 $x $ty
+            dict lappend vias $c,$net $x
         }
     }
 
-    # pins of one net close together on a track share one pad
+    # tracks in metal2
+    foreach c {0 1 2} {
+        dict for {net level} [dict get $routed($c) nets] {
+            lassign [dict get $routed($c) span $net] lo hi
+            set ty [dict get $y($c) $net]
+            paint_box m2 [expr {$lo - 0.2}] [expr {$ty - $track / 2.0}] [expr {$hi + 0.2}] [expr {$ty + $track / 2.0}]
+        }
+    }
+
+    # pins of one net closer than a pad share one pad
     foreach c {0 1 2} {
         set xs [dict create]
-        foreach p [dict get $routes pins] {
-            lassign $p net channel x
-            if {$channel == $c} {dict lappend xs $net $x}
+        foreach p $pins($c) {
+            lassign $p net x side
+            if {$side ne "via"} {dict lappend xs $net $x}
         }
         dict for {net list} $xs {
             set list [lsort -real -unique $list]
             foreach a [lrange $list 0 end-1] b [lrange $list 1 end] {
-                if {$b - $a > 0.01 && $b - $a < $clear} {
-                    set y [ytrack $c $net]
-                    draw::rect m1 [expr {$a - 0.18}] [expr {$y - 0.13}] [expr {$b + 0.18}] [expr {$y + 0.13}]
-                    draw::rect m2 [expr {$a - 0.13}] [expr {$y - 0.18}] [expr {$b + 0.13}] [expr {$y + 0.18}]
+                if {$b - $a < 0.52} {
+                    set ty [dict get $y($c) $net]
+                    paint_box m1 [expr {$a - 0.13}] [expr {$ty - 0.16}] [expr {$b + 0.13}] [expr {$ty + 0.16}]
                 }
             }
         }
     }
 
-    # feedthroughs across a row
-    foreach f [dict get $routes feeds] {
-        lassign $f net row x
-        set ya [ytrack [expr {$row - 1}] $net]
-        set yb [ytrack $row $net]
-        draw::wire m1 [list $x $ya $x $yb] $wire
-        draw::via m1 m2 $x $ya
-        draw::via m1 m2 $x $yb
-    }
-
-    # stubs up to the buses
+    # feeds, up to the bus for the nets that leave the band
     set reach [dict create]
-    foreach b [dict get $routes stubs] {
-        lassign $b net x
-        set ya [ytrack 0 $net]
-        draw::stub $net $x $ya $wire
-        draw::via m1 m2 $x $ya
-        dict lappend reach $net $x
+    dict for {net feed} $feeds {
+        lassign $feed x channels
+        set ys {}
+        foreach c $channels {
+            lappend ys [dict get $y($c) $net]
+            via2 $x [dict get $y($c) $net]
+        }
+        if {$net in $buses} {
+            lassign [draw::bus $net 0 0] layer x1 by1 x2 by2
+            set by [expr {($by1 + $by2) / 2.0}]
+            via2 $x $by
+            lappend ys $by
+            dict set reach $net $x
+        }
+        paint_box m3 [expr {$x - 0.165}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.165}] [tcl::mathfunc::max {*}$ys]
     }
 
-    # rings of one kind side by side joined in li, wells merged
-    foreach row {1 2} {
-        set names [dict get $order $row]
-        foreach a [lrange $names 0 end-1] b [lrange $names 1 end] {
-            set da [dict get $placed $a]
-            set db [dict get $placed $b]
-            if {[kind $da] ne [kind $db]} continue
-            set ra [lsort -real -index 2 [dict get $da relative b]]
-            set pick [expr {$row == 1 ? "end" : 0}]
-            set sa [lindex $ra $pick]
-            set ax [expr {[lindex [lsort -real -index 3 [dict get $da relative b]] end 3] + [dict get $da x]}]
-            set bx [expr {[lindex [lsort -real -index 1 [dict get $db relative b]] 0 1] + [dict get $db x]}]
-            draw::rect li [expr {$ax - 0.1}] [expr {[lindex $sa 2] + [dict get $da y]}] \
-                [expr {$bx + 0.1}] [expr {[lindex $sa 4] + [dict get $da y]}]
-        }
-        set group {}
-        foreach n [concat $names {{}}] {
-            if {$n ne {} && [kind [dict get $placed $n]] eq "p"} {
-                lappend group $n
-                continue
-            }
-            if {[llength $group] > 1} {
-                set boxes {}
-                foreach g $group {
-                    set d [dict get $placed $g]
-                    lappend boxes [draw::transform [lindex [dict get $d relative bbox] 0] 0 [dict get $d x] [dict get $d y]]
-                }
-                lassign [draw::bbox $boxes] l x1 y1 x2 y2
-                draw::rect nwell $x1 $y1 $x2 $y2
-            }
-            set group {}
-        }
+    # MEM down to stage 1 and up to its bus, covered by VSS in metal3 up to the band's shield
+    set top_mem [dict get $y(0) MEM]
+    set low_mem [dict get $y(1) MEM]
+    paint_box m2 [expr {$mem_x - 0.13}] $low_mem [expr {$mem_x + 0.13}] $top_mem
+    draw::stub MEM $mem_x $top_mem 0.26
+    via1 $mem_x $top_mem
+    set lowest $low_mem
+    foreach p $n_pins {
+        lassign $p net x py what
+        if {$net eq "MEM"} {set lowest [expr {min($lowest, $py)}]}
     }
+    set shield_bottom [lindex [draw::bus SHIELD 0 0] 2]
+    paint_box m3 0 [expr {$lowest - 0.5}] $cover_right [expr {$shield_bottom + 0.1}]
 
-    # buses that enter from the left stop just past their last stub
-    set spans [list PD {} VREF {} IIN {}]
-    foreach net {MEM RSTN SPIKE VTH} {
-        dict set spans $net [list 0 [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 0.5}]]
+    # supplies: the well tap up to VDD and the substrate tap up to VSS at the right end
+    set x_vdd [grid [expr {$width - 0.95}]]
+    set x_vss [grid [expr {$width - 0.45}]]
+    draw::via li m1 $x_vdd $tap(p)
+    draw::stub VDD $x_vdd $tap(p)
+    draw::via li m1 $x_vss $tap(n)
+    draw::stub VSS $x_vss $tap(n)
+
+    # buses stop past the last feed that reaches them; the band carries no converter bus
+    set spans [list PD {} VREF {} IIN {} VDDA {} RSTN {} MEM [list 0 [expr {$mem_x + 0.5}]]]
+    dict for {net x} $reach {
+        dict set spans $net [list 0 [expr {$x + 0.5}]]
     }
     draw::band $width {} $spans
     return $width

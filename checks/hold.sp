@@ -23,7 +23,7 @@ ISTEP 0 xdut.mem 0
 
 * RSTN forced low at once, for the largest kick that its edge can give MEM, closed by KICK
 VRESET reset_level 0 pwl(0 {vdd} 2.5n {vdd} 2.51n 0)
-SRESET reset_level xdut.rstn kick 0 hold_switch
+SRESET reset_level xdut.xthr_rstn kick 0 hold_switch
 VKICK kick 0 0
 
 .control

@@ -21,8 +21,8 @@ if {[catch {set s [sizes::read $::sizes_file]} message]} {
 file delete -force build/gds
 file mkdir build/gds
 
-set leaves {lif_stack_unit lif_pdstack lif_integrator lif_reset_unit lif_threshold lif_converter}
-set scripts {lif_stack_unit lif_integrator lif_reset_unit lif_threshold lif_converter}
+set leaves {lif_stack_unit lif_pdstack lif_integrator lif_threshold lif_converter}
+set scripts {lif_stack_unit lif_integrator lif_threshold lif_converter}
 foreach name $scripts {
     if {![file exists cells/$name.tcl]} {
         tile::fail "cells/$name.tcl is missing, so $name cannot be drawn and lif_neuron is not written"
@@ -54,12 +54,8 @@ foreach name $leaves {
     draw::gds build/gds/$name.gds
 }
 
-# the row of layout.md
-set row [list XCONV lif_converter XPD lif_pdstack XINT lif_integrator]
-for {set i 1} {$i <= [dict get $s reset.fingers]} {incr i} {
-    lappend row XR$i lif_reset_unit
-}
-lappend row XTHR lif_threshold
+# the row of layout.md, the threshold band with its reset switch last
+set row [list XCONV lif_converter XPD lif_pdstack XINT lif_integrator XTHR lif_threshold]
 
 draw::cell lif_neuron
 set x 0.0
@@ -83,8 +79,8 @@ foreach name {VDD VDDA VSS IIN VREF VTH IBIAS SPIKE} {
 draw::rect {*}[draw::bus PD 0 1.0]
 label PD c m2
 
-# MEM is labelled over the first reset unit, where its bus runs
-set xmem [dict get $offsets XR1]
+# MEM is labelled where its bus enters the threshold band
+set xmem [dict get $offsets XTHR]
 draw::rect {*}[draw::bus MEM $xmem [expr {$xmem + 1.0}]]
 label MEM c m2
 

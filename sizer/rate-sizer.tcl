@@ -89,8 +89,8 @@ proc main {argv} {
             set provisional [dict get $characterisation sizes]
             set models {}
             dict for {name corner} [dict get $characterisation corners] {
-                set wiring [size::wiring [dict get $characterisation caps] [dict get $s reset.fingers]]
-                set provisional_wiring [size::wiring [dict get $characterisation caps] [dict get $provisional reset.fingers]]
+                set wiring [size::wiring [dict get $characterisation caps]]
+                set provisional_wiring $wiring
                 dict set models $name [size::model $name $corner $wiring [dict get $s mim.w] [dict get $s mim.l] \
                     $provisional $provisional_wiring]
             }

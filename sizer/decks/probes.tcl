@@ -7,7 +7,7 @@ set s [sizes::read @sizes@]
 foreach path [lsort [glob $root/cells/*.tcl]] {
     source $path
 }
-foreach name {lif_stack_unit lif_integrator lif_reset_unit lif_threshold} {
+foreach name {lif_stack_unit lif_integrator lif_threshold} {
     build_$name $s
 }
 
@@ -39,9 +39,7 @@ proc probe {leaf ports} {
     draw::gds sizer_$leaf.gds
 }
 
-# the reset unit's substrate tap reaches the VSS bus, which its schematic leaves out
 probe lif_integrator {MEM PD VSS}
-probe lif_reset_unit {MEM RSTN VDD VSS}
-probe lif_threshold {VDD VSS MEM VTH IBIAS TQ RSTN SPIKE}
+probe lif_threshold {VDD VSS MEM VTH IBIAS TQ SPIKE}
 puts "probes: written"
 quit -noprompt

@@ -1,9 +1,8 @@
-extracted integrator, threshold chain and reset switch with PD driven at @pd@ V
+extracted integrator and threshold band with its reset switch, PD driven at @pd@ V
 @header@
 .include @cells@/lif_integrator.spice
 .include @extracted@/sizer_lif_integrator.spice
 .include @extracted@/sizer_lif_threshold.spice
-.include @extracted@/sizer_lif_reset_unit.spice
 VDD vdd 0 {vdd}
 VDDA vdda 0 {vdd}
 VTH vth 0 1.2
@@ -16,8 +15,7 @@ XINT mem pd 0 sizer_lif_integrator
 VMID mid 0 @mid@
 XTWIN mid pd 0 lif_integrator
 FTQ tq 0 VMID 1
-XTHR vdd 0 mem vth ibias tq rstn spike sizer_lif_threshold
-@reset@
+XTHR vdd 0 mem vth ibias tq spike sizer_lif_threshold
 CSPIKE spike 0 100f
 .ic v(mem)={vdd}
 * with the default reltol of 1e-3 the periods scatter by 10% and spikes go missing

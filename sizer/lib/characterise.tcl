@@ -281,13 +281,9 @@ proc characterise::RateJob {context corner index pd current} {
     set sizes [dict get $context sizes]
     set folder [file join [dict get $context folder] $corner rate$index]
     set period [expr {$estimate_c * $estimate_swing / $current}]
-    set reset {}
-    for {set i 1} {$i <= [dict get $sizes reset.fingers]} {incr i} {
-        lappend reset "XR$i mem rstn vdd 0 sizer_lif_reset_unit"
-    }
     set vdd [lindex [dict get $context corners $corner] 1]
     set text [Deck rate.sp [dict create header [Header [dict get $context corners $corner]] \
-        cells [dict get $context cells] extracted [dict get $context extracted] bias [Bias $sizes] pd $pd reset [join $reset \n] \
+        cells [dict get $context cells] extracted [dict get $context extracted] bias [Bias $sizes] pd $pd \
         mid [format %.4f [expr {($vdd + 1.2) / 2.0}]] \
         step [format %.4g [expr {$period / 400.0}]] window [format %.4g [expr {$window_periods * $period}]]]]
     return [Spice $corner rate$index $folder $text [list characterise::RateDone $corner $index $pd]]
@@ -414,8 +410,7 @@ proc characterise::CapsJob {context} {
     set cells [dict get $context cells]
     foreach {leaf ports inner} {
         lif_integrator {MEM PD VSS} {MEM PD VSS}
-        lif_reset_unit {MEM RSTN VDD VSS} {MEM RSTN VDD}
-        lif_threshold {VDD VSS MEM VTH IBIAS TQ RSTN SPIKE} {VDD VSS MEM VTH IBIAS TQ RSTN SPIKE}
+        lif_threshold {VDD VSS MEM VTH IBIAS TQ SPIKE} {VDD VSS MEM VTH IBIAS TQ SPIKE}
     } {
         set text [regsub {\.end\s*$} [Read [file join $cells $leaf.spice]] ""]
         append text "\n.subckt sizer_$leaf $ports\nX1 $inner $leaf\n.ends sizer_$leaf\n.end\n"
@@ -437,7 +432,7 @@ proc characterise::LayoutDone {context folder} {
     file delete -force $extract
     file mkdir $extract
     set command [list signoff extract -j 1 [file join $folder probes.toml] \
-        sizer_lif_integrator sizer_lif_reset_unit sizer_lif_threshold \
+        sizer_lif_integrator sizer_lif_threshold \
         --out [file join $extract reports] --to $extract]
     return [list [Job caps extract $extract $command characterise::ExtractDone $root]]
 }
@@ -445,7 +440,7 @@ proc characterise::LayoutDone {context folder} {
 # MEM's coupling capacitors in each extracted probe, the MIM device left out
 proc characterise::ExtractDone {folder} {
     set caps [dict create]
-    foreach {part leaf} {integrator lif_integrator reset_unit lif_reset_unit threshold lif_threshold} {
+    foreach {part leaf} {integrator lif_integrator threshold lif_threshold} {
         set path [file join $folder sizer_$leaf.spice]
         if {![file readable $path]} {
             error "signoff extract wrote no $path, see [file join $folder run.log]"

@@ -54,11 +54,6 @@ proc netlist::integrator {s} {
     return [Subckt lif_integrator "MEM PD VSS" $body]
 }
 
-proc netlist::reset_unit {s} {
-    set body [list [Mos M1 p MEM RSTN VDD VDD [dict get $s reset.w] [dict get $s reset.l]]]
-    return [Subckt lif_reset_unit "MEM RSTN VDD" $body]
-}
-
 proc netlist::converter {s} {
     set bw [dict get $s bias.w]
     set bl [dict get $s bias.l]
@@ -169,7 +164,11 @@ proc netlist::threshold {s} {
     lappend body [Mos R2P p SB RST VDD VDD [expr {$sw / 3.0}] $logic]
     lappend body [Mos R3N n SPIKE SB VSS VSS [expr {$sw / 2.0}] $logic]
     lappend body [Mos R3P p SPIKE SB VDD VDD $sw $logic]
-    return [Subckt lif_threshold "VDD VSS MEM VTH IBIAS TQ RSTN SPIKE" $body]
+
+    # reset switch, one pfet of reset.fingers fingers; m rather than nf, because the kit's pfet_01v8
+    # fails its parameter check for nf at this finger width and length
+    lappend body "[Mos RS p MEM RSTN VDD VDD [dict get $s reset.w] [dict get $s reset.l]] m=[dict get $s reset.fingers]"
+    return [Subckt lif_threshold "VDD VSS MEM VTH IBIAS TQ SPIKE" $body]
 }
 
 proc netlist::neuron {s} {
@@ -183,10 +182,7 @@ proc netlist::neuron {s} {
         set above $below
     }
     lappend body "XINT MEM PD VSS lif_integrator"
-    lappend body "XTHR VDD VSS MEM VTH IBIAS TQ RSTN SPIKE lif_threshold"
-    for {set i 1} {$i <= [dict get $s reset.fingers]} {incr i} {
-        lappend body "XR$i MEM RSTN VDD lif_reset_unit"
-    }
+    lappend body "XTHR VDD VSS MEM VTH IBIAS TQ SPIKE lif_threshold"
     return [Subckt lif_neuron "VDD VDDA VSS IIN VREF VTH IBIAS SPIKE" $body]
 }
 
@@ -194,7 +190,6 @@ proc netlist::neuron {s} {
 proc netlist::write {s folder command} {
     set leaves [dict create \
         lif_stack_unit [stack_unit $s] \
-        lif_reset_unit [reset_unit $s] \
         lif_converter [converter $s] \
         lif_threshold [threshold $s]]
     dict set leaves lif_integrator "[dict get $leaves lif_stack_unit][integrator $s]"
@@ -203,7 +198,7 @@ proc netlist::write {s folder command} {
         dict set texts $cell "* written by $command\n$body"
     }
     set all ""
-    foreach cell {lif_stack_unit lif_reset_unit lif_converter lif_threshold} {
+    foreach cell {lif_stack_unit lif_converter lif_threshold} {
         append all [dict get $leaves $cell]
     }
     append all [integrator $s] [neuron $s]

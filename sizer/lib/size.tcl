@@ -126,7 +126,7 @@ proc size::mim_side {capacitance cap} {
 }
 
 # MEM's capacitance apart from the MIM and the wiring at one corner, from the rates of the extracted leaves,
-# which carry the provisional MIM and the wiring of the provisional reset units
+# which carry the provisional MIM and a reset switch of the provisional fingers
 proc size::device_capacitance {name corner sizes wiring} {
     set height [dict get $sizes M]
     set stack [dict get $corner stack $height]
@@ -161,10 +161,10 @@ proc size::model {name corner wiring mim_w mim_l provisional provisional_wiring}
         leak [dict get $corner leak] device $device]
 }
 
-# MEM's wiring with a given number of reset units, or the total of an extraction that has no parts
-proc size::wiring {caps fingers} {
-    if {[dict exists $caps integrator] && [dict exists $caps reset_unit] && [dict exists $caps threshold]} {
-        return [expr {[dict get $caps integrator] + [dict get $caps threshold] + $fingers * [dict get $caps reset_unit]}]
+# MEM's wiring in the integrator and the threshold band, or the total of an extraction that has no parts
+proc size::wiring {caps} {
+    if {[dict exists $caps integrator] && [dict exists $caps threshold]} {
+        return [expr {[dict get $caps integrator] + [dict get $caps threshold]}]
     }
     if {[dict exists $caps total]} {
         return [dict get $caps total]
@@ -302,13 +302,13 @@ proc size::run {target characterisation} {
     }
     dict set sizes N $height
 
-    # MIM as the remainder of the floor once the rest of MEM is counted at tt, and the reset fingers,
-    # which both change MEM's wiring, settled by repeating the two
+    # MIM as the remainder of the floor once the rest of MEM is counted at tt, and the reset fingers
+    # that its C_mem asks for, repeated until the two settle
     set caps [dict get $characterisation caps]
     set fingers [dict get $provisional reset.fingers]
-    set provisional_wiring [wiring $caps $fingers]
+    set provisional_wiring [wiring $caps]
     for {set pass 0} {$pass < 4} {incr pass} {
-        set wiring [wiring $caps $fingers]
+        set wiring [wiring $caps]
         set rest [expr {[device_capacitance tt [dict get $corners tt] $provisional $provisional_wiring] + $wiring}]
         set side [mim_side [expr {[dict get $goal cmem_floor] - $rest}] nom]
         dict set sizes mim.w $side
