@@ -1,33 +1,37 @@
 namespace eval threshold {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # fingers of each row from left to right; a device stands for all its fingers, and a pair is interleaved
+    # rows from the top: the side its contacts face, then segments of one kind with their fingers from the
+    # left; a device stands for all its fingers, and a pair is interleaved
     variable rows {
-        p {RS L3 L2 {T3 T4} T5 T7 S2P1 S2P2 S3P2 S3P1 N3 N4 E1P E2P R1P R2P R3P}
-        n {{T1 T2} TC TQ TS T0 T6 L1 T9 S2N1 S2N2 S3N2 S3N1 {N1 N2} E1N E2N R1N R2N R3N}
+        {up {p {RS L3 L2 {T3 T4} T5 S2P1 S2P2 S3P2 S3P1}}}
+        {down {n {{T1 T2} TQ TS TC}} {p {T7 N3 N4 R2P R3P R1P E1P E2P}}}
+        {down {n {T0 T6 L1 T9 S2N1 S2N2 S3N2 S3N1 {N1 N2} E1N E2N R1N R2N R3N}}}
     }
 
-    # widest finger, so that a row stays within the standard-cell height of 2.72 um
+    # widest finger, so that a row stays near the standard-cell height of 2.72 um
     variable finger 2.0
 
-    # x steps: gate edge to contact centre, contacts sharing diffusion, islands apart
-    variable contact 0.145
+    # x steps: gate edge to contact centre, islands apart, the well's edge in a mixed row
+    variable contact 0.15
     variable diffusion_gap 0.28
     variable hvt_gap 0.5
-    variable margin 1.2
-    variable end_margin 1.4
+    variable well_gap 1.0
+    variable margin 0.9
+    variable end_margin 0.5
 
-    # y steps: diffusion to gate contact, the two staggered gate contact levels, tap to diffusion
+    # y steps: diffusion to gate contact, the two staggered gate contact levels, tap to diffusion, which
+    # keeps the pads of the outermost track over a row clear of a supply's via stack on the tap strip
     variable gate_contact 0.36
     variable stagger 0.45
-    variable tap_gap 0.4
+    variable tap_gap 0.38
 
     variable pitch 0.46
     variable track 0.26
     variable clear 0.36
-    variable feed_pitch 0.7
+    variable feed_pitch 0.65
 
-    # MEM turns down from its top channel to stage 1's gates at this x, left of every other track
+    # MEM turns down from its contacts to stage 1's gates at this x, left of every other track
     variable mem_x 0.45
 }
 
@@ -151,12 +155,10 @@ proc threshold::hvt {device} {
 }
 
 # x of every gate and contact of a row: gates {name x l w net}, contacts {net x w}
-proc threshold::place {devices islands} {
+proc threshold::place {devices islands x} {
     variable contact
     variable diffusion_gap
     variable hvt_gap
-    variable margin
-    set x $margin
     set gates {}
     set contacts {}
     set spans {}
@@ -205,7 +207,7 @@ proc threshold::levels {gates} {
         if {$previous ne {}} {
             lassign $previous pname px pl pw pnet plevel
             set gap [expr {$x - $px - 0.27}]
-            if {$plevel == 0 && $gap < 0.21 && $pnet ne $net} {
+            if {$plevel == 0 && $gap < 0.21 - 1e-6 && $pnet ne $net} {
                 set level 1
             }
         }
@@ -252,20 +254,19 @@ proc threshold::gate_contact {x y} {
 
 # one row's diffusion, gates and contacts; the row grows up (sign 1) or down (sign -1) from base,
 # the gate side, and its supply contacts run in li to the tap strip at tap
-proc threshold::draw_row {devices row kind base sign tap} {
+# one row's diffusion, gates and contacts; the row grows from base, its gate side, in the direction sign,
+# and its supply contacts run in li to the tap strip at tap
+proc threshold::draw_row {devices row base sign tap} {
     variable gate_contact
     variable stagger
-    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
-    set dc [expr {$kind eq "n" ? "ndc" : "pdc"}]
-    set supply [expr {$kind eq "n" ? "VSS" : "VDD"}]
-
     foreach island [dict get $row islands] {
-        lassign $island x1 x2 w
-        paint_box $diff $x1 $base $x2 [expr {$base + $sign * $w}]
+        lassign $island x1 x2 w is_hvt kind
+        paint_box [expr {$kind eq "n" ? "ndiff" : "pdiff"}] $x1 $base $x2 [expr {$base + $sign * $w}]
     }
 
     # gates, their channel type painted over the diffusion
     set pins {}
+    set previous {}
     foreach gate [levels [dict get $row gates]] {
         lassign $gate name x l w net level
         set device [dict get $devices $name]
@@ -275,17 +276,12 @@ proc threshold::draw_row {devices row kind base sign tap} {
         set type [dict get {nfet_01v8 nfet pfet_01v8 pfet pfet_01v8_hvt pfethvt} [dict get $device type]]
         paint_box $type [expr {$x - $l / 2.0}] $base [expr {$x + $l / 2.0}] [expr {$base + $sign * $w}]
         gate_contact $x $y
-        lappend pins [list $net $x $y gate]
-    }
+        lappend pins [list $net $x $y]
 
-    # gate contacts of one net side by side share a poly bar
-    set previous {}
-    foreach gate [levels [dict get $row gates]] {
-        lassign $gate name x l w net level
+        # gate contacts of one net side by side share a poly bar
         if {$previous ne {}} {
             lassign $previous px pnet plevel
             if {$pnet eq $net && $plevel == $level && $x - $px < 0.6} {
-                set y [expr {$base - $sign * ($gate_contact + $level * $stagger)}]
                 paint_box poly $px [expr {$y - 0.165}] $x [expr {$y + 0.165}]
             }
         }
@@ -294,23 +290,21 @@ proc threshold::draw_row {devices row kind base sign tap} {
 
     # contacts, supplies strapped to the tap strip in li
     foreach item [dict get $row contacts] {
-        lassign $item net x w
+        lassign $item net x w kind
         set near [expr {$base + $sign * 0.06}]
         set far [expr {$base + $sign * ($w - 0.06)}]
-        paint_box $dc [expr {$x - 0.085}] $near [expr {$x + 0.085}] $far
-        if {$net eq $supply} {
+        paint_box [expr {$kind eq "n" ? "ndc" : "pdc"}] [expr {$x - 0.085}] $near [expr {$x + 0.085}] $far
+        if {$net eq [expr {$kind eq "n" ? "VSS" : "VDD"}]} {
             paint_box li [expr {$x - 0.085}] [expr {$base - $sign * 0.02}] [expr {$x + 0.085}] $tap
         } else {
             paint_box li [expr {$x - 0.085}] [expr {$base - $sign * 0.02}] [expr {$x + 0.085}] [expr {$far + $sign * 0.08}]
-            set y [expr {$far - $sign * 0.085}]
-            mcon $x $y
-            lappend pins [list $net $x $y contact]
         }
     }
     return $pins
 }
 
-# tracks of one channel, filled from the top with nets whose upper neighbours are placed
+# tracks of one region, filled from the first level with nets whose earlier neighbours are placed; a pin
+# from the first side (top) keeps its track before a pin of another net from the second side close by
 proc threshold::tracks {pins} {
     variable clear
     set span [dict create]
@@ -362,11 +356,12 @@ proc threshold::tracks {pins} {
 }
 
 # x for a feed in metal3 near the net's pins, clear of other feeds and of the MEM cover
-proc threshold::feed_x {lo hi taken from to} {
+proc threshold::feed_x {lo hi taken from to {step 0.05}} {
     variable feed_pitch
     set best {}
     set cost 1e9
-    for {set x $from} {$x <= $to} {set x [expr {$x + 0.05}]} {
+    if {$step < 0} {lassign [list $to $from] from to}
+    for {set x $from} {$step > 0 ? $x <= $to : $x >= $to} {set x [expr {$x + $step}]} {
         set ok 1
         foreach t $taken {
             if {abs($t - $x) < $feed_pitch} {set ok 0; break}
@@ -379,9 +374,53 @@ proc threshold::feed_x {lo hi taken from to} {
     return $best
 }
 
+# room from a row's gate side to the nearest track of its channel, more where its gate contacts stagger
+proc threshold::pads {row} {
+    variable gate_contact
+    variable stagger
+    set room [expr {$gate_contact + 0.45}]
+    foreach gate [levels [dict get $row gates]] {
+        if {[lindex $gate end]} {return [expr {$room + $stagger}]}
+    }
+    return $room
+}
+
+# a row's segments placed from the left, the well's edge between a p and an n segment
+proc threshold::place_row {devices segments} {
+    variable margin
+    variable well_gap
+    set x $margin
+    set row [dict create gates {} contacts {} islands {} splits {}]
+    foreach segment $segments {
+        lassign $segment kind order
+        if {[dict get $row islands] ne {}} {
+            dict lappend row splits [list [expr {$x + $well_gap / 2.0}] $kind]
+            set x [expr {$x + $well_gap}]
+        }
+        set kept {}
+        foreach item $order {
+            if {[llength $item] == 2 || [dict exists $devices $item]} {lappend kept $item}
+        }
+        set placed [place $devices [chain $devices [expand $devices $kept]] $x]
+        foreach key {gates contacts islands} {
+            foreach item [dict get $placed $key] {
+                dict lappend row $key [expr {$key eq "gates" ? $item : [concat $item $kind]}]
+            }
+        }
+        dict lappend row segments [list $kind $x [dict get $placed end]]
+        set x [dict get $placed end]
+    }
+    dict set row end $x
+    set tallest 0
+    foreach island [dict get $row islands] {
+        set tallest [expr {max($tallest, [lindex $island 2])}]
+    }
+    dict set row tallest $tallest
+    return $row
+}
+
 proc threshold::draw_cell {s} {
     variable rows
-    variable margin
     variable end_margin
     variable pitch
     variable track
@@ -392,144 +431,270 @@ proc threshold::draw_cell {s} {
     set devices [devices $s]
 
     # every device of the netlist in exactly one row
-    set listed [concat {*}[concat {*}[dict values $rows]]]
+    set listed {}
+    foreach spec $rows {
+        foreach segment [lrange $spec 1 end] {
+            lappend listed {*}[concat {*}[lindex $segment 1]]
+        }
+    }
     dict for {name device} $devices {
         if {$name ni $listed} {error "threshold: the netlist has a device $name that no row places"}
     }
-    foreach kind {p n} {
-        set order {}
-        foreach item [dict get $rows $kind] {
-            if {[llength $item] == 2 || [dict exists $devices $item]} {lappend order $item}
-        }
-        set row($kind) [place $devices [chain $devices [expand $devices $order]]]
-        set tallest($kind) 0
-        foreach island [dict get $row($kind) islands] {
-            set tallest($kind) [expr {max($tallest($kind), [lindex $island 2])}]
-        }
+    set count [llength $rows]
+    set end 0
+    for {set r 0} {$r < $count} {incr r} {
+        set spec [lindex $rows $r]
+        set row($r) [place_row $devices [lrange $spec 1 end]]
+        set facing($r) [lindex $spec 0]
+        set end [expr {max($end, [dict get $row($r) end])}]
     }
-    set width [grid [expr {max([dict get $row(p) end], [dict get $row(n) end]) + $end_margin}]]
+    set width [grid [expr {$end + $end_margin}]]
 
-    # pins by channel: 0 above the p row, 1 between the rows, 2 below the n row
-    foreach item [dict get $row(p) contacts] {
-        lassign $item net x
-        if {$net ne "VDD"} {lappend pins(0) [list $net $x bottom]}
+    # regions: over each row its contacts' tracks, between facing gate sides a channel; each row's
+    # gates go to the channel on the side away from its contacts
+    set regions {}
+    for {set r 0} {$r < $count} {incr r} {
+        if {$facing($r) eq "down"} {
+            if {$r == 0 || $facing([expr {$r - 1}]) ne "up"} {
+                lappend regions [list channel $r]
+            }
+            lappend regions [list over $r]
+        } else {
+            lappend regions [list over $r]
+            lappend regions [list channel $r]
+        }
     }
-    foreach gate [dict get $row(p) gates] {
-        lassign $gate name x l w net
-        lappend pins(1) [list $net $x top]
+    set index 0
+    foreach region $regions {
+        lassign $region what r
+        if {$what eq "over"} {set over($r) $index} else {set channel($r) $index}
+        set pins($index) {}
+        incr index
     }
-    foreach gate [dict get $row(n) gates] {
-        lassign $gate name x l w net
-        lappend pins(1) [list $net $x bottom]
-    }
-    foreach item [dict get $row(n) contacts] {
-        lassign $item net x
-        if {$net ne "VSS"} {lappend pins(2) [list $net $x top]}
+    for {set r 0} {$r < $count} {incr r} {
+        if {![info exists channel($r)]} {set channel($r) $channel([expr {$r - 1}])}
+        set gate_side($r) [expr {$facing($r) eq "up" ? "top" : "bottom"}]
+        foreach gate [dict get $row($r) gates] {
+            lassign $gate name x l w net
+            lappend pins($channel($r)) [list $net $x $gate_side($r)]
+        }
+        foreach item [dict get $row($r) contacts] {
+            lassign $item net x w kind
+            if {$net ne [expr {$kind eq "n" ? "VSS" : "VDD"}]} {lappend pins($over($r)) [list $net $x none]}
+        }
     }
 
-    # MEM turns between channels 0 and 1 in metal2 at the left edge, under its VSS cover
-    lappend pins(0) [list MEM $mem_x via]
-    lappend pins(1) [list MEM $mem_x via]
+    # MEM turns between its contacts and stage 1's gates in metal2 at the left edge, under its VSS cover
+    set mem_regions {}
     set mem_right 0
-    foreach c {0 1} {
-        foreach p $pins($c) {
+    foreach i [array names pins] {
+        foreach p $pins($i) {
             lassign $p net x
-            if {$net eq "MEM"} {set mem_right [expr {max($mem_right, $x)}]}
+            if {$net eq "MEM"} {
+                set mem_right [expr {max($mem_right, $x)}]
+                if {$i ni $mem_regions} {lappend mem_regions $i}
+            }
         }
     }
+    set mem_regions [lsort -integer $mem_regions]
+    foreach i $mem_regions {lappend pins($i) [list MEM $mem_x none]}
     set cover_right [grid [expr {$mem_right + 0.6}]]
+    set first_feed [expr {$cover_right + 0.6}]
 
-    # feeds in metal3: nets in several channels, and nets that leave for their bus
+    # supplies first: one feed for each, over every segment of its kind so that it meets each tap strip,
+    # as far right as that allows, where it takes fewest places from the signal feeds
+    set taken {}
+    set supply_feeds {}
+    foreach kind {p n} net {VDD VSS} {
+        set lo -1e9
+        set hi 1e9
+        for {set r 0} {$r < $count} {incr r} {
+            foreach segment [dict get $row($r) segments] {
+                lassign $segment k x1 x2
+                if {$k eq $kind} {set lo [expr {max($lo, $x1)}]; set hi [expr {min($hi, $x2)}]}
+            }
+        }
+        set x [feed_x [expr {$lo + 0.5}] [expr {$hi - 0.5}] $taken $first_feed [expr {$width - $end_margin}] -0.05]
+        lappend taken $x
+        lappend supply_feeds [list $net $kind $x]
+    }
+
+    # feeds in metal3: nets in several regions, and nets that leave for their bus
     set buses {VTH IBIAS TQ SPIKE}
     set feeds [dict create]
-    set taken {}
     set present [dict create]
-    foreach c {0 1 2} {
-        foreach p $pins($c) {dict set present [lindex $p 0] $c 1}
+    foreach i [lsort -integer [array names pins]] {
+        foreach p $pins($i) {dict set present [lindex $p 0] $i 1}
     }
-    foreach net [lsort [dict keys $present]] {
+    set wanted {}
+    foreach net [dict keys $present] {
         if {$net eq "MEM"} continue
-        set channels [lsort -integer [dict keys [dict get $present $net]]]
-        if {[llength $channels] < 2 && $net ni $buses} continue
+        set found [lsort -integer [dict keys [dict get $present $net]]]
+        if {[llength $found] < 2 && $net ni $buses} continue
         set lo 1e9
         set hi -1e9
-        foreach c $channels {
-            foreach p $pins($c) {
+        foreach i $found {
+            foreach p $pins($i) {
                 lassign $p n x
                 if {$n eq $net} {set lo [expr {min($lo, $x)}]; set hi [expr {max($hi, $x)}]}
             }
         }
-        set x [feed_x $lo $hi $taken [expr {$cover_right + 0.6}] [expr {$width - $end_margin}]]
-        lappend taken $x
-        dict set feeds $net [list $x $channels]
-        foreach c $channels {lappend pins($c) [list $net $x via]}
+        lappend wanted [list $net $lo $hi $found]
     }
 
-    # tracks and heights
-    foreach c {0 1 2} {set routed($c) [tracks $pins($c)]}
-    set levels0 [expr {max(1, [dict get $routed(0) levels])}]
-    set top(0) -0.45
-    set tap(p) [expr {$top(0) - ($levels0 - 1) * $pitch - 0.5}]
-    set base(p) [expr {$tap(p) - 0.085 - $tap_gap - $tallest(p)}]
-    set top(1) [expr {$base(p) - $gate_contact - $stagger - 0.55}]
-    set levels1 [expr {max(1, [dict get $routed(1) levels])}]
-    set base(n) [expr {$top(1) - ($levels1 - 1) * $pitch - 0.55 - $stagger - $gate_contact}]
-    set tap(n) [expr {$base(n) - $tallest(n) - $tap_gap - 0.085}]
-    set top(2) [expr {$tap(n) - 0.5}]
-    foreach c {0 1 2} {
-        set y($c) [dict create]
-        dict for {net level} [dict get $routed($c) nets] {
-            dict set y($c) $net [grid [expr {$top($c) - $level * $pitch}]]
+    # feeds from the left, each as near its pins as the feeds before it allow
+    foreach item [lsort -real -index 1 $wanted] {
+        lassign $item net lo hi found
+        set x [feed_x $lo $hi $taken $first_feed [expr {$width - $end_margin}]]
+        lappend taken $x
+        dict set feeds $net [list $x $found]
+        foreach i $found {lappend pins($i) [list $net $x none]}
+    }
+
+    # tracks, then heights from the top
+    foreach i [array names pins] {set routed($i) [tracks $pins($i)]}
+    set y 0.0
+    set ys {}
+    set used {}
+    for {set i 0} {$i < [llength $regions]} {incr i} {
+        lassign [lindex $regions $i] what r
+        set levels [expr {max(1, [dict get $routed($i) levels])}]
+        if {$what eq "over"} {
+            # a row whose contacts need more tracks than its diffusion covers moves its tap strip out
+            set reach [expr {[dict get $row($r) tallest] + $tap_gap - 0.5}]
+            set room [expr {int(floor($reach / $pitch + 1e-6)) + 1}]
+            set outer [expr {[dict get $row($r) tallest] + $tap_gap + 0.085 + max(0, $levels - $room) * $pitch}]
+            if {$facing($r) eq "up"} {
+                set tap($r) [expr {$y - 0.45}]
+                set base($r) [expr {$tap($r) - $outer}]
+                set y $base($r)
+                set start($i) [expr {$base($r) + 0.16}]
+                set step($i) $pitch
+            } else {
+                set base($r) $y
+                set tap($r) [expr {$base($r) - $outer}]
+                set start($i) [expr {$base($r) - 0.16}]
+                set step($i) [expr {-$pitch}]
+                set y $tap($r)
+            }
+        } else {
+            set top [expr {$y - 0.47}]
+            if {$i == 0} {
+                set top [expr {$y - 0.45}]
+            } elseif {$facing([lindex $regions [expr {$i - 1}] 1]) eq "up"} {
+                set top [expr {$y - [pads $row([lindex $regions [expr {$i - 1}] 1])]}]
+            }
+            set start($i) $top
+            set step($i) [expr {-$pitch}]
+            set y [expr {$top - ($levels - 1) * $pitch}]
+            set below [lindex $regions [expr {$i + 1}]]
+            set y [expr {$below ne {} && $facing([lindex $below 1]) eq "down" ? $y - [pads $row([lindex $below 1])] : $y - 0.45}]
+        }
+        foreach {net level} [dict get $routed($i) nets] {
+            dict set ys $i,$net [grid [expr {$start($i) + $level * $step($i)}]]
         }
     }
+    set bottom [expr {$y - 0.3}]
 
     # rows, wells and tap strips
-    set p_pins [draw_row $devices $row(p) p $base(p) 1 [expr {$tap(p) + 0.085}]]
-    set n_pins [draw_row $devices $row(n) n $base(n) -1 [expr {$tap(n) - 0.085}]]
-    paint_box nwell 0.3 [expr {$base(p) - 0.2}] [expr {$width - 0.3}] [expr {$tap(p) + 0.5}]
-    draw::tap 0.6 [expr {$tap(p) - 0.085}] [expr {$width - 0.75}] [expr {$tap(p) + 0.085}] ntap
-    draw::tap 0.6 [expr {$tap(n) - 0.085}] [expr {$width - 0.3}] [expr {$tap(n) + 0.085}] ptap
-
-    # pins to their tracks, one via for pins of a net that share a pad
-    set vias [dict create]
-    foreach p [concat $p_pins $n_pins] {
-        lassign $p net x py what
-        set c [expr {$what eq "contact" ? ($py > $base(n) ? 0 : 2) : 1}]
-        set ty [dict get $y($c) $net]
-        paint_box m1 [expr {$x - 0.085}] [expr {min($py, $ty)}] [expr {$x + 0.085}] [expr {max($py, $ty)}]
-        set near 0
-        if {[dict exists $vias $c,$net]} {
-            foreach v [dict get $vias $c,$net] {
-                if {abs($v - $x) < 0.35} {set near 1}
-            }
+    for {set r 0} {$r < $count} {incr r} {
+        set sign [expr {$facing($r) eq "up" ? 1 : -1}]
+        set inner [expr {$tap($r) - $sign * 0.085}]
+        set gate_pins($r) [draw_row $devices $row($r) $base($r) $sign $inner]
+        set x1 0.9
+        set segments [dict get $row($r) segments]
+        foreach segment $segments next [concat [lrange $segments 1 end] {{}}] {
+            lassign $segment kind sx1 sx2
+            set x2 [expr {$next eq {} ? $width - 0.5 : ($sx2 + [lindex $next 1]) / 2.0 - 0.45}]
+            draw::tap $x1 [expr {$tap($r) - 0.085}] $x2 [expr {$tap($r) + 0.085}] [expr {$kind eq "p" ? "ntap" : "ptap"}]
+            lappend taps($kind) [list $r $x1 $x2]
+            set x1 [expr {$x2 + 0.9}]
         }
-        if {!$near} {
+    }
+    set wells {}
+    for {set r 0} {$r < $count} {incr r} {
+        set previous {}
+        foreach segment [dict get $row($r) segments] next [concat [lrange [dict get $row($r) segments] 1 end] {{}}] {
+            lassign $segment kind sx1 sx2
+            set x1 [expr {$previous eq {} ? 0.3 : ([lindex $previous 2] + $sx1) / 2.0}]
+            set previous $segment
+            if {$kind ne "p"} continue
+            set x2 [expr {$next eq {} ? $width - 0.3 : ($sx2 + [lindex $next 1]) / 2.0}]
+            set edges [list [expr {$base($r) - ($facing($r) eq "up" ? 0.2 : -0.2)}] [expr {$tap($r) + ($facing($r) eq "up" ? 0.3 : -0.3)}]]
+            lappend wells [list $x1 [tcl::mathfunc::min {*}$edges] $x2 [tcl::mathfunc::max {*}$edges]]
+        }
+    }
+    set well_bottom 1e9
+    set well_top -1e9
+    foreach well $wells {
+        lassign $well x1 y1 x2 y2
+        paint_box nwell $x1 $y1 $x2 $y2
+        set well_bottom [expr {min($well_bottom, $y1)}]
+        set well_top [expr {max($well_top, $y2)}]
+    }
+
+    # p segments of different rows share one well through the space between them, where they overlap
+    if {[llength $wells] > 1} {
+        set left [tcl::mathfunc::max {*}[lmap well $wells {lindex $well 0}]]
+        set right [tcl::mathfunc::min {*}[lmap well $wells {lindex $well 2}]]
+        if {$right - $left < 1.0} {error "threshold: the p segments of the rows do not overlap, so their wells cannot be one"}
+        paint_box nwell $left $well_bottom $right $well_top
+    }
+
+    # contacts up or down to their tracks over the row, gates to their channel
+    set vias [dict create]
+    for {set r 0} {$r < $count} {incr r} {
+        set sign [expr {$facing($r) eq "up" ? 1 : -1}]
+        foreach item [dict get $row($r) contacts] {
+            lassign $item net x w kind
+            if {$net eq [expr {$kind eq "n" ? "VSS" : "VDD"}]} continue
+            set ty [dict get $ys $over($r),$net]
+            set reach [expr {$ty + $sign * 0.165}]
+            if {$sign * ($reach - $base($r)) > $sign * 0} {
+                paint_box li [expr {$x - 0.085}] $base($r) [expr {$x + 0.085}] $reach
+            }
+            mcon $x $ty
             via1 $x $ty
-            dict lappend vias $c,$net $x
+        }
+        foreach p $gate_pins($r) {
+            lassign $p net x py
+            set i $channel($r)
+            set ty [dict get $ys $i,$net]
+            paint_box m1 [expr {$x - 0.085}] [expr {min($py, $ty)}] [expr {$x + 0.085}] [expr {max($py, $ty)}]
+            set near 0
+            if {[dict exists $vias $i,$net]} {
+                foreach v [dict get $vias $i,$net] {
+                    if {abs($v - $x) < 0.35} {set near 1}
+                }
+            }
+            if {!$near} {
+                via1 $x $ty
+                dict lappend vias $i,$net $x
+            }
         }
     }
 
     # tracks in metal2
-    foreach c {0 1 2} {
-        dict for {net level} [dict get $routed($c) nets] {
-            lassign [dict get $routed($c) span $net] lo hi
-            set ty [dict get $y($c) $net]
+    foreach i [array names pins] {
+        dict for {net level} [dict get $routed($i) nets] {
+            lassign [dict get $routed($i) span $net] lo hi
+            set ty [dict get $ys $i,$net]
             paint_box m2 [expr {$lo - 0.2}] [expr {$ty - $track / 2.0}] [expr {$hi + 0.2}] [expr {$ty + $track / 2.0}]
         }
     }
 
-    # pins of one net closer than a pad share one pad
-    foreach c {0 1 2} {
+    # gate pins of one net closer than a pad share one pad
+    foreach i [array names pins] {
         set xs [dict create]
-        foreach p $pins($c) {
+        foreach p $pins($i) {
             lassign $p net x side
-            if {$side ne "via"} {dict lappend xs $net $x}
+            if {$side ne "none"} {dict lappend xs $net $x}
         }
         dict for {net list} $xs {
             set list [lsort -real -unique $list]
             foreach a [lrange $list 0 end-1] b [lrange $list 1 end] {
                 if {$b - $a < 0.52} {
-                    set ty [dict get $y($c) $net]
+                    set ty [dict get $ys $i,$net]
                     paint_box m1 [expr {$a - 0.13}] [expr {$ty - 0.16}] [expr {$b + 0.13}] [expr {$ty + 0.16}]
                 }
             }
@@ -539,43 +704,60 @@ proc threshold::draw_cell {s} {
     # feeds, up to the bus for the nets that leave the band
     set reach [dict create]
     dict for {net feed} $feeds {
-        lassign $feed x channels
-        set ys {}
-        foreach c $channels {
-            lappend ys [dict get $y($c) $net]
-            via2 $x [dict get $y($c) $net]
+        lassign $feed x found
+        set list {}
+        foreach i $found {
+            set ty [dict get $ys $i,$net]
+            lappend list $ty
+            via2 $x $ty
         }
         if {$net in $buses} {
             lassign [draw::bus $net 0 0] layer x1 by1 x2 by2
             set by [expr {($by1 + $by2) / 2.0}]
             via2 $x $by
-            lappend ys $by
+            lappend list $by
             dict set reach $net $x
         }
-        paint_box m3 [expr {$x - 0.165}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.165}] [tcl::mathfunc::max {*}$ys]
+        paint_box m3 [expr {$x - 0.165}] [tcl::mathfunc::min {*}$list] [expr {$x + 0.165}] [tcl::mathfunc::max {*}$list]
     }
 
-    # MEM down to stage 1 and up to its bus, covered by VSS in metal3 up to the band's shield
-    set top_mem [dict get $y(0) MEM]
-    set low_mem [dict get $y(1) MEM]
+    # supplies from every tap strip of their kind up to the bus
+    foreach feed $supply_feeds {
+        lassign $feed net kind x
+        set list {}
+        foreach strip $taps($kind) {
+            lassign $strip r x1 x2
+            if {$x < $x1 + 0.3 || $x > $x2 - 0.3} {
+                error "threshold: the $net feed at x = $x misses the tap strip of row [expr {$r + 1}], so that strip would reach $net only through the substrate"
+            }
+            draw::via li m1 $x $tap($r)
+            via1 $x $tap($r)
+            via2 $x $tap($r)
+            lappend list $tap($r)
+        }
+        lassign [draw::bus $net 0 0] layer x1 by1 x2 by2
+        set by [expr {($by1 + $by2) / 2.0}]
+        via2 $x $by
+        lappend list $by
+        paint_box m3 [expr {$x - 0.165}] [tcl::mathfunc::min {*}$list] [expr {$x + 0.165}] [tcl::mathfunc::max {*}$list]
+    }
+
+    # MEM between its regions and up to its bus, covered by VSS in metal3 up to the band's shield
+    set mem_ys [lmap i $mem_regions {dict get $ys $i,MEM}]
+    set top_mem [tcl::mathfunc::max {*}$mem_ys]
+    set low_mem [tcl::mathfunc::min {*}$mem_ys]
     paint_box m2 [expr {$mem_x - 0.13}] $low_mem [expr {$mem_x + 0.13}] $top_mem
     draw::stub MEM $mem_x $top_mem 0.26
     via1 $mem_x $top_mem
     set lowest $low_mem
-    foreach p $n_pins {
-        lassign $p net x py what
-        if {$net eq "MEM"} {set lowest [expr {min($lowest, $py)}]}
+    for {set r 0} {$r < $count} {incr r} {
+        foreach p $gate_pins($r) {
+            lassign $p net x py
+            if {$net eq "MEM"} {set lowest [expr {min($lowest, $py)}]}
+        }
     }
     set shield_bottom [lindex [draw::bus SHIELD 0 0] 2]
     paint_box m3 0 [expr {$lowest - 0.5}] $cover_right [expr {$shield_bottom + 0.1}]
-
-    # supplies: the well tap up to VDD and the substrate tap up to VSS at the right end
-    set x_vdd [grid [expr {$width - 0.95}]]
-    set x_vss [grid [expr {$width - 0.45}]]
-    draw::via li m1 $x_vdd $tap(p)
-    draw::stub VDD $x_vdd $tap(p)
-    draw::via li m1 $x_vss $tap(n)
-    draw::stub VSS $x_vss $tap(n)
 
     # buses stop past the last feed that reaches them; the band carries no converter bus
     set spans [list PD {} VREF {} IIN {} VDDA {} RSTN {} MEM [list 0 [expr {$mem_x + 0.5}]]]
