@@ -5,8 +5,8 @@ namespace eval threshold {
     # left; a device stands for all its fingers, and a pair is interleaved
     variable rows {
         {up {p {RS L3 L2 {T3 T4} T5 S2P1 S2P2 S3P2 S3P1}}}
-        {down {n {{T1 T2} TQ TS TC}} {p {T7 N3 N4 R2P R3P R1P E1P E2P}}}
-        {down {n {T0 T6 L1 T9 S2N1 S2N2 S3N2 S3N1 {N1 N2} E1N E2N R1N R2N R3N}}}
+        {down {n {{T1 T2} TQ TS}} {p {T7 N3 N4 R2P R3P R1P E1P E2P}}}
+        {down {n {TC T0 T6 L1 T9 S2N1 S2N2 S3N2 S3N1 {N1 N2} E1N E2N R1N R2N R3N}}}
     }
 
     # widest finger, so that a row stays near the standard-cell height of 2.72 um
@@ -355,8 +355,9 @@ proc threshold::tracks {pins} {
     return [dict create levels $level nets $assigned span $span]
 }
 
-# x for a feed in metal3 near the net's pins, clear of other feeds and of the MEM cover
-proc threshold::feed_x {lo hi taken from to {step 0.05}} {
+# x for a feed in metal3 that lengthens the net's tracks least, given as the span of its pins in each
+# region it joins, clear of other feeds and of the MEM cover
+proc threshold::feed_x {spans taken from to {step 0.05}} {
     variable feed_pitch
     set best {}
     set cost 1e9
@@ -367,7 +368,11 @@ proc threshold::feed_x {lo hi taken from to {step 0.05}} {
             if {abs($t - $x) < $feed_pitch} {set ok 0; break}
         }
         if {!$ok} continue
-        set c [expr {max(0.0, $lo - $x, $x - $hi)}]
+        set c 0.0
+        foreach span $spans {
+            lassign $span lo hi
+            set c [expr {$c + max(0.0, $lo - $x, $x - $hi)}]
+        }
         if {$c < $cost - 1e-9} {set cost $c; set best [grid $x]}
     }
     if {$best eq {}} {error "threshold: no room for a feed"}
@@ -514,7 +519,7 @@ proc threshold::draw_cell {s} {
                 if {$k eq $kind} {set lo [expr {max($lo, $x1)}]; set hi [expr {min($hi, $x2)}]}
             }
         }
-        set x [feed_x [expr {$lo + 0.5}] [expr {$hi - 0.5}] $taken $first_feed [expr {$width - $end_margin}] -0.05]
+        set x [feed_x [list [list [expr {$lo + 0.5}] [expr {$hi - 0.5}]]] $taken $first_feed [expr {$width - $end_margin}] -0.05]
         lappend taken $x
         lappend supply_feeds [list $net $kind $x]
     }
@@ -531,21 +536,25 @@ proc threshold::draw_cell {s} {
         if {$net eq "MEM"} continue
         set found [lsort -integer [dict keys [dict get $present $net]]]
         if {[llength $found] < 2 && $net ni $buses} continue
-        set lo 1e9
-        set hi -1e9
+        set spans {}
+        set left 1e9
         foreach i $found {
+            set lo 1e9
+            set hi -1e9
             foreach p $pins($i) {
                 lassign $p n x
                 if {$n eq $net} {set lo [expr {min($lo, $x)}]; set hi [expr {max($hi, $x)}]}
             }
+            lappend spans [list $lo $hi]
+            set left [expr {min($left, $lo)}]
         }
-        lappend wanted [list $net $lo $hi $found]
+        lappend wanted [list $net $left $spans $found]
     }
 
-    # feeds from the left, each as near its pins as the feeds before it allow
+    # feeds from the left, each where it adds least track that the feeds before it allow
     foreach item [lsort -real -index 1 $wanted] {
-        lassign $item net lo hi found
-        set x [feed_x $lo $hi $taken $first_feed [expr {$width - $end_margin}]]
+        lassign $item net left spans found
+        set x [feed_x $spans $taken $first_feed [expr {$width - $end_margin}]]
         lappend taken $x
         dict set feeds $net [list $x $found]
         foreach i $found {lappend pins($i) [list $net $x none]}
