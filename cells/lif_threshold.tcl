@@ -5,8 +5,8 @@ namespace eval threshold {
     # left; a device stands for all its fingers, and a pair is interleaved
     variable rows {
         {up {p {RS L3 L2 {T3 T4} T5 S2P1 S2P2 S3P2 S3P1}}}
-        {down {n {{T1 T2} TQ TS}} {p {T7 N3 N4 R2P R3P R1P E1P E2P}}}
-        {down {n {TC T0 T6 L1 T9 S2N1 S2N2 S3N2 S3N1 {N1 N2} E1N E2N R1N R2N R3N}}}
+        {down {n {{T1 T2} TQ TS TC}} {p {T7 N3 N4 R2P R3P R1P E1P E2P}}}
+        {down {n {T0 T6 L1 T9 S2N1 S2N2 S3N2 S3N1 {N1 N2} E1N E2N R1N R2N R3N}}}
     }
 
     # widest finger, so that a row stays near the standard-cell height of 2.72 um
