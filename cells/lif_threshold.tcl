@@ -5,8 +5,8 @@ namespace eval threshold {
     # left; a device stands for all its fingers, and a pair is interleaved
     variable rows {
         {up {p {RS L3 L2 {T3 T4} T5 S2P1 S2P2 S3P2 S3P1}}}
-        {down {n {{T1 T2} TQ TS TC}} {p {T7 N3 N4 R2P R3P R1P E1P E2P}}}
-        {down {n {T0 T6 L1 T9 S2N1 S2N2 S3N2 S3N1 {N1 N2} E1N E2N R1N R2N R3N}}}
+        {down {n {{T1 T2} TQ TS TC}} {p {T7 N3 N4 R2P R3P R1P E1P E2P E3P E4P}}}
+        {down {n {T0 T6 L1 T9 S2N1 S2N2 S3N2 S3N1 {N1 N2} E1N E2N E3N E4N R1N R2N R3N}}}
     }
 
     # widest finger, so that a row stays near the standard-cell height of 2.72 um
@@ -390,6 +390,26 @@ proc threshold::pads {row} {
     return $room
 }
 
+# every device of the netlist in exactly one row, of the kind of its segment
+proc threshold::check_rows {devices rows} {
+    set listed {}
+    foreach spec $rows {
+        foreach segment [lrange $spec 1 end] {
+            lassign $segment kind order
+            foreach name [concat {*}$order] {
+                if {$name in $listed} {error "threshold: $name is placed twice"}
+                lappend listed $name
+                if {[dict exists $devices $name] && [kind [dict get $devices $name]] ne $kind} {
+                    error "threshold: $name stands in a segment of kind $kind"
+                }
+            }
+        }
+    }
+    dict for {name device} $devices {
+        if {$name ni $listed} {error "threshold: the netlist has a device $name that no row places"}
+    }
+}
+
 # a row's segments placed from the left, the well's edge between a p and an n segment
 proc threshold::place_row {devices segments} {
     variable margin
@@ -435,16 +455,7 @@ proc threshold::draw_cell {s} {
     variable mem_x
     set devices [devices $s]
 
-    # every device of the netlist in exactly one row
-    set listed {}
-    foreach spec $rows {
-        foreach segment [lrange $spec 1 end] {
-            lappend listed {*}[concat {*}[lindex $segment 1]]
-        }
-    }
-    dict for {name device} $devices {
-        if {$name ni $listed} {error "threshold: the netlist has a device $name that no row places"}
-    }
+    check_rows $devices $rows
     set count [llength $rows]
     set end 0
     for {set r 0} {$r < $count} {incr r} {

@@ -65,7 +65,7 @@ test characterise-keys {a safe interpreter reads every key of the format} -body 
     set c [loaded $output]
     list [lsort [dict keys [dict get $c corners tt]]] [lsort [dict keys [dict get $c caps]]] \
         [lsort [dict keys [dict get $c corners tt eta]]]
-} -result {{converter eta k leak process rates reset stack temp vdd vt} {integrator reset_unit threshold} {1 2 3 4}}
+} -result {{converter eta k leak process rates reset stack temp vdd vt} {integrator threshold} {1 2 3 4}}
 
 test characterise-eta-hand {eta of the 3-high stack agrees with two operating points a decade apart within 5%} -body {
     set c [loaded $output]

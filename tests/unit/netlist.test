@@ -29,10 +29,10 @@ proc variant {name pattern replacement} {
     return $path
 }
 
-test netlist-first-cut {first-cut sizes give six netlists} -body {
+test netlist-first-cut {first-cut sizes give five netlists, the reset switch inside the threshold band} -body {
     lassign [run_netlist $first_cut] status written
     list $status $written
-} -result {0 6}
+} -result {0 5}
 
 test netlist-first-line {each file names its generator} -body {
     set folder [makeDirectory first_line]
@@ -62,7 +62,7 @@ test netlist-below-minimum {a width under the kit minimum is named} -body {
 test netlist-at-minimum {a width exactly at the kit minimum passes} -body {
     lassign [run_netlist [variant narrowest.tcl {^size reset\.w .*$} {size reset.w 0.42}]] status written
     list $status $written
-} -result {0 6}
+} -result {0 5}
 
 test netlist-short-length {a length under the kit minimum is named} -body {
     lassign [run_netlist [variant short.tcl {^size logic\.l .*$} {size logic.l 0.14}]] status written output
@@ -89,13 +89,21 @@ test netlist-no-file {a missing sizes file fails} -body {
     list $status $written [string match {*cannot be read*} $output]
 } -result {1 0 1}
 
-test netlist-counts {N, M and reset fingers reach the neuron} -body {
+test netlist-counts {N reaches the neuron, and the reset fingers the one switch of the threshold band} -body {
     set s [sizes::read $first_cut]
     dict set s N 2
     dict set s reset.fingers 5
     set text [netlist::neuron $s]
-    list [regexp -all {XS[0-9]+ } $text] [regexp -all {XR[0-9]+ } $text]
-} -result {2 5}
+    set band [netlist::threshold $s]
+    list [regexp -all {XS[0-9]+ } $text] [regexp -all {lif_reset_unit} $text] \
+        [regexp -all -line {^XRS MEM RSTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0\.25 m=5$} $band]
+} -result {2 0 1}
+
+test netlist-no-own-m {no instance of the project's own subcircuits carries m=} -body {
+    set s [sizes::read $first_cut]
+    set text [netlist::neuron $s]
+    regexp -all -line {^X\S+ .* lif_\S+ .*m=} $text
+} -result 0
 
 test netlist-integrator {the integrator is M high with its top gate on PD} -body {
     set s [sizes::read $first_cut]

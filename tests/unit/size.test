@@ -190,14 +190,14 @@ set fast [characterise::load tests/cases/sizer/rate_2mhz/characterisation.tcl]
 
 test size-2mhz-headroom {the 2 MHz target stops on PD at fs_cold, naming the target, the current, the row and the margin} -body {
     size::run $fast_target $fast
-} -returnCodes error -result {target rate_fs 2.0e6 needs 110.0 nA at full scale (set by fs_hot), which the design cannot reach: at 110.0 nA the headroom row PD at fs_cold has a margin of -0.035 V (1.505 V, where VDDA - V(PD) >= 0.15 V is needed), also negative: PD at ss_cold -0.005 V}
+} -returnCodes error -result {target rate_fs 2.0e6 needs 109.4 nA at full scale (set by fs_hot), which the design cannot reach: at 109.4 nA the headroom row PD at fs_cold has a margin of -0.034 V (1.504 V, where VDDA - V(PD) >= 0.15 V is needed), also negative: PD at ss_cold -0.005 V}
 
 test size-2mhz-table {the stop carries the whole headroom table} -body {
     catch {size::run $fast_target $fast} message options
     set report [lindex [dict get $options -errorcode] 2]
     list [lrange [dict get $options -errorcode] 0 1] [llength [lsearch -all $report headroom*]] \
         [lsearch -inline $report {headroom fs_cold  PD*}]
-} -result {{RATESIZER REPORT} 24 {headroom fs_cold  PD  1.505 V, margin -0.035 V}}
+} -result {{RATESIZER REPORT} 24 {headroom fs_cold  PD  1.504 V, margin -0.034 V}}
 
 test size-2mhz-old-sweep {the 2 MHz target against the 1 nA to 100 nA characterisation names what lies outside, in nA} -body {
     size::run $fast_target $fitted
@@ -209,8 +209,8 @@ test size-2mhz-command {size on the 2 MHz target prints the headroom table, writ
         tests/cases/sizer/rate_2mhz/characterisation.tcl -o $folder 2>@1} output]
     set lines [split $output \n]
     list $status [file exists [file join $folder sizes.tcl]] [lsearch -inline $lines {headroom fs_cold  PD*}] \
-        [string match {rate-sizer: target rate_fs 2.0e6 needs 110.0 nA*PD at fs_cold has a margin of -0.035 V*} \
+        [string match {rate-sizer: target rate_fs 2.0e6 needs 109.4 nA*PD at fs_cold has a margin of -0.034 V*} \
         [lsearch -inline $lines rate-sizer:*]]
-} -result {1 0 {headroom fs_cold  PD  1.505 V, margin -0.035 V} 1}
+} -result {1 0 {headroom fs_cold  PD  1.504 V, margin -0.034 V} 1}
 
 cleanupTests

@@ -188,6 +188,6 @@ set characterisation {
             }
         }
     }
-    caps {integrator 7.10642e-15 reset_unit 1.88341e-15 threshold 6.45546e-15}
+    caps {integrator 7.10642e-15 threshold 1.39891e-14}
     caps_source {coupling capacitors on MEM in signoff extract of one probe cell for each leaf}
 }

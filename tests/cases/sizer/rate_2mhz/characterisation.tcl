@@ -188,6 +188,6 @@ set characterisation {
             }
         }
     }
-    caps {integrator 7.31496e-15 reset_unit 1.94612e-15 threshold 6.98671e-15}
+    caps {integrator 7.31496e-15 threshold 1.47712e-14}
     caps_source {coupling capacitors on MEM in signoff extract of one probe cell for each leaf}
 }
