@@ -252,8 +252,6 @@ proc threshold::gate_contact {x y} {
     mcon $x $y
 }
 
-# one row's diffusion, gates and contacts; the row grows up (sign 1) or down (sign -1) from base,
-# the gate side, and its supply contacts run in li to the tap strip at tap
 # one row's diffusion, gates and contacts; the row grows from base, its gate side, in the direction sign,
 # and its supply contacts run in li to the tap strip at tap
 proc threshold::draw_row {devices row base sign tap} {
@@ -450,8 +448,6 @@ proc threshold::draw_cell {s} {
     variable pitch
     variable track
     variable tap_gap
-    variable gate_contact
-    variable stagger
     variable mem_x
     set devices [devices $s]
 
@@ -575,7 +571,6 @@ proc threshold::draw_cell {s} {
     foreach i [array names pins] {set routed($i) [tracks $pins($i)]}
     set y 0.0
     set ys {}
-    set used {}
     for {set i 0} {$i < [llength $regions]} {incr i} {
         lassign [lindex $regions $i] what r
         set levels [expr {max(1, [dict get $routed($i) levels])}]
@@ -614,7 +609,6 @@ proc threshold::draw_cell {s} {
             dict set ys $i,$net [grid [expr {$start($i) + $level * $step($i)}]]
         }
     }
-    set bottom [expr {$y - 0.3}]
 
     # rows, wells and tap strips
     for {set r 0} {$r < $count} {incr r} {
