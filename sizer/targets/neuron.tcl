@@ -39,7 +39,7 @@ choice stage1.pair.w 4
 choice stage1.pair.l 0.5
 choice stage1.load.w 8
 choice stage1.load.l 0.5
-choice stage1.idle.w 0.84
+choice stage1.idle.w 1.26
 choice stage1.idle.l 1
 choice stage1.track.w 1
 choice stage1.track.l 1
