@@ -1,18 +1,17 @@
 namespace eval threshold {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # rows from the top: the side its contacts face, then segments of one kind with their fingers from the
-    # left; a device stands for all its fingers, and a pair is interleaved
+    # rows from the top: contact side, then segments of one kind; a pair of devices is interleaved
     variable rows {
         {up {p {RS L3 L2 {T3 T4} T5 S2P1 S2P2 S3P2 S3P1}}}
         {down {n {{T1 T2} TQ TS TC}} {p {T7 N3 N4 R2P R3P R1P E1P E2P E3P E4P}}}
         {down {n {T0 T6 L1 T9 S2N1 S2N2 S3N2 S3N1 {N1 N2} E1N E2N E3N E4N R1N R2N R3N}}}
     }
 
-    # widest finger, so that a row stays near the standard-cell height of 2.72 um
+    # widest finger, for rows near the standard-cell height
     variable finger 2.0
 
-    # x steps: gate edge to contact centre, islands apart, the well's edge in a mixed row
+    # x steps
     variable contact 0.15
     variable diffusion_gap 0.28
     variable hvt_gap 0.5
@@ -20,8 +19,7 @@ namespace eval threshold {
     variable margin 0.9
     variable end_margin 0.5
 
-    # y steps: diffusion to gate contact, the two staggered gate contact levels, tap to diffusion, which
-    # keeps the pads of the outermost track over a row clear of a supply's via stack on the tap strip
+    # y steps; tap_gap keeps the outermost track's pads clear of a supply's via stack on the tap strip
     variable gate_contact 0.36
     variable stagger 0.45
     variable tap_gap 0.38
@@ -31,7 +29,7 @@ namespace eval threshold {
     variable clear 0.36
     variable feed_pitch 0.65
 
-    # MEM turns down from its contacts to stage 1's gates at this x, left of every other track
+    # MEM turns down to stage 1's gates here, left of every other track
     variable mem_x 0.45
 }
 
@@ -55,7 +53,7 @@ proc threshold::devices {s} {
     return $devices
 }
 
-# fingers no wider than the row allows, each on the 5 nm grid
+# fingers on the 5 nm grid
 proc threshold::fingers {device} {
     variable finger
     set nf [expr {[dict get $device nf] * [dict get $device m]}]
@@ -72,7 +70,7 @@ proc threshold::kind {device} {
     return [expr {[string match nfet* [dict get $device type]] ? "n" : "p"}]
 }
 
-# one entry for each finger of a row, in order
+# fingers of a row in order
 proc threshold::expand {devices order} {
     set list {}
     foreach item $order {
@@ -100,7 +98,7 @@ proc threshold::width {devices name} {
     return [format %.3f [expr {double([dict get $device w]) * [dict get $device m] / [fingers $device]}]]
 }
 
-# fingers that can follow one another on one diffusion from a given net
+# fingers that can share one diffusion from a net
 proc threshold::run_length {devices list start net} {
     set count 0
     set w [width $devices [lindex $list $start]]
@@ -114,7 +112,7 @@ proc threshold::run_length {devices list start net} {
     return $count
 }
 
-# islands of shared diffusion: each a list of {name left right} with the nets either side of the gate
+# islands of shared diffusion, each finger as {name left right}
 proc threshold::chain {devices list} {
     set islands {}
     set island {}
@@ -154,7 +152,7 @@ proc threshold::hvt {device} {
     return [string match *hvt [dict get $device type]]
 }
 
-# x of every gate and contact of a row: gates {name x l w net}, contacts {net x w}
+# x of gates {name x l w net} and contacts {net x w}
 proc threshold::place {devices islands x} {
     variable contact
     variable diffusion_gap
@@ -197,7 +195,7 @@ proc threshold::place {devices islands x} {
     return [dict create gates $gates contacts $contacts islands $spans end $x]
 }
 
-# gate contacts on two levels, so that neighbours of other nets keep poly apart
+# gate contact levels, staggered where poly would crowd
 proc threshold::levels {gates} {
     set result {}
     set previous {}
@@ -226,7 +224,7 @@ proc threshold::paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via1 with its metal2 along the track, so that tracks sit at the pitch of the pads
+# via1, metal2 along the track
 proc threshold::via1 {x y} {
     paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     paint_box m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
@@ -244,7 +242,7 @@ proc threshold::mcon {x y} {
     sky130::mcon_draw vert
 }
 
-# poly contact of one gate, narrow across the row
+# gate contact, narrow across the row
 proc threshold::gate_contact {x y} {
     paint_box poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
     paint_box li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
@@ -252,8 +250,7 @@ proc threshold::gate_contact {x y} {
     mcon $x $y
 }
 
-# one row's diffusion, gates and contacts; the row grows from base, its gate side, in the direction sign,
-# and its supply contacts run in li to the tap strip at tap
+# one row, grown from its gate side at base in the direction sign
 proc threshold::draw_row {devices row base sign tap} {
     variable gate_contact
     variable stagger
@@ -262,7 +259,7 @@ proc threshold::draw_row {devices row base sign tap} {
         paint_box [expr {$kind eq "n" ? "ndiff" : "pdiff"}] $x1 $base $x2 [expr {$base + $sign * $w}]
     }
 
-    # gates, their channel type painted over the diffusion
+    # gates
     set pins {}
     set previous {}
     foreach gate [levels [dict get $row gates]] {
@@ -276,7 +273,7 @@ proc threshold::draw_row {devices row base sign tap} {
         gate_contact $x $y
         lappend pins [list $net $x $y]
 
-        # gate contacts of one net side by side share a poly bar
+        # poly bar between pads of one net
         if {$previous ne {}} {
             lassign $previous px pnet plevel
             if {$pnet eq $net && $plevel == $level && $x - $px < 0.6} {
@@ -286,7 +283,7 @@ proc threshold::draw_row {devices row base sign tap} {
         set previous [list $x $net $level]
     }
 
-    # contacts, supplies strapped to the tap strip in li
+    # contacts, supplies strapped to the tap in li
     foreach item [dict get $row contacts] {
         lassign $item net x w kind
         set near [expr {$base + $sign * 0.06}]
@@ -301,8 +298,7 @@ proc threshold::draw_row {devices row base sign tap} {
     return $pins
 }
 
-# tracks of one region, filled from the first level with nets whose earlier neighbours are placed; a pin
-# from the first side (top) keeps its track before a pin of another net from the second side close by
+# track levels of one region; a pin from the top keeps its track above a near pin of another net from below
 proc threshold::tracks {pins} {
     variable clear
     set span [dict create]
@@ -353,8 +349,7 @@ proc threshold::tracks {pins} {
     return [dict create levels $level nets $assigned span $span]
 }
 
-# x for a feed in metal3 that lengthens the net's tracks least, given as the span of its pins in each
-# region it joins, clear of other feeds and of the MEM cover
+# feed x that adds least track to the spans given, clear of other feeds
 proc threshold::feed_x {spans taken from to {step 0.05}} {
     variable feed_pitch
     set best {}
@@ -377,7 +372,7 @@ proc threshold::feed_x {spans taken from to {step 0.05}} {
     return $best
 }
 
-# room from a row's gate side to the nearest track of its channel, more where its gate contacts stagger
+# gate side to the nearest channel track
 proc threshold::pads {row} {
     variable gate_contact
     variable stagger
@@ -388,7 +383,7 @@ proc threshold::pads {row} {
     return $room
 }
 
-# every device of the netlist in exactly one row, of the kind of its segment
+# every device in one row, of its segment's kind
 proc threshold::check_rows {devices rows} {
     set listed {}
     foreach spec $rows {
@@ -408,7 +403,7 @@ proc threshold::check_rows {devices rows} {
     }
 }
 
-# a row's segments placed from the left, the well's edge between a p and an n segment
+# segments of a row from the left
 proc threshold::place_row {devices segments} {
     variable margin
     variable well_gap
@@ -462,8 +457,7 @@ proc threshold::draw_cell {s} {
     }
     set width [grid [expr {$end + $end_margin}]]
 
-    # regions: over each row its contacts' tracks, between facing gate sides a channel; each row's
-    # gates go to the channel on the side away from its contacts
+    # regions: tracks over each row for its contacts, channels between gate sides
     set regions {}
     for {set r 0} {$r < $count} {incr r} {
         if {$facing($r) eq "down"} {
@@ -496,7 +490,7 @@ proc threshold::draw_cell {s} {
         }
     }
 
-    # MEM turns between its contacts and stage 1's gates in metal2 at the left edge, under its VSS cover
+    # MEM in metal2 at the left edge, under its VSS cover
     set mem_regions {}
     set mem_right 0
     foreach i [array names pins] {
@@ -513,8 +507,7 @@ proc threshold::draw_cell {s} {
     set cover_right [grid [expr {$mem_right + 0.6}]]
     set first_feed [expr {$cover_right + 0.6}]
 
-    # supplies first: one feed for each, over every segment of its kind so that it meets each tap strip,
-    # as far right as that allows, where it takes fewest places from the signal feeds
+    # supply feeds first, far right, each over every segment of its kind so that it meets every tap strip
     set taken {}
     set supply_feeds {}
     foreach kind {p n} net {VDD VSS} {
@@ -531,7 +524,7 @@ proc threshold::draw_cell {s} {
         lappend supply_feeds [list $net $kind $x]
     }
 
-    # feeds in metal3: nets in several regions, and nets that leave for their bus
+    # feeds in metal3
     set buses {VTH IBIAS TQ SPIKE}
     set feeds [dict create]
     set present [dict create]
@@ -558,7 +551,7 @@ proc threshold::draw_cell {s} {
         lappend wanted [list $net $left $spans $found]
     }
 
-    # feeds from the left, each where it adds least track that the feeds before it allow
+    # feeds from the left
     foreach item [lsort -real -index 1 $wanted] {
         lassign $item net left spans found
         set x [feed_x $spans $taken $first_feed [expr {$width - $end_margin}]]
@@ -567,7 +560,7 @@ proc threshold::draw_cell {s} {
         foreach i $found {lappend pins($i) [list $net $x none]}
     }
 
-    # tracks, then heights from the top
+    # tracks and heights
     foreach i [array names pins] {set routed($i) [tracks $pins($i)]}
     set y 0.0
     set ys {}
@@ -575,7 +568,7 @@ proc threshold::draw_cell {s} {
         lassign [lindex $regions $i] what r
         set levels [expr {max(1, [dict get $routed($i) levels])}]
         if {$what eq "over"} {
-            # a row whose contacts need more tracks than its diffusion covers moves its tap strip out
+            # more tracks than the diffusion covers move the tap strip out
             set reach [expr {[dict get $row($r) tallest] + $tap_gap - 0.5}]
             set room [expr {int(floor($reach / $pitch + 1e-6)) + 1}]
             set outer [expr {[dict get $row($r) tallest] + $tap_gap + 0.085 + max(0, $levels - $room) * $pitch}]
@@ -647,7 +640,7 @@ proc threshold::draw_cell {s} {
         set well_top [expr {max($well_top, $y2)}]
     }
 
-    # p segments of different rows share one well through the space between them, where they overlap
+    # one well joining the p segments
     if {[llength $wells] > 1} {
         set left [tcl::mathfunc::max {*}[lmap well $wells {lindex $well 0}]]
         set right [tcl::mathfunc::min {*}[lmap well $wells {lindex $well 2}]]
@@ -655,7 +648,7 @@ proc threshold::draw_cell {s} {
         paint_box nwell $left $well_bottom $right $well_top
     }
 
-    # contacts up or down to their tracks over the row, gates to their channel
+    # pins to tracks
     set vias [dict create]
     for {set r 0} {$r < $count} {incr r} {
         set sign [expr {$facing($r) eq "up" ? 1 : -1}]
@@ -697,7 +690,7 @@ proc threshold::draw_cell {s} {
         }
     }
 
-    # gate pins of one net closer than a pad share one pad
+    # shared pads
     foreach i [array names pins] {
         set xs [dict create]
         foreach p $pins($i) {
@@ -715,7 +708,7 @@ proc threshold::draw_cell {s} {
         }
     }
 
-    # feeds, up to the bus for the nets that leave the band
+    # feeds
     set reach [dict create]
     dict for {net feed} $feeds {
         lassign $feed x found
@@ -735,7 +728,7 @@ proc threshold::draw_cell {s} {
         paint_box m3 [expr {$x - 0.165}] [tcl::mathfunc::min {*}$list] [expr {$x + 0.165}] [tcl::mathfunc::max {*}$list]
     }
 
-    # supplies from every tap strip of their kind up to the bus
+    # supplies
     foreach feed $supply_feeds {
         lassign $feed net kind x
         set list {}
@@ -756,7 +749,7 @@ proc threshold::draw_cell {s} {
         paint_box m3 [expr {$x - 0.165}] [tcl::mathfunc::min {*}$list] [expr {$x + 0.165}] [tcl::mathfunc::max {*}$list]
     }
 
-    # MEM between its regions and up to its bus, covered by VSS in metal3 up to the band's shield
+    # MEM and its cover, joined to the band's shield
     set mem_ys [lmap i $mem_regions {dict get $ys $i,MEM}]
     set top_mem [tcl::mathfunc::max {*}$mem_ys]
     set low_mem [tcl::mathfunc::min {*}$mem_ys]
@@ -773,7 +766,7 @@ proc threshold::draw_cell {s} {
     set shield_bottom [lindex [draw::bus SHIELD 0 0] 2]
     paint_box m3 0 [expr {$lowest - 0.5}] $cover_right [expr {$shield_bottom + 0.1}]
 
-    # buses stop past the last feed that reaches them; the band carries no converter bus
+    # buses, none for the converter
     set spans [list PD {} VREF {} IIN {} VDDA {} RSTN {} MEM [list 0 [expr {$mem_x + 0.5}]]]
     dict for {net x} $reach {
         dict set spans $net [list 0 [expr {$x + 0.5}]]
