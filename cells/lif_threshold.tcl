@@ -1,33 +1,36 @@
 namespace eval threshold {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    variable ports {VDD VSS MEM VTH IBIAS TQ RSTN SPIKE}
-
-    # stubs from the first channel up to each bus
-    variable stubs {VSS 3 VDD 2 MEM 1 VTH 1 IBIAS 1 TQ 1 RSTN 1 SPIKE 1}
-
-    # columns left to right: one device of a row, or an nfet above a pfet on one gate line
-    variable columns {
-        {1 TQ} {1 TC} {1 L2} {1 L3 h} {1 T1} {1 T2 h} {1 T9} {1 TS}
-        {2 L1} {2 T0} {2 T3} {2 T4} {2 T5}
-        {1 T6} {2 T7} {pair S2N1 S2P1} {pair S2N2 S2P2} {pair S3N1 S3P1} {pair S3N2 S3P2}
-        {pair N1 N3} {pair N2 N4} {pair E1N E1P} {pair E2N E2P} {pair E3N E3P} {pair E4N E4P}
-        {pair R1N R1P} {pair R2N R2P} {pair R3N R3P}
+    # rows from the top: contact side, then segments of one kind; a pair of devices is interleaved
+    variable rows {
+        {up {p {RS L3 L2 {T3 T4} T5 S2P1 S2P2 S3P2 S3P1}}}
+        {down {n {{T1 T2} TQ TS TC}} {p {T7 N3 N4 R2P R3P R1P E1P E2P E3P E4P}}}
+        {down {n {T0 T6 L1 T9 S2N1 S2N2 S3N2 S3N1 {N1 N2} E1N E2N E3N E4N R1N R2N R3N}}}
     }
 
-    # the stage 1 pair turns its gate to the band, so MEM and VTH reach their buses directly
-    variable gate_up {T1 T2}
-
-    # widest finger drawn; wider devices fold into parallel fingers, which lvs merges
+    # widest finger, for rows near the standard-cell height
     variable finger 2.0
 
-    variable margin 0.7
-    variable pitch 0.56
+    # x steps
+    variable contact 0.15
+    variable diffusion_gap 0.28
+    variable hvt_gap 0.5
+    variable well_gap 1.0
+    variable margin 0.9
+    variable end_margin 0.5
+
+    # y steps; tap_gap keeps the outermost track's pads clear of a supply's via stack on the tap strip
+    variable gate_contact 0.36
+    variable stagger 0.45
+    variable tap_gap 0.38
+
+    variable pitch 0.46
     variable track 0.26
-    variable wire 0.23
-    variable clear 0.52
-    variable slot_pitch 0.5
-    variable slot_edge 0.4
+    variable clear 0.36
+    variable feed_pitch 0.65
+
+    # MEM turns down to stage 1's gates here, left of every other track
+    variable mem_x 0.45
 }
 
 # the generator's own device lines, so that every size is the netlist's
@@ -40,7 +43,7 @@ proc threshold::devices {s} {
     foreach line [split [netlist::threshold $s] \n] {
         if {![string match X* $line]} continue
         lassign $line name d g src b type
-        set device [dict create d $d g $g s $src b $b type [string range $type 14 end] nf 1]
+        set device [dict create d $d g $g s $src b $b type [string range $type 14 end] nf 1 m 1]
         foreach field [lrange $line 6 end] {
             lassign [split $field =] key value
             dict set device $key $value
@@ -50,595 +53,723 @@ proc threshold::devices {s} {
     return $devices
 }
 
-# parts of equal width no wider than a finger, on the 5 nm grid
-proc threshold::parts {w} {
+# fingers on the 5 nm grid
+proc threshold::fingers {device} {
     variable finger
-    set w [expr {double($w)}]
+    set nf [expr {[dict get $device nf] * [dict get $device m]}]
+    if {$nf > 1} {
+        return $nf
+    }
+    set w [expr {double([dict get $device w])}]
     set n 1
     while {$w / $n > $finger + 1e-9 || abs(round($w / $n * 200) - $w / $n * 200) > 1e-6} {incr n}
     return $n
-}
-
-proc threshold::fingers {device} {
-    set nf [dict get $device nf]
-    if {$nf > 1 || [dict get $device l] < 0.26} {return $nf}
-    return [parts [dict get $device w]]
-}
-
-# under l = 0.26 the generator interleaves gate contacts of fingers, so a wide short device is drawn as parallel devices
-proc threshold::divide {devices} {
-    variable columns
-    set result [dict create]
-    set names [dict create]
-    dict for {name device} $devices {
-        set n 1
-        if {[dict get $device nf] == 1 && [dict get $device l] < 0.26} {
-            set n [parts [dict get $device w]]
-        }
-        if {$n == 1} {
-            dict set result $name $device
-            dict set names $name [list $name]
-            continue
-        }
-        dict set device w [expr {double([dict get $device w]) / $n}]
-        set list {}
-        for {set i 1} {$i <= $n} {incr i} {
-            dict set result ${name}_$i $device
-            lappend list ${name}_$i
-        }
-        dict set names $name $list
-    }
-    set drawn {}
-    foreach column $columns {
-        lappend drawn {*}[lrange $column 1 [expr {[lindex $column 0] eq "pair" ? 2 : 1}]]
-    }
-    foreach name [dict keys $devices] {
-        if {$name ni $drawn} {error "threshold: the netlist has a device $name that no column places"}
-    }
-    set expanded {}
-    foreach column $columns {
-        # columns of devices that this netlist does not have, such as a shorter delay, are left out
-        if {![dict exists $devices [lindex $column 1]]} continue
-        if {[lindex $column 0] eq "pair"} {
-            set upper [dict get $names [lindex $column 1]]
-            set lower [dict get $names [lindex $column 2]]
-            foreach a $upper b $lower {
-                if {$a ne {} && $b ne {}} {
-                    lappend expanded [list pair $a $b]
-                } elseif {$a ne {}} {
-                    lappend expanded [list 1 $a]
-                } else {
-                    lappend expanded [list 2 $b]
-                }
-            }
-        } else {
-            foreach part [dict get $names [lindex $column 1]] {
-                lappend expanded [lreplace $column 1 1 $part]
-            }
-        }
-    }
-    return [list $result $expanded]
-}
-
-# device cells and their terminals relative to the origin, in the orientation used
-proc threshold::prepare {devices columns} {
-    variable gate_up
-    set placed [dict create]
-    foreach column $columns {
-        if {[lindex $column 0] eq "pair"} {
-            set members [list [list 1 [lindex $column 1] 0] [list 2 [lindex $column 2] 0]]
-        } else {
-            set members [list [list [lindex $column 0] [lindex $column 1] [expr {[lindex $column 2] eq "h"}]]]
-        }
-        foreach member $members {
-            lassign $member row name mirror
-            set device [dict get $devices $name]
-            set up [expr {$row == 2 || $name in $gate_up}]
-            set nf [fingers $device]
-            set params [list w [expr {double([dict get $device w]) / $nf}] l [dict get $device l] nf $nf \
-                topc $up botc [expr {!$up}]]
-            set type sky130_fd_pr__[dict get $device type]
-            set cell [draw::generate $type $params]
-            set orient [expr {$mirror ? "h" : "0"}]
-            set relative [dict create]
-            dict for {key rects} [dict get $draw::terminals $cell] {
-                set moved {}
-                foreach r $rects {lappend moved [draw::transform $r $orient 0 0]}
-                dict set relative $key $moved
-            }
-            dict set device row $row
-            dict set device up $up
-            dict set device orient $orient
-            dict set device params $params
-            dict set device cell $cell
-            dict set device relative $relative
-            dict set placed $name $device
-        }
-    }
-    return $placed
 }
 
 proc threshold::kind {device} {
     return [expr {[string match nfet* [dict get $device type]] ? "n" : "p"}]
 }
 
-# up to the next point of the 5 nm grid
-proc threshold::grid {x} {
-    return [format %.3f [expr {ceil($x * 200 - 1e-6) / 200.0}]]
+# fingers of a row in order
+proc threshold::expand {devices order} {
+    set list {}
+    foreach item $order {
+        if {[llength $item] == 2} {
+            lassign $item a b
+            set count [fingers [dict get $devices $a]]
+            if {[fingers [dict get $devices $b]] != $count} {
+                error "threshold: $a and $b are interleaved but have different finger counts"
+            }
+            for {set i 0} {$i < $count} {incr i} {
+                lappend list {*}[expr {$i % 2 ? [list $b $a] : [list $a $b]}]
+            }
+            continue
+        }
+        set count [fingers [dict get $devices $item]]
+        for {set i 0} {$i < $count} {incr i} {
+            lappend list $item
+        }
+    }
+    return $list
 }
 
-# x of each device: rows fill from the left, a pair shares one centre
-proc threshold::place {placed columns} {
-    variable margin
-    set cursor [dict create 1 $margin 2 $margin]
-    set last [dict create 1 {} 2 {}]
-    set order [dict create 1 {} 2 {}]
-    foreach column $columns {
-        if {[lindex $column 0] eq "pair"} {
-            set names [lrange $column 1 2]
+proc threshold::width {devices name} {
+    set device [dict get $devices $name]
+    return [format %.3f [expr {double([dict get $device w]) * [dict get $device m] / [fingers $device]}]]
+}
+
+# fingers that can share one diffusion from a net
+proc threshold::run_length {devices list start net} {
+    set count 0
+    set w [width $devices [lindex $list $start]]
+    for {set i $start} {$i < [llength $list]} {incr i} {
+        set name [lindex $list $i]
+        set device [dict get $devices $name]
+        if {[width $devices $name] != $w || $net ni [list [dict get $device d] [dict get $device s]]} break
+        set net [expr {$net eq [dict get $device d] ? [dict get $device s] : [dict get $device d]}]
+        incr count
+    }
+    return $count
+}
+
+# islands of shared diffusion, each finger as {name left right}
+proc threshold::chain {devices list} {
+    set islands {}
+    set island {}
+    set right {}
+    for {set i 0} {$i < [llength $list]} {incr i} {
+        set name [lindex $list $i]
+        set device [dict get $devices $name]
+        set d [dict get $device d]
+        set s [dict get $device s]
+        if {$island ne {} && [width $devices $name] == [width $devices [lindex $island end 0]] && $right in [list $d $s]} {
+            set left $right
         } else {
-            set names [list [lindex $column 1]]
+            if {$island ne {}} {lappend islands $island}
+            set island {}
+            set left [expr {[run_length $devices $list $i $d] >= [run_length $devices $list $i $s] ? $d : $s}]
         }
-        set centre -1e9
-        foreach name $names {
-            set device [dict get $placed $name]
-            set row [dict get $device row]
-            lassign [lindex [dict get $device relative bbox] 0] layer x1 y1 x2 y2
-            set gap 0
-            set previous [dict get $last $row]
-            if {$previous ne {}} {
-                set gap [expr {[kind $device] eq [kind [dict get $placed $previous]] ? 0.3 : 1.0}]
-            }
-            set centre [expr {max($centre, [dict get $cursor $row] + $gap - $x1)}]
-        }
-        set centre [grid $centre]
-        foreach name $names {
-            set device [dict get $placed $name]
-            set row [dict get $device row]
-            lassign [lindex [dict get $device relative bbox] 0] layer x1 y1 x2 y2
-            dict set placed $name x $centre
-            dict set cursor $row [expr {$centre + $x2}]
-            dict set last $row $name
-            dict lappend order $row $name
-        }
+        set right [expr {$left eq $d ? $s : $d}]
+        lappend island [list $name $left $right]
     }
-    set width [grid [expr {max([dict get $cursor 1], [dict get $cursor 2]) + $margin}]]
-    return [list $placed $order $width]
+    if {$island ne {}} {lappend islands $island}
+    return $islands
 }
 
-# extent of a terminal's rects along x or y, in cell coordinates
-proc threshold::span {device key axis} {
-    set offset [dict get $device $axis]
-    set low [expr {$axis eq "x" ? 1 : 2}]
-    set a1 1e9; set a2 -1e9
-    foreach r [dict get $device relative $key] {
-        set a1 [expr {min($a1, [lindex $r $low] + $offset)}]
-        set a2 [expr {max($a2, [lindex $r [expr {$low + 2}]] + $offset)}]
+# a net between two gates needs no contact when nothing else on the band touches it
+proc threshold::private {devices net} {
+    set count 0
+    dict for {name device} $devices {
+        if {[dict get $device g] eq $net} {return 0}
+        foreach key {d s} {
+            if {[dict get $device $key] eq $net} {incr count [fingers $device]}
+        }
     }
-    return [list $a1 $a2]
+    return [expr {$count == 2}]
 }
 
-# pins: net, channel, x, side (top pins come down from above, bottom pins rise from below)
-proc threshold::pins {placed} {
-    set pins {}
-    dict for {name device} $placed {
-        set x [dict get $device x]
-        set row [dict get $device row]
-        foreach key {d s g} {
-            set gate_up [dict get $device up]
-            set up [expr {$key eq "g" ? $gate_up : !$gate_up}]
-            if {$row == 1} {
-                set channel [expr {$up ? 0 : 1}]
+proc threshold::hvt {device} {
+    return [string match *hvt [dict get $device type]]
+}
+
+# x of gates {name x l w net} and contacts {net x w}
+proc threshold::place {devices islands x} {
+    variable contact
+    variable diffusion_gap
+    variable hvt_gap
+    set gates {}
+    set contacts {}
+    set spans {}
+    set previous_hvt {}
+    foreach island $islands {
+        set first [dict get $devices [lindex $island 0 0]]
+        set is_hvt [hvt $first]
+        if {$previous_hvt ne {}} {
+            set x [expr {$x + ($is_hvt != $previous_hvt || $is_hvt ? $hvt_gap : $diffusion_gap)}]
+        }
+        set previous_hvt $is_hvt
+        set w [width $devices [lindex $island 0 0]]
+        set start $x
+        lappend contacts [list [lindex $island 0 1] [expr {$x + $contact}] $w]
+        set x [expr {$x + 2 * $contact}]
+        set last [llength $island]
+        for {set i 0} {$i < $last} {incr i} {
+            lassign [lindex $island $i] name left right
+            set device [dict get $devices $name]
+            set l [dict get $device l]
+            lappend gates [list $name [expr {$x + $l / 2.0}] $l $w [dict get $device g]]
+            set x [expr {$x + $l}]
+            if {$i == $last - 1} {
+                lappend contacts [list $right [expr {$x + $contact}] $w]
+                set x [expr {$x + 2 * $contact}]
+            } elseif {[private $devices $right]} {
+                set next [dict get $devices [lindex $island [expr {$i + 1}] 0]]
+                set x [expr {$x + ([dict get $next g] eq [dict get $device g] ? 0.21 : 0.33)}]
             } else {
-                set channel [expr {$up ? 1 : 2}]
+                lappend contacts [list $right [expr {$x + $contact}] $w]
+                set x [expr {$x + 2 * $contact}]
             }
-            set side [expr {$up ? "bottom" : "top"}]
-            set rects [dict get $device relative $key]
-            if {$key eq "g"} {set rects [list [draw::bbox $rects]]}
-            foreach r $rects {
-                lassign [draw::center $r] px
-                lappend pins [list [dict get $device $key] $channel [expr {$px + $x}] $side [list $name $key]]
+        }
+        lappend spans [list $start $x $w $is_hvt]
+    }
+    return [dict create gates $gates contacts $contacts islands $spans end $x]
+}
+
+# gate contact levels, staggered where poly would crowd
+proc threshold::levels {gates} {
+    set result {}
+    set previous {}
+    foreach gate $gates {
+        lassign $gate name x l w net
+        set level 0
+        if {$previous ne {}} {
+            lassign $previous pname px pl pw pnet plevel
+            set gap [expr {$x - $px - 0.27}]
+            if {$plevel == 0 && $gap < 0.21 - 1e-6 && $pnet ne $net} {
+                set level 1
             }
+        }
+        set previous [list $name $x $l $w $net $level]
+        lappend result $previous
+    }
+    return $result
+}
+
+proc threshold::grid {x} {
+    return [format %.3f [expr {round($x * 200.0) / 200.0}]]
+}
+
+proc threshold::paint_box {layer x1 y1 x2 y2} {
+    draw::setbox [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+# via1, metal2 along the track
+proc threshold::via1 {x y} {
+    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint_box m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    paint_box m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc threshold::via2 {x y} {
+    paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    paint_box m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    paint_box m3 [expr {$x - 0.165}] [expr {$y - 0.19}] [expr {$x + 0.165}] [expr {$y + 0.19}]
+}
+
+proc threshold::mcon {x y} {
+    draw::setbox [grid [expr {$x - 0.085}]] [grid [expr {$y - 0.085}]] [grid [expr {$x + 0.085}]] [grid [expr {$y + 0.085}]]
+    sky130::mcon_draw vert
+}
+
+# gate contact, narrow across the row
+proc threshold::gate_contact {x y} {
+    paint_box poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    paint_box li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    paint_box pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    mcon $x $y
+}
+
+# one row, grown from its gate side at base in the direction sign
+proc threshold::draw_row {devices row base sign tap} {
+    variable gate_contact
+    variable stagger
+    foreach island [dict get $row islands] {
+        lassign $island x1 x2 w is_hvt kind
+        paint_box [expr {$kind eq "n" ? "ndiff" : "pdiff"}] $x1 $base $x2 [expr {$base + $sign * $w}]
+    }
+
+    # gates
+    set pins {}
+    set previous {}
+    foreach gate [levels [dict get $row gates]] {
+        lassign $gate name x l w net level
+        set device [dict get $devices $name]
+        set far [expr {$base + $sign * ($w + 0.13)}]
+        set y [expr {$base - $sign * ($gate_contact + $level * $stagger)}]
+        paint_box poly [expr {$x - $l / 2.0}] [expr {$y - $sign * 0.165}] [expr {$x + $l / 2.0}] $far
+        set type [dict get {nfet_01v8 nfet pfet_01v8 pfet pfet_01v8_hvt pfethvt} [dict get $device type]]
+        paint_box $type [expr {$x - $l / 2.0}] $base [expr {$x + $l / 2.0}] [expr {$base + $sign * $w}]
+        gate_contact $x $y
+        lappend pins [list $net $x $y]
+
+        # poly bar between pads of one net
+        if {$previous ne {}} {
+            lassign $previous px pnet plevel
+            if {$pnet eq $net && $plevel == $level && $x - $px < 0.6} {
+                paint_box poly $px [expr {$y - 0.165}] $x [expr {$y + 0.165}]
+            }
+        }
+        set previous [list $x $net $level]
+    }
+
+    # contacts, supplies strapped to the tap in li
+    foreach item [dict get $row contacts] {
+        lassign $item net x w kind
+        set near [expr {$base + $sign * 0.06}]
+        set far [expr {$base + $sign * ($w - 0.06)}]
+        paint_box [expr {$kind eq "n" ? "ndc" : "pdc"}] [expr {$x - 0.085}] $near [expr {$x + 0.085}] $far
+        if {$net eq [expr {$kind eq "n" ? "VSS" : "VDD"}]} {
+            paint_box li [expr {$x - 0.085}] [expr {$base - $sign * 0.02}] [expr {$x + 0.085}] $tap
+        } else {
+            paint_box li [expr {$x - 0.085}] [expr {$base - $sign * 0.02}] [expr {$x + 0.085}] [expr {$far + $sign * 0.08}]
         }
     }
     return $pins
 }
 
-# free x positions for feedthroughs in the gaps of one row
-proc threshold::slots {placed order row} {
-    variable slot_pitch
-    variable slot_edge
-    set slots {}
-    set names [dict get $order $row]
-    foreach a [lrange $names 0 end-1] b [lrange $names 1 end] {
-        set right -1e9
-        set left 1e9
-        foreach key {d s g} {
-            lassign [span [dict get $placed $a] $key x] k1 k2
-            set right [expr {max($right, $k2)}]
-            lassign [span [dict get $placed $b] $key x] k1 k2
-            set left [expr {min($left, $k1)}]
-        }
-        set lo [expr {$right + $slot_edge}]
-        set hi [expr {$left - $slot_edge}]
-        if {$hi < $lo} continue
-        set count [expr {int(floor(($hi - $lo) / $slot_pitch + 1e-6)) + 1}]
-        set start [expr {($lo + $hi) / 2.0 - ($count - 1) * $slot_pitch / 2.0}]
-        for {set i 0} {$i < $count} {incr i} {
-            lappend slots [format %.3f [expr {$start + $i * $slot_pitch}]]
-        }
-    }
-    return $slots
-}
-
-proc threshold::mean {values} {
-    set sum 0.0
-    foreach v $values {set sum [expr {$sum + $v}]}
-    return [expr {$sum / [llength $values]}]
-}
-
-# how far x lies outside the pins of a net in one channel
-proc threshold::distance {x span channel} {
-    if {![dict exists $span $channel]} {return 0}
-    lassign [dict get $span $channel] lo hi
-    return [expr {max(0.0, $lo - $x, $x - $hi)}]
-}
-
-# a feedthrough must keep clear of pins of the channels it enters, except one it lines up with
-proc threshold::penalty {x net facing} {
+# track levels of one region; a pin from the top keeps its track above a near pin of another net from below
+proc threshold::tracks {pins} {
     variable clear
-    foreach p $facing {
-        lassign $p other px
-        set apart [expr {abs($px - $x)}]
-        if {$apart < $clear && ($other ne $net || $apart > 0.01)} {return 1000}
-    }
-    return 0
-}
-
-proc threshold::route {placed order width} {
-    variable ports
-    variable stubs
-    variable clear
-    set pins [pins $placed]
-
-    # channels each net must reach
-    set present [dict create]
+    set span [dict create]
     foreach p $pins {
-        lassign $p net channel
-        dict set present $net $channel 1
-    }
-    foreach net $ports {dict set present $net 0 1}
-    dict for {net channels} $present {
-        if {[dict exists $channels 0] && [dict exists $channels 2]} {dict set present $net 1 1}
-    }
-
-    # feedthroughs: row 1 joins channels 0 and 1, row 2 joins 1 and 2, placed to add the least track
-    set free [dict create 1 [slots $placed $order 1] 2 [slots $placed $order 2]]
-    set facing [dict create 1 {} 2 {}]
-    foreach p $pins {
-        lassign $p net channel x side
-        if {$side eq "top" && $channel < 2} {dict lappend facing [expr {$channel + 1}] [list $net $x]}
-        if {$side eq "bottom" && $channel > 0} {dict lappend facing $channel [list $net $x]}
-    }
-    set feeds {}
-    dict for {net channels} $present {
-        set span [dict create]
-        foreach p $pins {
-            lassign $p n channel x
-            if {$n ne $net} continue
-            if {[dict exists $span $channel]} {
-                lassign [dict get $span $channel] lo hi
-                dict set span $channel [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-            } else {
-                dict set span $channel [list $x $x]
-            }
-        }
-        set rows {}
-        foreach row {1 2} {
-            if {[dict exists $channels [expr {$row - 1}]] && [dict exists $channels $row]} {lappend rows $row}
-        }
-        if {![llength $rows]} continue
-        set best {}
-        set cost 1e9
-        if {[llength $rows] == 2 && ![dict exists $span 1]} {
-            foreach x1 [dict get $free 1] {
-                set c1 [expr {[distance $x1 $span 0] + [penalty $x1 $net [dict get $facing 1]]}]
-                if {$c1 >= $cost} continue
-                foreach x2 [dict get $free 2] {
-                    set c [expr {$c1 + abs($x1 - $x2) + [distance $x2 $span 2] + [penalty $x2 $net [dict get $facing 2]]}]
-                    if {$c < $cost} {set cost $c; set best [list $x1 $x2]}
-                }
-            }
+        lassign $p net x side
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] lo hi
+            dict set span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
         } else {
-            foreach row $rows {
-                set cost 1e9
-                set pick {}
-                foreach x [dict get $free $row] {
-                    set c [expr {[distance $x $span [expr {$row - 1}]] + [distance $x $span $row] \
-                        + [penalty $x $net [dict get $facing $row]]}]
-                    if {$c < $cost} {set cost $c; set pick $x}
+            dict set span $net [list $x $x]
+        }
+    }
+    set above [dict create]
+    foreach a $pins {
+        lassign $a na xa sa
+        if {$sa ne "top"} continue
+        foreach b $pins {
+            lassign $b nb xb sb
+            if {$sb ne "bottom" || $na eq $nb} continue
+            if {abs($xa - $xb) < $clear} {dict set above $nb $na 1}
+        }
+    }
+    set left [dict keys $span]
+    set assigned [dict create]
+    set level 0
+    while {[llength $left]} {
+        set ready {}
+        foreach net $left {
+            set ok 1
+            if {[dict exists $above $net]} {
+                foreach upper [dict keys [dict get $above $net]] {
+                    if {![dict exists $assigned $upper]} {set ok 0; break}
                 }
-                lappend best $pick
             }
+            if {$ok} {lappend ready [list $net {*}[dict get $span $net]]}
         }
-        foreach row $rows x $best {
-            if {$x eq {}} {error "threshold: no slot left for $net in row $row"}
-            dict set free $row [lsearch -all -inline -not -exact [dict get $free $row] $x]
-            lappend feeds [list $net $row $x]
-            lappend pins [list $net [expr {$row - 1}] $x bottom [list feed $row]]
-            lappend pins [list $net $row $x top [list feed $row]]
+        if {![llength $ready]} {error "threshold: a channel has a cycle among $left"}
+        set end -1e9
+        foreach item [lsort -real -index 1 $ready] {
+            lassign $item net lo hi
+            if {$lo - $end < 0.6} continue
+            dict set assigned $net $level
+            set end $hi
+            set left [lsearch -all -inline -not -exact $left $net]
         }
+        incr level
     }
-
-    # stubs to the buses at x where nothing rises in channel 0
-    set rising {}
-    foreach p $pins {
-        lassign $p net channel x side
-        if {$channel == 0 && $side eq "bottom"} {lappend rising $x}
-    }
-    set taken $rising
-    set bus_stubs {}
-    foreach {net count} $stubs {
-        set xs {}
-        foreach p $pins {
-            lassign $p n channel x
-            if {$n eq $net && $channel == 0} {lappend xs $x}
-        }
-        set lo [tcl::mathfunc::min {*}$xs]
-        set hi [tcl::mathfunc::max {*}$xs]
-        for {set k 0} {$k < $count} {incr k} {
-            set target [expr {$count == 1 ? [mean $xs] : $lo + ($hi - $lo) * $k / ($count - 1.0)}]
-            set best {}
-            set cost 1e9
-            for {set x 1.2} {$x < $width - 1.2} {set x [expr {$x + 0.05}]} {
-                set ok 1
-                foreach t $taken {if {abs($t - $x) < $clear} {set ok 0; break}}
-                if {$ok && abs($x - $target) < $cost} {set cost [expr {abs($x - $target)}]; set best $x}
-            }
-            if {$best eq {}} {error "threshold: no room for a $net stub"}
-            set best [format %.3f $best]
-            lappend taken $best
-            lappend bus_stubs [list $net $best]
-            lappend pins [list $net 0 $best top [list stub]]
-        }
-    }
-
-    # tracks, filled from the top with nets whose upper neighbours are already placed
-    set tracks [dict create]
-    foreach channel {0 1 2} {
-        set span [dict create]
-        foreach p $pins {
-            lassign $p net c x
-            if {$c != $channel} continue
-            if {[dict exists $span $net]} {
-                lassign [dict get $span $net] lo hi
-                dict set span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-            } else {
-                dict set span $net [list $x $x]
-            }
-        }
-        set above [dict create]
-        foreach a $pins {
-            lassign $a na ca xa sa
-            if {$ca != $channel || $sa ne "top"} continue
-            foreach b $pins {
-                lassign $b nb cb xb sb
-                if {$cb != $channel || $sb ne "bottom" || $na eq $nb} continue
-                if {abs($xa - $xb) < $clear} {dict set above $nb $na 1}
-            }
-        }
-        set left [dict keys $span]
-        set assigned [dict create]
-        set level 0
-        while {[llength $left]} {
-            set ready {}
-            foreach net $left {
-                set ok 1
-                if {[dict exists $above $net]} {
-                    foreach upper [dict keys [dict get $above $net]] {
-                        if {![dict exists $assigned $upper]} {set ok 0; break}
-                    }
-                }
-                if {$ok} {lappend ready [list $net {*}[dict get $span $net]]}
-            }
-            if {![llength $ready]} {error "threshold: channel $channel has a cycle among $left"}
-            set end -1e9
-            foreach item [lsort -real -index 1 $ready] {
-                lassign $item net lo hi
-                if {$lo - $end < 0.8} continue
-                dict set assigned $net $level
-                set end $hi
-                set left [lsearch -all -inline -not -exact $left $net]
-            }
-            incr level
-        }
-        dict set tracks $channel [dict create levels $level nets $assigned span $span]
-    }
-    return [dict create pins $pins feeds $feeds stubs $bus_stubs tracks $tracks]
+    return [dict create levels $level nets $assigned span $span]
 }
 
-proc threshold::ytrack {channel net} {
-    variable tops
-    variable levelmap
-    variable pitch
-    return [expr {[dict get $tops $channel] - [dict get $levelmap $channel $net] * $pitch}]
+# feed x that adds least track to the spans given, clear of other feeds
+proc threshold::feed_x {spans taken from to {step 0.05}} {
+    variable feed_pitch
+    set best {}
+    set cost 1e9
+    if {$step < 0} {lassign [list $to $from] from to}
+    for {set x $from} {$step > 0 ? $x <= $to : $x >= $to} {set x [expr {$x + $step}]} {
+        set ok 1
+        foreach t $taken {
+            if {abs($t - $x) < $feed_pitch} {set ok 0; break}
+        }
+        if {!$ok} continue
+        set c 0.0
+        foreach span $spans {
+            lassign $span lo hi
+            set c [expr {$c + max(0.0, $lo - $x, $x - $hi)}]
+        }
+        if {$c < $cost - 1e-9} {set cost $c; set best [grid $x]}
+    }
+    if {$best eq {}} {error "threshold: no room for a feed"}
+    return $best
 }
 
-proc threshold::mcon {x y} {
-    draw::setbox [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    sky130::mcon_draw vert
+# gate side to the nearest channel track
+proc threshold::pads {row} {
+    variable gate_contact
+    variable stagger
+    set room [expr {$gate_contact + 0.45}]
+    foreach gate [levels [dict get $row gates]] {
+        if {[lindex $gate end]} {return [expr {$room + $stagger}]}
+    }
+    return $room
+}
+
+# every device in one row, of its segment's kind
+proc threshold::check_rows {devices rows} {
+    set listed {}
+    foreach spec $rows {
+        foreach segment [lrange $spec 1 end] {
+            lassign $segment kind order
+            foreach name [concat {*}$order] {
+                if {$name in $listed} {error "threshold: $name is placed twice"}
+                lappend listed $name
+                if {[dict exists $devices $name] && [kind [dict get $devices $name]] ne $kind} {
+                    error "threshold: $name stands in a segment of kind $kind"
+                }
+            }
+        }
+    }
+    dict for {name device} $devices {
+        if {$name ni $listed} {error "threshold: the netlist has a device $name that no row places"}
+    }
+}
+
+# segments of a row from the left
+proc threshold::place_row {devices segments} {
+    variable margin
+    variable well_gap
+    set x $margin
+    set row [dict create gates {} contacts {} islands {} splits {}]
+    foreach segment $segments {
+        lassign $segment kind order
+        if {[dict get $row islands] ne {}} {
+            dict lappend row splits [list [expr {$x + $well_gap / 2.0}] $kind]
+            set x [expr {$x + $well_gap}]
+        }
+        set kept {}
+        foreach item $order {
+            if {[llength $item] == 2 || [dict exists $devices $item]} {lappend kept $item}
+        }
+        set placed [place $devices [chain $devices [expand $devices $kept]] $x]
+        foreach key {gates contacts islands} {
+            foreach item [dict get $placed $key] {
+                dict lappend row $key [expr {$key eq "gates" ? $item : [concat $item $kind]}]
+            }
+        }
+        dict lappend row segments [list $kind $x [dict get $placed end]]
+        set x [dict get $placed end]
+    }
+    dict set row end $x
+    set tallest 0
+    foreach island [dict get $row islands] {
+        set tallest [expr {max($tallest, [lindex $island 2])}]
+    }
+    dict set row tallest $tallest
+    return $row
 }
 
 proc threshold::draw_cell {s} {
-    variable clear
+    variable rows
+    variable end_margin
     variable pitch
     variable track
-    variable wire
+    variable tap_gap
+    variable mem_x
+    set devices [devices $s]
 
-    lassign [divide [devices $s]] devices columns
-    set placed [prepare $devices $columns]
-    lassign [place $placed $columns] placed order width
-    set routes [route $placed $order $width]
-    set tracks [dict get $routes tracks]
+    check_rows $devices $rows
+    set count [llength $rows]
+    set end 0
+    for {set r 0} {$r < $count} {incr r} {
+        set spec [lindex $rows $r]
+        set row($r) [place_row $devices [lrange $spec 1 end]]
+        set facing($r) [lindex $spec 0]
+        set end [expr {max($end, [dict get $row($r) end])}]
+    }
+    set width [grid [expr {$end + $end_margin}]]
 
-    # heights: channel 0 under the band, row 1, channel 1, row 2, channel 2
-    set levels {}
-    foreach c {0 1 2} {lappend levels [dict get $tracks $c levels]}
-    set top(0) -0.45
-    set row_top(1) [expr {$top(0) - ([lindex $levels 0] - 1) * $pitch - 0.55}]
-    set height 0
-    foreach n [dict get $order 1] {
-        lassign [lindex [dict get $placed $n relative bbox] 0] l x1 y1 x2 y2
-        set height [expr {max($height, $y2 - $y1)}]
-        dict set placed $n y [expr {$row_top(1) - $y2}]
+    # regions: tracks over each row for its contacts, channels between gate sides
+    set regions {}
+    for {set r 0} {$r < $count} {incr r} {
+        if {$facing($r) eq "down"} {
+            if {$r == 0 || $facing([expr {$r - 1}]) ne "up"} {
+                lappend regions [list channel $r]
+            }
+            lappend regions [list over $r]
+        } else {
+            lappend regions [list over $r]
+            lappend regions [list channel $r]
+        }
     }
-    set top(1) [expr {$row_top(1) - $height - 0.55}]
-    set row_top(2) [expr {$top(1) - ([lindex $levels 1] - 1) * $pitch - 0.55}]
-    set height 0
-    foreach n [dict get $order 2] {
-        lassign [lindex [dict get $placed $n relative bbox] 0] l x1 y1 x2 y2
-        set height [expr {max($height, $y2 - $y1)}]
+    set index 0
+    foreach region $regions {
+        lassign $region what r
+        if {$what eq "over"} {set over($r) $index} else {set channel($r) $index}
+        set pins($index) {}
+        incr index
     }
-    set row_bottom(2) [expr {$row_top(2) - $height}]
-    foreach n [dict get $order 2] {
-        lassign [lindex [dict get $placed $n relative bbox] 0] l x1 y1 x2 y2
-        dict set placed $n y [expr {$row_bottom(2) - $y1}]
-    }
-    set top(2) [expr {$row_bottom(2) - 0.55}]
-    variable tops
-    variable levelmap
-    foreach c {0 1 2} {
-        dict set tops $c $top($c)
-        dict set levelmap $c [dict get $tracks $c nets]
-    }
-
-    # devices, the gate pads of several fingers joined by a bar
-    dict for {n device} $placed {
-        draw::device sky130_fd_pr__[dict get $device type] $n [dict get $device x] [dict get $device y] \
-            -orient [dict get $device orient] {*}[dict get $device params]
-        set pads [dict get $device relative g]
-        if {[llength $pads] > 1} {
-            draw::rect {*}[draw::transform [draw::bbox $pads] 0 [dict get $device x] [dict get $device y]]
+    for {set r 0} {$r < $count} {incr r} {
+        if {![info exists channel($r)]} {set channel($r) $channel([expr {$r - 1}])}
+        set gate_side($r) [expr {$facing($r) eq "up" ? "top" : "bottom"}]
+        foreach gate [dict get $row($r) gates] {
+            lassign $gate name x l w net
+            lappend pins($channel($r)) [list $net $x $gate_side($r)]
+        }
+        foreach item [dict get $row($r) contacts] {
+            lassign $item net x w kind
+            if {$net ne [expr {$kind eq "n" ? "VSS" : "VDD"}]} {lappend pins($over($r)) [list $net $x none]}
         }
     }
 
-    # tracks on metal2
-    foreach c {0 1 2} {
-        dict for {net level} [dict get $tracks $c nets] {
-            lassign [dict get $tracks $c span $net] lo hi
-            set y [ytrack $c $net]
-            draw::rect m2 [expr {$lo - 0.2}] [expr {$y - $track / 2.0}] [expr {$hi + 0.2}] [expr {$y + $track / 2.0}]
-
-            # MEM's track under a VSS cover on metal3, joined up to the band's shield
+    # MEM in metal2 at the left edge, under its VSS cover
+    set mem_regions {}
+    set mem_right 0
+    foreach i [array names pins] {
+        foreach p $pins($i) {
+            lassign $p net x
             if {$net eq "MEM"} {
-                set bottom [expr {$y - $track / 2.0 - 0.3}]
-                set shield_bottom [lindex [draw::bus SHIELD 0 0] 2]
-                draw::rect m3 [expr {$lo - 0.5}] $bottom [expr {$hi + 0.5}] [expr {$shield_bottom + 0.1}]
+                set mem_right [expr {max($mem_right, $x)}]
+                if {$i ni $mem_regions} {lappend mem_regions $i}
+            }
+        }
+    }
+    set mem_regions [lsort -integer $mem_regions]
+    foreach i $mem_regions {lappend pins($i) [list MEM $mem_x none]}
+    set cover_right [grid [expr {$mem_right + 0.6}]]
+    set first_feed [expr {$cover_right + 0.6}]
+
+    # supply feeds first, far right, each over every segment of its kind so that it meets every tap strip
+    set taken {}
+    set supply_feeds {}
+    foreach kind {p n} net {VDD VSS} {
+        set lo -1e9
+        set hi 1e9
+        for {set r 0} {$r < $count} {incr r} {
+            foreach segment [dict get $row($r) segments] {
+                lassign $segment k x1 x2
+                if {$k eq $kind} {set lo [expr {max($lo, $x1)}]; set hi [expr {min($hi, $x2)}]}
+            }
+        }
+        set x [feed_x [list [list [expr {$lo + 0.5}] [expr {$hi - 0.5}]]] $taken $first_feed [expr {$width - $end_margin}] -0.05]
+        lappend taken $x
+        lappend supply_feeds [list $net $kind $x]
+    }
+
+    # feeds in metal3
+    set buses {VTH IBIAS TQ SPIKE}
+    set feeds [dict create]
+    set present [dict create]
+    foreach i [lsort -integer [array names pins]] {
+        foreach p $pins($i) {dict set present [lindex $p 0] $i 1}
+    }
+    set wanted {}
+    foreach net [dict keys $present] {
+        if {$net eq "MEM"} continue
+        set found [lsort -integer [dict keys [dict get $present $net]]]
+        if {[llength $found] < 2 && $net ni $buses} continue
+        set spans {}
+        set left 1e9
+        foreach i $found {
+            set lo 1e9
+            set hi -1e9
+            foreach p $pins($i) {
+                lassign $p n x
+                if {$n eq $net} {set lo [expr {min($lo, $x)}]; set hi [expr {max($hi, $x)}]}
+            }
+            lappend spans [list $lo $hi]
+            set left [expr {min($left, $lo)}]
+        }
+        lappend wanted [list $net $left $spans $found]
+    }
+
+    # feeds from the left
+    foreach item [lsort -real -index 1 $wanted] {
+        lassign $item net left spans found
+        set x [feed_x $spans $taken $first_feed [expr {$width - $end_margin}]]
+        lappend taken $x
+        dict set feeds $net [list $x $found]
+        foreach i $found {lappend pins($i) [list $net $x none]}
+    }
+
+    # tracks and heights
+    foreach i [array names pins] {set routed($i) [tracks $pins($i)]}
+    set y 0.0
+    set ys {}
+    for {set i 0} {$i < [llength $regions]} {incr i} {
+        lassign [lindex $regions $i] what r
+        set levels [expr {max(1, [dict get $routed($i) levels])}]
+        if {$what eq "over"} {
+            # more tracks than the diffusion covers move the tap strip out
+            set reach [expr {[dict get $row($r) tallest] + $tap_gap - 0.5}]
+            set room [expr {int(floor($reach / $pitch + 1e-6)) + 1}]
+            set outer [expr {[dict get $row($r) tallest] + $tap_gap + 0.085 + max(0, $levels - $room) * $pitch}]
+            if {$facing($r) eq "up"} {
+                set tap($r) [expr {$y - 0.45}]
+                set base($r) [expr {$tap($r) - $outer}]
+                set y $base($r)
+                set start($i) [expr {$base($r) + 0.16}]
+                set step($i) $pitch
+            } else {
+                set base($r) $y
+                set tap($r) [expr {$base($r) - $outer}]
+                set start($i) [expr {$base($r) - 0.16}]
+                set step($i) [expr {-$pitch}]
+                set y $tap($r)
+            }
+        } else {
+            set top [expr {$y - 0.47}]
+            if {$i == 0} {
+                set top [expr {$y - 0.45}]
+            } elseif {$facing([lindex $regions [expr {$i - 1}] 1]) eq "up"} {
+                set top [expr {$y - [pads $row([lindex $regions [expr {$i - 1}] 1])]}]
+            }
+            set start($i) $top
+            set step($i) [expr {-$pitch}]
+            set y [expr {$top - ($levels - 1) * $pitch}]
+            set below [lindex $regions [expr {$i + 1}]]
+            set y [expr {$below ne {} && $facing([lindex $below 1]) eq "down" ? $y - [pads $row([lindex $below 1])] : $y - 0.45}]
+        }
+        foreach {net level} [dict get $routed($i) nets] {
+            dict set ys $i,$net [grid [expr {$start($i) + $level * $step($i)}]]
+        }
+    }
+
+    # rows, wells and tap strips
+    for {set r 0} {$r < $count} {incr r} {
+        set sign [expr {$facing($r) eq "up" ? 1 : -1}]
+        set inner [expr {$tap($r) - $sign * 0.085}]
+        set gate_pins($r) [draw_row $devices $row($r) $base($r) $sign $inner]
+        set x1 0.9
+        set segments [dict get $row($r) segments]
+        foreach segment $segments next [concat [lrange $segments 1 end] {{}}] {
+            lassign $segment kind sx1 sx2
+            set x2 [expr {$next eq {} ? $width - 0.5 : ($sx2 + [lindex $next 1]) / 2.0 - 0.45}]
+            draw::tap $x1 [expr {$tap($r) - 0.085}] $x2 [expr {$tap($r) + 0.085}] [expr {$kind eq "p" ? "ntap" : "ptap"}]
+            lappend taps($kind) [list $r $x1 $x2]
+            set x1 [expr {$x2 + 0.9}]
+        }
+    }
+    set wells {}
+    for {set r 0} {$r < $count} {incr r} {
+        set previous {}
+        foreach segment [dict get $row($r) segments] next [concat [lrange [dict get $row($r) segments] 1 end] {{}}] {
+            lassign $segment kind sx1 sx2
+            set x1 [expr {$previous eq {} ? 0.3 : ([lindex $previous 2] + $sx1) / 2.0}]
+            set previous $segment
+            if {$kind ne "p"} continue
+            set x2 [expr {$next eq {} ? $width - 0.3 : ($sx2 + [lindex $next 1]) / 2.0}]
+            set edges [list [expr {$base($r) - ($facing($r) eq "up" ? 0.2 : -0.2)}] [expr {$tap($r) + ($facing($r) eq "up" ? 0.3 : -0.3)}]]
+            lappend wells [list $x1 [tcl::mathfunc::min {*}$edges] $x2 [tcl::mathfunc::max {*}$edges]]
+        }
+    }
+    set well_bottom 1e9
+    set well_top -1e9
+    foreach well $wells {
+        lassign $well x1 y1 x2 y2
+        paint_box nwell $x1 $y1 $x2 $y2
+        set well_bottom [expr {min($well_bottom, $y1)}]
+        set well_top [expr {max($well_top, $y2)}]
+    }
+
+    # one well joining the p segments
+    if {[llength $wells] > 1} {
+        set left [tcl::mathfunc::max {*}[lmap well $wells {lindex $well 0}]]
+        set right [tcl::mathfunc::min {*}[lmap well $wells {lindex $well 2}]]
+        if {$right - $left < 1.0} {error "threshold: the p segments of the rows do not overlap, so their wells cannot be one"}
+        paint_box nwell $left $well_bottom $right $well_top
+    }
+
+    # pins to tracks
+    set vias [dict create]
+    for {set r 0} {$r < $count} {incr r} {
+        set sign [expr {$facing($r) eq "up" ? 1 : -1}]
+        foreach item [dict get $row($r) contacts] {
+            lassign $item net x w kind
+            if {$net eq [expr {$kind eq "n" ? "VSS" : "VDD"}]} continue
+            set ty [dict get $ys $over($r),$net]
+            set reach [expr {$ty + $sign * 0.165}]
+            if {$sign * ($reach - $base($r)) > $sign * 0} {
+                paint_box li [expr {$x - 0.085}] $base($r) [expr {$x + 0.085}] $reach
+            }
+            mcon $x $ty
+            via1 $x $ty
+        }
+        foreach p $gate_pins($r) {
+            lassign $p net x py
+            set i $channel($r)
+            set ty [dict get $ys $i,$net]
+            paint_box m1 [expr {$x - 0.085}] [expr {min($py, $ty)}] [expr {$x + 0.085}] [expr {max($py, $ty)}]
+            set near 0
+            if {[dict exists $vias $i,$net]} {
+                foreach v [dict get $vias $i,$net] {
+                    if {abs($v - $x) < 0.35} {set near 1}
+                }
+            }
+            if {!$near} {
+                via1 $x $ty
+                dict lappend vias $i,$net $x
             }
         }
     }
 
-    # device pins down or up to their tracks, with rings tied where a supply terminal crosses them
-    foreach p [dict get $routes pins] {
-        lassign $p net channel x side owner
-        lassign $owner n key
-        if {$n in {feed stub}} continue
-        set device [dict get $placed $n]
-        set y [ytrack $channel $net]
-        lassign [span $device $key y] y1 y2
-        set w [expr {$key eq "g" ? $wire : [lindex [dict get $device relative $key] 0 3] - [lindex [dict get $device relative $key] 0 1]}]
-        set from [expr {($y1 + $y2) / 2.0}]
-        draw::wire m1 [list $x $from $x $y] $w
-        draw::via m1 m2 $x $y
-        set supply [expr {[kind $device] eq "n" ? "VSS" : "VDD"}]
-        if {$key ne "g" && $net eq $supply} {
-            set ring {}
-            foreach r [dict get $device relative b] {
-                if {[lindex $r 3] - [lindex $r 1] > [lindex $r 4] - [lindex $r 2]} {lappend ring $r}
-            }
-            set ring [lsort -real -index 2 $ring]
-            set r [lindex $ring [expr {$y > $from ? "end" : 0}]]
-            mcon $x [expr {([lindex $r 2] + [lindex $r 4]) / 2.0 + [dict get $device y]}]
+    # tracks in metal2
+    foreach i [array names pins] {
+        dict for {net level} [dict get $routed($i) nets] {
+            lassign [dict get $routed($i) span $net] lo hi
+            set ty [dict get $ys $i,$net]
+            paint_box m2 [expr {$lo - 0.2}] [expr {$ty - $track / 2.0}] [expr {$hi + 0.2}] [expr {$ty + $track / 2.0}]
         }
     }
 
-    # pins of one net close together on a track share one pad
-    foreach c {0 1 2} {
+    # shared pads
+    foreach i [array names pins] {
         set xs [dict create]
-        foreach p [dict get $routes pins] {
-            lassign $p net channel x
-            if {$channel == $c} {dict lappend xs $net $x}
+        foreach p $pins($i) {
+            lassign $p net x side
+            if {$side ne "none"} {dict lappend xs $net $x}
         }
         dict for {net list} $xs {
             set list [lsort -real -unique $list]
             foreach a [lrange $list 0 end-1] b [lrange $list 1 end] {
-                if {$b - $a > 0.01 && $b - $a < $clear} {
-                    set y [ytrack $c $net]
-                    draw::rect m1 [expr {$a - 0.18}] [expr {$y - 0.13}] [expr {$b + 0.18}] [expr {$y + 0.13}]
-                    draw::rect m2 [expr {$a - 0.13}] [expr {$y - 0.18}] [expr {$b + 0.13}] [expr {$y + 0.18}]
+                if {$b - $a < 0.52} {
+                    set ty [dict get $ys $i,$net]
+                    paint_box m1 [expr {$a - 0.13}] [expr {$ty - 0.16}] [expr {$b + 0.13}] [expr {$ty + 0.16}]
                 }
             }
         }
     }
 
-    # feedthroughs across a row
-    foreach f [dict get $routes feeds] {
-        lassign $f net row x
-        set ya [ytrack [expr {$row - 1}] $net]
-        set yb [ytrack $row $net]
-        draw::wire m1 [list $x $ya $x $yb] $wire
-        draw::via m1 m2 $x $ya
-        draw::via m1 m2 $x $yb
-    }
-
-    # stubs up to the buses
+    # feeds
     set reach [dict create]
-    foreach b [dict get $routes stubs] {
-        lassign $b net x
-        set ya [ytrack 0 $net]
-        draw::stub $net $x $ya $wire
-        draw::via m1 m2 $x $ya
-        dict lappend reach $net $x
+    dict for {net feed} $feeds {
+        lassign $feed x found
+        set list {}
+        foreach i $found {
+            set ty [dict get $ys $i,$net]
+            lappend list $ty
+            via2 $x $ty
+        }
+        if {$net in $buses} {
+            lassign [draw::bus $net 0 0] layer x1 by1 x2 by2
+            set by [expr {($by1 + $by2) / 2.0}]
+            via2 $x $by
+            lappend list $by
+            dict set reach $net $x
+        }
+        paint_box m3 [expr {$x - 0.165}] [tcl::mathfunc::min {*}$list] [expr {$x + 0.165}] [tcl::mathfunc::max {*}$list]
     }
 
-    # rings of one kind side by side joined in li, wells merged
-    foreach row {1 2} {
-        set names [dict get $order $row]
-        foreach a [lrange $names 0 end-1] b [lrange $names 1 end] {
-            set da [dict get $placed $a]
-            set db [dict get $placed $b]
-            if {[kind $da] ne [kind $db]} continue
-            set ra [lsort -real -index 2 [dict get $da relative b]]
-            set pick [expr {$row == 1 ? "end" : 0}]
-            set sa [lindex $ra $pick]
-            set ax [expr {[lindex [lsort -real -index 3 [dict get $da relative b]] end 3] + [dict get $da x]}]
-            set bx [expr {[lindex [lsort -real -index 1 [dict get $db relative b]] 0 1] + [dict get $db x]}]
-            draw::rect li [expr {$ax - 0.1}] [expr {[lindex $sa 2] + [dict get $da y]}] \
-                [expr {$bx + 0.1}] [expr {[lindex $sa 4] + [dict get $da y]}]
-        }
-        set group {}
-        foreach n [concat $names {{}}] {
-            if {$n ne {} && [kind [dict get $placed $n]] eq "p"} {
-                lappend group $n
-                continue
+    # supplies
+    foreach feed $supply_feeds {
+        lassign $feed net kind x
+        set list {}
+        foreach strip $taps($kind) {
+            lassign $strip r x1 x2
+            if {$x < $x1 + 0.3 || $x > $x2 - 0.3} {
+                error "threshold: the $net feed at x = $x misses the tap strip of row [expr {$r + 1}], so that strip would reach $net only through the substrate"
             }
-            if {[llength $group] > 1} {
-                set boxes {}
-                foreach g $group {
-                    set d [dict get $placed $g]
-                    lappend boxes [draw::transform [lindex [dict get $d relative bbox] 0] 0 [dict get $d x] [dict get $d y]]
-                }
-                lassign [draw::bbox $boxes] l x1 y1 x2 y2
-                draw::rect nwell $x1 $y1 $x2 $y2
-            }
-            set group {}
+            draw::via li m1 $x $tap($r)
+            via1 $x $tap($r)
+            via2 $x $tap($r)
+            lappend list $tap($r)
         }
+        lassign [draw::bus $net 0 0] layer x1 by1 x2 by2
+        set by [expr {($by1 + $by2) / 2.0}]
+        via2 $x $by
+        lappend list $by
+        paint_box m3 [expr {$x - 0.165}] [tcl::mathfunc::min {*}$list] [expr {$x + 0.165}] [tcl::mathfunc::max {*}$list]
     }
 
-    # buses that enter from the left stop just past their last stub
-    set spans [list PD {} VREF {} IIN {}]
-    foreach net {MEM RSTN SPIKE VTH} {
-        dict set spans $net [list 0 [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 0.5}]]
+    # MEM and its cover, joined to the band's shield
+    set mem_ys [lmap i $mem_regions {dict get $ys $i,MEM}]
+    set top_mem [tcl::mathfunc::max {*}$mem_ys]
+    set low_mem [tcl::mathfunc::min {*}$mem_ys]
+    paint_box m2 [expr {$mem_x - 0.13}] $low_mem [expr {$mem_x + 0.13}] $top_mem
+    draw::stub MEM $mem_x $top_mem 0.26
+    via1 $mem_x $top_mem
+    set lowest $low_mem
+    for {set r 0} {$r < $count} {incr r} {
+        foreach p $gate_pins($r) {
+            lassign $p net x py
+            if {$net eq "MEM"} {set lowest [expr {min($lowest, $py)}]}
+        }
+    }
+    set shield_bottom [lindex [draw::bus SHIELD 0 0] 2]
+    paint_box m3 0 [expr {$lowest - 0.5}] $cover_right [expr {$shield_bottom + 0.1}]
+
+    # buses, none for the converter
+    set spans [list PD {} VREF {} IIN {} VDDA {} RSTN {} MEM [list 0 [expr {$mem_x + 0.5}]]]
+    dict for {net x} $reach {
+        dict set spans $net [list 0 [expr {$x + 0.5}]]
     }
     draw::band $width {} $spans
     return $width
