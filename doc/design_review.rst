@@ -118,9 +118,9 @@ The compact floor plan of three bands was reviewed by hand arithmetic from the k
    * - F1
      - critical
      - The first cut's 64 devices do not fit the budget. The few-nA sinks of 4 µm and 8 µm length alone need about 20 µm of row, and an interdigitated stack array needs diffusion breaks between units.
-     - Every band is counted device by device before it is drawn. The few-nA sinks of the threshold band are mirrored from an IBIAS diode of W/L = 4 at ratios of 1/9.5 and 1/19, so T0 and T6 are 0.42/1 µm and L1 is 0.42/2 µm. Each stack is one row of whole units sharing diffusion.
-     - The count of the threshold band in doc/reports/area.md (127.2 µm² against 150 µm²) and lif_neuron.area_um2 in the signoff run.
-     - threshold band yes, stack and converter bands no
+     - Every band is counted device by device before it is drawn. The few-nA sinks of the threshold band are mirrored from an IBIAS diode of W/L = 8, so T0 and T6 are 1.26/1 µm (3/16 of IBIAS) and L1 is 0.42/1 µm (1/19). Each stack is one row of whole units sharing diffusion.
+     - The count of the threshold band in doc/reports/area.md (131.6 µm² against 150 µm²), the band as drawn (about 329 µm², so the count's routing allowance did not hold) and lif_neuron.area_um2 in the signoff run (1853.8 µm²).
+     - threshold band counted and drawn, stack and converter bands no
    * - F2
      - major
      - Halving a stack unit's W at L = 1 µm raises V(PD) by about 92 mV at −40 °C, while fs_cold has 15 mV of PD margin at 16/1.
