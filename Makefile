@@ -10,7 +10,7 @@ CORNERS = tt ss_cold ff_hot fs_cold sf_cold fs_hot
 HOLDS = $(patsubst %,build/lifcheck/%/hold.txt,$(CORNERS))
 LEAVES = lif_stack_unit lif_integrator lif_threshold lif_converter
 SPICE = $(patsubst %,build/spice/%.spice,$(LEAVES) lif_neuron)
-CHARACTERISE = $(TARGET) sizer/rate-sizer.tcl sizer/lib/characterise.tcl sizer/lib/characterisation.tcl sizer/lib/fit.tcl \
+CHARACTERISE = $(TARGET) sizer/rate-sizer.tcl sizer/lib/characterise.tcl sizer/lib/characterisation.tcl sizer/lib/fit.tcl sizer/lib/numbers.tcl \
 	sizer/lib/netlist.tcl sizer/lib/sizes.tcl sizer/lib/target.tcl sizer/lib/corners.tcl $(wildcard sizer/decks/*) \
 	benches/spikes.tcl layout/draw.tcl layout/tile.tcl $(wildcard cells/*.tcl)
 

@@ -17,7 +17,8 @@ namespace eval rates {
     variable energy_spikes 3
 
     # The corrected run must land within 3% of 1 MHz, counted over its own span of spikes.
-    # The converter's share of a spike's energy goes as the period, so 3% off the rate moves the figure by under 1%.
+    # The steady draw, about a third of a spike's energy at the hot corners, goes as the period,
+    # so 3% off the rate moves the figure by about 1%.
     variable energy_rate_tolerance 0.03
 
     # currents below the linearity points, in % of full scale, and the distance from the line they may keep
@@ -66,7 +67,7 @@ proc rates::deviation {currents rates full_scale} {
 }
 
 proc rates::error_pct {simulated predicted} {
-    if {![spikes::finite $predicted] || $predicted <= 0} {
+    if {![numbers::finite $predicted] || $predicted <= 0} {
         error "predicted rate '$predicted' is not a positive number"
     }
     return [expr {100.0 * abs($simulated - $predicted) / $predicted}]
@@ -110,7 +111,7 @@ proc rates::low_window {model current} {
 
 # input current at which the prediction gives a rate, the inverse of predict::rate
 proc rates::current_for {model rate} {
-    if {![spikes::finite $rate] || $rate <= 0} {
+    if {![numbers::finite $rate] || $rate <= 0} {
         error "rate '$rate' is not a positive number"
     }
     set ramp [expr {1.0 / $rate - [dict get $model t_ref]}]
@@ -315,7 +316,7 @@ proc rates::load_supplies {path} {
             error "$path line $line_number: expected 8 columns, found [llength $fields]"
         }
         foreach value $fields {
-            if {![spikes::finite $value]} {
+            if {![numbers::finite $value]} {
                 close $chan
                 error "$path line $line_number: '$value' is not a finite number"
             }
@@ -410,10 +411,10 @@ proc rates::energy_point {folder current} {
 proc rates::judge_energy_rate {rate} {
     variable energy_rate
     variable energy_rate_tolerance
-    if {![spikes::finite $rate]} {
+    if {![numbers::finite $rate]} {
         error "the corrected run's rate '$rate' is not a number"
     }
-    if {!(abs($rate - $energy_rate) <= $energy_rate_tolerance * $energy_rate)} {
+    if {abs($rate - $energy_rate) > $energy_rate_tolerance * $energy_rate} {
         error [format "the corrected run fires at %.4f MHz, outside %.4f MHz +/- %g%%, so its energy is not the energy at 1 MHz" \
             [expr {$rate / 1e6}] [expr {$energy_rate / 1e6}] [expr {100.0 * $energy_rate_tolerance}]]
     }
@@ -422,7 +423,7 @@ proc rates::judge_energy_rate {rate} {
 
 # the mid-scale rate of one mismatch sample, where a dead sample has no rate at all
 proc rates::mid_scale_rate {rate} {
-    if {![spikes::finite $rate]} {
+    if {![numbers::finite $rate]} {
         error "the mid-scale rate '$rate' is not a number"
     }
     if {$rate <= 0} {
@@ -458,7 +459,7 @@ proc rates::range_db {full_scale least} {
 }
 
 proc rates::number {value what} {
-    if {![spikes::finite $value] || $value <= 0} {
+    if {![numbers::finite $value] || $value <= 0} {
         error "$what '$value' is not a positive number"
     }
     return $value

@@ -1,15 +1,12 @@
 # spike counting for the rate and idle benches, reading the decks' wrdata files
+source [file join [file dirname [file normalize [info script]]] .. sizer lib numbers.tcl]
+
 namespace eval spikes {
     variable high_fraction 0.9
     variable reset_margin 0.02
 
     # narrowest SPIKE pulse at 50% of VDD that a counter is promised, into 100 fF
     variable min_width 0.4e-9
-}
-
-# string is double takes nan and inf, which no figure or sample may be
-proc spikes::finite {value} {
-    return [expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} finite] && $finite}]
 }
 
 # columns of a wrdata file as {time mem spike vdd} lists
@@ -32,7 +29,7 @@ proc spikes::load {path} {
             error "$path line $line_number: expected 6 columns, found [llength $fields]"
         }
         foreach value $fields {
-            if {![finite $value]} {
+            if {![numbers::finite $value]} {
                 close $chan
                 error "$path line $line_number: '$value' is not a finite number"
             }
@@ -175,7 +172,7 @@ proc spikes::idle_figures {path leak_path} {
     set chan [open $leak_path r]
     set fields [regexp -all -inline {\S+} [::read $chan]]
     close $chan
-    if {[llength $fields] != 2 || ![finite [lindex $fields 1]]} {
+    if {[llength $fields] != 2 || ![numbers::finite [lindex $fields 1]]} {
         error "$leak_path: expected one leak value, found '$fields'"
     }
 

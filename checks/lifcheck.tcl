@@ -280,7 +280,7 @@ proc lifcheck::hold_results {path} {
                 set kind $name
                 set figures {}
                 foreach key $keys value [lrange $found 1 end] {
-                    if {![string is double -strict $value]} {
+                    if {![numbers::finite $value]} {
                         error "$where: $key '$value' is not a number"
                     }
                     dict set figures $key $value
@@ -509,7 +509,7 @@ proc lifcheck::row_values {values row corner unit} {
     set result {}
     foreach entry [dict get $values [list $row $corner]] {
         lassign $entry value row_unit netlist
-        if {![string is double -strict $value]} {
+        if {![numbers::finite $value]} {
             error "values.csv: $row at $corner is '$value', not a number"
         }
         if {$row_unit ne $unit} {
@@ -542,7 +542,7 @@ proc lifcheck::printed {path} {
     set result [dict create]
     foreach line [split $text \n] {
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} continue
-        if {![string is double -strict $value]} {
+        if {![numbers::finite $value]} {
             error "$path: $name = '$value' is not a number"
         }
         dict lappend result $name $value
@@ -692,11 +692,11 @@ proc lifcheck::corner {report corner parts values prediction hold path} {
     set full_scale [lindex $points 0]
     set ramp [find_ramp $hold [dict get $full_scale current] $path]
     set c_mem [swing_capacitance [intervals $ramp] [dict get $full_scale reset] [dict get $full_scale crossing]]
-    set lines [list [format "%s: C_mem %.2f fF over the full-scale swing, hand count %.2f to %.2f fF (MIM %.2f fF at cap %s), kick %.3f V, leak %.1f pA, VDD %.2f V" \
+    set lines [list [format "%s: C_mem %.2f fF over the full-scale swing, extracted count %.2f to %.2f fF (MIM %.2f fF at cap %s), kick %.3f V, leak %.1f pA, VDD %.2f V" \
         $corner [expr {$c_mem * 1e15}] [expr {$c_low * 1e15}] [expr {$c_high * 1e15}] [expr {$mim * 1e15}] \
         [dict get $settings cap] [dict get $ramp kick] $leak [dict get $settings vdd]]]
     if {$c_mem < $c_low || $c_mem > $c_high} {
-        error "[lindex $lines 0]: the measured C_mem lies outside the hand count"
+        error "[lindex $lines 0]: the measured C_mem lies outside the extracted count"
     }
 
     set outside 0

@@ -103,7 +103,7 @@ Three cases were found later by reading the plan and the specification. Each was
 Review of the compact floor plan
 --------------------------------
 
-The compact floor plan of three bands was reviewed by hand arithmetic from the kit's rules, with no simulation, and gave findings F1 to F3. They are kept here with the test or run that covers each one.
+Findings F1 to F3 come from the plan's design review, section "Review of the compact floor plan", which worked from the kit's rules by arithmetic, with no simulation. They are kept here with the test or run that covers each one.
 
 .. list-table::
    :header-rows: 1

@@ -90,9 +90,7 @@ proc main {argv} {
             set models {}
             dict for {name corner} [dict get $characterisation corners] {
                 set wiring [size::wiring [dict get $characterisation caps]]
-                set provisional_wiring $wiring
-                dict set models $name [size::model $name $corner $wiring [dict get $s mim.w] [dict get $s mim.l] \
-                    $provisional $provisional_wiring]
+                dict set models $name [size::model $name $corner $wiring [dict get $s mim.w] [dict get $s mim.l] $provisional]
             }
             set path [file join [dict get $options -o] predict.tcl]
             set prediction [predict::write $path $models [dict get $s input.full_scale] [header predict $files]]

@@ -22,14 +22,14 @@ proc loopcheck::judge_margins {results points} {
                 continue
             }
             set margin [dict get $values $point margin]
-            if {![spikes::finite $margin]} {
+            if {![numbers::finite $margin]} {
                 lappend failures "$corner $point: phase margin '$margin' is not a finite number"
                 continue
             }
             if {$least eq {} || $margin < [lindex $least 2]} {
                 set least [list $corner $point $margin]
             }
-            if {!($margin >= $min_margin)} {
+            if {$margin < $min_margin} {
                 lappend failures "$corner $point: phase margin $margin degrees, under $min_margin"
             }
         }
@@ -47,14 +47,14 @@ proc loopcheck::judge_step {results} {
             continue
         }
         set overshoot [dict get $values {} overshoot_pct]
-        if {![spikes::finite $overshoot]} {
+        if {![numbers::finite $overshoot]} {
             lappend failures "$corner: step overshoot '$overshoot' is not a finite number"
             continue
         }
         if {$worst eq {} || $overshoot > [lindex $worst 1]} {
             set worst [list $corner $overshoot]
         }
-        if {!($overshoot <= $max_overshoot)} {
+        if {$overshoot > $max_overshoot} {
             lappend failures "$corner: the step overshoots by $overshoot %, over $max_overshoot"
         }
     }

@@ -111,7 +111,7 @@ proc study::figures {log status} {
         if {[regexp {^point current = (\S+)} $line -> point]} {
             dict set points $point {}
         } elseif {[regexp {^([a-z_]+) = (\S+)$} $line -> key value]} {
-            if {![spikes::finite $value]} {
+            if {![numbers::finite $value]} {
                 error "$log: $key = $value is not a finite number"
             }
             dict set points $point $key $value

@@ -28,7 +28,7 @@ namespace eval characterise {
     variable weak_inversion 20e-9
 }
 
-# full-scale current that the target needs, by hand: the floor of C_mem over the largest swing in the
+# full-scale current that the target needs, in closed form: the floor of C_mem over the largest swing in the
 # time left after the dead time, at the highest supply
 proc characterise::full_scale_estimate {target} {
     variable threshold

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] numbers.tcl]
+
 namespace eval fit {
     # the first-cut stacks keep to their lines within 2 mV from 1 nA to 100 nA at every corner, so a residual
     # of twice that means a unit leaving weak inversion or a broken sweep
@@ -12,7 +14,7 @@ namespace eval fit {
 
 proc fit::Numbers {what values} {
     foreach value $values {
-        if {![string is double -strict $value] || [catch {expr {abs(double($value))}} size] || $size == Inf || $size != $size} {
+        if {![numbers::finite $value]} {
             error "$what: '$value' is not a finite number"
         }
     }

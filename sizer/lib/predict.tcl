@@ -1,8 +1,6 @@
-namespace eval predict {}
+source [file join [file dirname [file normalize [info script]]] numbers.tcl]
 
-proc predict::finite {value} {
-    return [expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} finite] && $finite}]
-}
+namespace eval predict {}
 
 # the prediction dict of a predict.tcl file, read in a safe interpreter
 proc predict::load {path} {
@@ -29,7 +27,7 @@ proc predict::load {path} {
     }
     dict for {corner model} [dict get $prediction corners] {
         foreach key {c_mem delta_v t_ref leak} {
-            if {![dict exists $model $key] || ![finite [dict get $model $key]]} {
+            if {![dict exists $model $key] || ![numbers::finite [dict get $model $key]]} {
                 error "prediction file $path: corner $corner has no number for $key"
             }
         }

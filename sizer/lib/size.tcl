@@ -153,8 +153,8 @@ proc size::mean_point {corner key} {
 }
 
 # rate model of one corner: MEM's capacitance, swing, dead time and leak
-proc size::model {name corner wiring mim_w mim_l provisional provisional_wiring} {
-    set device [device_capacitance $name $corner $provisional $provisional_wiring]
+proc size::model {name corner wiring mim_w mim_l provisional} {
+    set device [device_capacitance $name $corner $provisional $wiring]
     set c_mem [expr {$device + $wiring + [mim_capacitance $mim_w $mim_l [dict get $corner cap]]}]
     set delta_v [expr {[mean_point $corner reset] - [mean_point $corner crossing]}]
     return [dict create c_mem $c_mem delta_v $delta_v t_ref [mean_point $corner t_ref] \
@@ -302,28 +302,19 @@ proc size::run {target characterisation} {
     }
     dict set sizes N $height
 
-    # MIM as the remainder of the floor once the rest of MEM is counted at tt, and the reset fingers
-    # that its C_mem asks for, repeated until the two settle
+    # MIM as the remainder of the floor once the rest of MEM is counted at tt, then the reset fingers
+    # that its C_mem asks for. The switch's wiring lies inside the band, so the fingers leave the MIM as it is.
     set caps [dict get $characterisation caps]
-    set fingers [dict get $provisional reset.fingers]
-    set provisional_wiring [wiring $caps]
-    for {set pass 0} {$pass < 4} {incr pass} {
-        set wiring [wiring $caps]
-        set rest [expr {[device_capacitance tt [dict get $corners tt] $provisional $provisional_wiring] + $wiring}]
-        set side [mim_side [expr {[dict get $goal cmem_floor] - $rest}] nom]
-        dict set sizes mim.w $side
-        dict set sizes mim.l $side
-        set models {}
-        dict for {name corner} $corners {
-            dict set models $name [model $name $corner $wiring $side $side $provisional $provisional_wiring]
-        }
-        lassign [reset $corners $models $sizes] next rows
-        if {$next == $fingers} break
-        set fingers $next
+    set wiring [wiring $caps]
+    set rest [expr {[device_capacitance tt [dict get $corners tt] $provisional $wiring] + $wiring}]
+    set side [mim_side [expr {[dict get $goal cmem_floor] - $rest}] nom]
+    dict set sizes mim.w $side
+    dict set sizes mim.l $side
+    set models {}
+    dict for {name corner} $corners {
+        dict set models $name [model $name $corner $wiring $side $side $provisional]
     }
-    if {$next != $fingers} {
-        error "the reset fingers and the MIM do not settle: $fingers against $next fingers"
-    }
+    lassign [reset $corners $models $sizes] fingers rows
     dict set sizes reset.fingers $fingers
     lappend report [format "C_mem floor %.1f fF, parts without the MIM %.1f fF at tt (wiring %.1f fF), MIM %s by %s um" \
         [expr {[dict get $goal cmem_floor] * 1e15}] [expr {$rest * 1e15}] [expr {$wiring * 1e15}] $side $side]

@@ -304,10 +304,10 @@ test lifcheck-case-passes {the case passes at every corner} -body {
     verdict [run_check [report_copy pass]]
 } -result {0 lifcheck: PASS}
 
-test lifcheck-case-lines {the case prints C_mem and the hand count at every corner} -body {
+test lifcheck-case-lines {the case prints C_mem and the extracted count at every corner} -body {
     lassign [run_check [report_copy lines]] code output
-    list [llength [regexp -all -inline {\n[a-z_]+: C_mem [0-9.]+ fF over the full-scale swing, hand count} $output]] \
-        [regexp {\ntt: C_mem 55.95 fF over the full-scale swing, hand count 39.12 to 76.65 fF} $output]
+    list [llength [regexp -all -inline {\n[a-z_]+: C_mem [0-9.]+ fF over the full-scale swing, extracted count} $output]] \
+        [regexp {\ntt: C_mem 55.95 fF over the full-scale swing, extracted count 39.12 to 76.65 fF} $output]
 } -result {6 1}
 
 # the case's bracket at tt is 1.177522 to 1.508062 MHz
@@ -549,7 +549,7 @@ test lifcheck-hold-leak-inside {a hold leak just under 1% off the idle bench's p
     verdict [run_check [report_copy hold_leak_inside] "" $holds]
 } -result {0 lifcheck: PASS}
 
-# C_mem over the full-scale swing at tt against the hand count of MIM and coupling, and of every device at its largest
+# C_mem over the full-scale swing at tt against the extracted count of MIM and coupling, and of every device at its largest
 set hold_tt [lifcheck::hold_results [file join $cases hold tt hold.txt]]
 set c_mem [lifcheck::swing_capacitance [lifcheck::intervals [lindex [dict get $hold_tt ramps] 0]] 1.9456 0.9758]
 lassign [lifcheck::capacitance [lifcheck::mem_parts [file join $cases report netlists lif_neuron.spice]] nom] c_low c_high
@@ -558,27 +558,27 @@ test lifcheck-c-mem-hand {C_mem at tt lies between the MIM and coupling alone an
     format "%.2f %.2f %.2f" [expr {$c_low * 1e15}] [expr {$c_mem * 1e15}] [expr {$c_high * 1e15}]
 } -result {39.12 55.95 76.65}
 
-test lifcheck-c-mem-high {a C_mem just over the hand count fails} -body {
+test lifcheck-c-mem-high {a C_mem just over the extracted count fails} -body {
     set holds [hold_copy c_high]
     scale_steps $holds tt [expr {1.001 * $c_high / $c_mem}]
     set result [run_check [report_copy c_mem_high] "" $holds]
-    list [verdict $result] [regexp {tt: C_mem 76.7. fF [^\n]*: the measured C_mem lies outside the hand count} [lindex $result 1]]
+    list [verdict $result] [regexp {tt: C_mem 76.7. fF [^\n]*: the measured C_mem lies outside the extracted count} [lindex $result 1]]
 } -result {{1 lifcheck: FAIL} 1}
 
-test lifcheck-c-mem-high-inside {a C_mem just under the top of the hand count passes} -body {
+test lifcheck-c-mem-high-inside {a C_mem just under the top of the extracted count passes} -body {
     set holds [hold_copy c_high_inside]
     scale_steps $holds tt [expr {0.999 * $c_high / $c_mem}]
     verdict [run_check [report_copy c_mem_high_inside] "" $holds]
 } -result {0 lifcheck: PASS}
 
-test lifcheck-c-mem-low {a C_mem just under the hand count fails} -body {
+test lifcheck-c-mem-low {a C_mem just under the extracted count fails} -body {
     set holds [hold_copy c_low]
     scale_steps $holds tt [expr {0.999 * $c_low / $c_mem}]
     set result [run_check [report_copy c_mem_low] "" $holds]
-    list [verdict $result] [regexp {tt: C_mem 39.0. fF [^\n]*: the measured C_mem lies outside the hand count} [lindex $result 1]]
+    list [verdict $result] [regexp {tt: C_mem 39.0. fF [^\n]*: the measured C_mem lies outside the extracted count} [lindex $result 1]]
 } -result {{1 lifcheck: FAIL} 1}
 
-test lifcheck-c-mem-low-inside {a C_mem just over the bottom of the hand count passes} -body {
+test lifcheck-c-mem-low-inside {a C_mem just over the bottom of the extracted count passes} -body {
     set holds [hold_copy c_low_inside]
     scale_steps $holds tt [expr {1.001 * $c_low / $c_mem}]
     verdict [run_check [report_copy c_mem_low_inside] "" $holds]
@@ -588,7 +588,7 @@ test lifcheck-c-mem-double {a C_mem read twice too large fails} -body {
     set holds [hold_copy c_double]
     scale_steps $holds ff_hot 2.0
     set result [run_check [report_copy c_mem_double] "" $holds]
-    list [verdict $result] [regexp {ff_hot: C_mem 102.6. fF [^\n]*: the measured C_mem lies outside the hand count} [lindex $result 1]]
+    list [verdict $result] [regexp {ff_hot: C_mem 102.6. fF [^\n]*: the measured C_mem lies outside the extracted count} [lindex $result 1]]
 } -result {{1 lifcheck: FAIL} 1}
 
 file delete -force $work
@@ -606,5 +606,14 @@ test lifcheck-quoted-where {a Monte Carlo row whose where holds a comma keeps it
 test lifcheck-short-row {a row of four fields fails} -body {
     lifcheck::values [makeFile "row,where,value,unit,netlist\nrate_fs,tt,1.2,MHz" short.csv]
 } -returnCodes error -match glob -result {*expected 5 fields, found 4}
+
+test lifcheck-nan-printed {a bench log that prints nan fails} -body {
+    lifcheck::printed [makeFile "rate_fs_mhz = 1.2\nv_th_cross_v = nan\n" nan.log]
+} -returnCodes error -match glob -result {*v_th_cross_v = 'nan' is not a number}
+
+test lifcheck-inf-value {an infinite value in values.csv fails} -body {
+    set values [lifcheck::values [makeFile "row,where,value,unit,netlist\nrate_fs,tt,inf,MHz,layout" inf.csv]]
+    lifcheck::one_value $values rate_fs tt MHz
+} -returnCodes error -result {values.csv: rate_fs at tt is 'inf', not a number}
 
 cleanupTests

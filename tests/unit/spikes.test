@@ -218,4 +218,8 @@ test spikes-powerup-ramp-seen {the ramp's spikes are spikes to the counter, so o
     llength [spikes::find $time $mem $spike $vdd]
 } -result 2
 
+test spikes-finite {finite numbers pass, nan, inf, an overflow and a garbled one do not} -body {
+    lmap value {1.5 -2e-9 nan -Inf inf 1e400 1x {}} {numbers::finite $value}
+} -result {1 1 0 0 0 0 0 0}
+
 cleanupTests

@@ -1,6 +1,6 @@
 # Headroom and input loop of the first cut
 
-The first-cut neuron (sizer/sizes/first_cut.tcl, N = M = 3, stack unit nfet_01v8_lvt 16/1 in four fingers, full scale 60 nA) was run on its schematic at the six locked corners by `tclsh benches/study/run.tcl headroom` and `tclsh benches/study/run.tcl loop`, which run the decks benches/study/headroom.sp and benches/study/loop.sp with the kit's combined models, one ngspice thread and one folder each under build/study/. Every figure below comes from those two runs of the first-cut netlist (`make netlist SIZES=tests/cases/first_cut.tcl`, with the decks' input points then written in by hand). The sized neuron's own headroom table, from the same kind of sweeps, is printed by the size command into build/sizer/size.txt. Resistor and capacitor corners do not move an operating point and were left at their typical values here.
+The first-cut neuron (sizer/sizes/first_cut.tcl, N = M = 3, stack unit nfet_01v8_lvt 16/1 in four fingers, full scale 60 nA) was run on its schematic at the six locked corners by `tclsh benches/study/run.tcl headroom` and `tclsh benches/study/run.tcl loop`, which run the decks benches/study/headroom.sp and benches/study/loop.sp with the kit's combined models, one ngspice thread and one folder each under build/study/. Every figure below comes from those two runs of the first-cut netlist (`make netlist SIZES=tests/cases/first_cut.tcl`, with the decks' input points then edited in). The sized neuron's own headroom table, from the same kind of sweeps, is printed by the size command into build/sizer/size.txt. Resistor and capacitor corners do not move an operating point and were left at their typical values here.
 
 ## Margins
 

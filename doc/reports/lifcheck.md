@@ -25,13 +25,13 @@ The ramp time T(a, b) is the sum over the grid intervals of C·ΔV/I from level 
 | reset_tolerance | 10 mV | A hold ramp serves a point only if it starts this close to the point's reset level. |
 | leak_tolerance | 1% | The hold leak against the idle bench's. |
 
-C_mem over the full-scale swing must also lie between the extracted MIM and coupling alone and the same with every device on MEM at its largest, which is the hand count that lifcheck made before. This catches a C_mem read a factor of 2 wrong at every corner.
+C_mem over the full-scale swing must also lie between the extracted MIM and coupling alone and the same with every device on MEM at its largest, which is the extracted count that lifcheck made before. This catches a C_mem read a factor of 2 wrong at every corner.
 
 ## Results
 
 The figures below come from `make lifcheck` on the signoff run of signoff/neuron.toml on main at 12ab76c. Every reported rate of the six corners (14 points each) lay inside its bracket.
 
-| Corner | C_mem over the swing (fF) | Hand count (fF) | Kick (V) | Full-scale bracket (MHz) | Reported (MHz) | Width |
+| Corner | C_mem over the swing (fF) | Extracted count (fF) | Kick (V) | Full-scale bracket (MHz) | Reported (MHz) | Width |
 |---|---|---|---|---|---|---|
 | tt | 55.95 | 39.12 to 76.65 | 0.146 | 1.1775 to 1.5080 | 1.2988 | 1.281 |
 | ss_cold | 62.05 | 42.13 to 79.66 | 0.107 | 1.2957 to 1.6396 | 1.4862 | 1.265 |

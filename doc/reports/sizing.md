@@ -14,7 +14,7 @@ Each corner runs one sweep of the four stacks, one converter sweep, one reset tr
 
 ## Sweeps
 
-characterise takes its currents from the target before it starts any simulation. The full scale is first estimated by hand as the target's floor of C_mem times the largest swing of MEM, over the period at rate_fs less a dead time of 2 ns. The largest swing is the highest supply less the 1.2 V of VTH, plus 0.15 V for the reset's kick above VDD and 0.22 V for the dip past V_TH before the chain fires. The seven rate points run from half of the range's lowest current at the estimate up to 15% over the estimate. The stack and converter sweeps take the points of a grid of six a decade through 1 nA, from the one at or under the lowest rate point to the one at or over the highest. Where that last grid point would pass the weak-inversion limit below, the limit itself ends the sweep.
+characterise takes its currents from the target before it starts any simulation. The full scale is first estimated in closed form as the target's floor of C_mem times the largest swing of MEM, over the period at rate_fs less a dead time of 2 ns. The largest swing is the highest supply less the 1.2 V of VTH, plus 0.15 V for the reset's kick above VDD and 0.22 V for the dip past V_TH before the chain fires. The seven rate points run from half of the range's lowest current at the estimate up to 15% over the estimate. The stack and converter sweeps take the points of a grid of six a decade through 1 nA, from the one at or under the lowest rate point to the one at or over the highest. Where that last grid point would pass the weak-inversion limit below, the limit itself ends the sweep.
 
 Two limits are checked before any run. The lowest rate point must carry at least 2 nA, because the leak of MEM (up to 0.7 nA at sf_cold) stretches a slower point's periods past its transient window. The highest rate point must stay within 20 nA per square of the stack unit, 320 nA for the 16/1 unit, because at the cold corners the η fits of longer sweeps leave their 4 mV bound as the units leave weak inversion. A target past either limit is refused with its entry, the current it needs and the limit named. Where size cannot close the headroom table at the full scale that it finds, it prints the table and stops with the target's rate, the current, the corner, the row and its margin.
 
