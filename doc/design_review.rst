@@ -34,7 +34,7 @@ The design review of the plan gave findings R1 to R10. They are kept here with t
    * - R4
      - major
      - A minimum-width reset switch still restores MEM inside a self-timed pulse, so the fault passes the rate row.
-     - Stage 4 is a NAND one-shot whose release follows a fixed delay, fast to fall and slow to rise. The size command counts the reset fingers for a restore time under a third of the pulse at every corner and stops unless one finger of minimum width leaves MEM at least 0.1 V low after the pulse. On the extracted leaf cells the pulse is 0.79 ns (ff_hot) to 1.65 ns (ss_cold), four fingers of 1/0.25 µm restore MEM in 0.22 ns to 0.38 ns, and a minimum-width finger leaves MEM 0.113 V (sf_cold) to 0.229 V (ff_hot) low (build/sizer/size.txt). signoff's fault run with one minimum-width finger fails rate_fs.
+     - Stage 4 is a NAND one-shot whose release follows a fixed delay, fast to fall and slow to rise. The size command counts the reset fingers for a restore time under a third of the pulse at every corner and stops unless one finger of minimum width leaves MEM at least 0.1 V low after the pulse. On the extracted leaf cells of the build of main at 2d4e861 the pulse is 0.55 ns (ff_hot) to 1.11 ns (ss_cold), the switch's five fingers of 1/0.25 µm restore MEM in 0.17 ns to 0.31 ns, and a minimum-width finger leaves MEM 0.189 V (fs_cold) to 0.323 V (ff_hot) low (build/sizer/size.txt). signoff's fault run with one minimum-width finger fails rate_fs.
      - Fault reset_min_width against spec:rate_fs, reset_level_v and t_ref_ns printed by the rate bench.
      - yes
    * - R5
