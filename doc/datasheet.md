@@ -26,14 +26,14 @@ Each figure below names the run that made it. A run is named by the signoff vers
 
 | Run | Made by | Files |
 |---|---|---|
-| sign-off | signoff 1.6c, configuration neuron, commit 9549c97f913c, verdict OPEN | build/signoff/neuron/report.json, build/signoff/neuron/spec/table.md and build/signoff/neuron/spec/values.csv |
+| sign-off | signoff 1.6c, configuration neuron, commit a0fcfca6f388, verdict OPEN | build/signoff/neuron/report.json, build/signoff/neuron/spec/table.md and build/signoff/neuron/spec/values.csv |
 | characterisation | rate-sizer characterise neuron.tcl | build/sizer/characterisation.tcl |
 | sizing | rate-sizer size neuron.tcl characterisation.tcl | build/sizer/sizes.tcl and build/sizer/size.txt |
 | prediction | rate-sizer predict sizes.tcl characterisation.tcl | build/sizer/predict.tcl |
 
 ## Specification
 
-Every row must hold at every corner. The figures are those of the sign-off run (signoff 1.6c, configuration neuron, commit 9549c97f913c) on the extracted layout. The worst figure is the least of a row's values for a lower limit and the greatest for an upper limit, picked from values.csv and checked against the run's table. A statistic over mismatch samples is taken from the run's table. A stretch row is printed and gates nothing.
+Every row must hold at every corner. The figures are those of the sign-off run (signoff 1.6c, configuration neuron, commit a0fcfca6f388) on the extracted layout. The worst figure is the least of a row's values for a lower limit and the greatest for an upper limit, picked from values.csv and checked against the run's table. A statistic over mismatch samples is taken from the run's table. A stretch row is printed and gates nothing.
 
 | Row | Limit | Worst | Unit | Corner | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Each item that is not met or not built stands below with its reason.
 
 ## Rate curve
 
-The curve is given at tt and at fs_hot, the slowest corner, where rate_fs has its worst figure. Predicted rates come from the prediction's model f = 1 / (C_mem·ΔV / (I − I_leak) + T_ref) at each corner (rate-sizer predict sizes.tcl characterisation.tcl). Simulated rates are the complete spikes that benches/rates.tcl counts in the waveforms that the sign-off run left (signoff 1.6c, configuration neuron, commit 9549c97f913c), from its linearity bench. A point that no run simulated reads not simulated.
+The curve is given at tt and at fs_hot, the slowest corner, where rate_fs has its worst figure. Predicted rates come from the prediction's model f = 1 / (C_mem·ΔV / (I − I_leak) + T_ref) at each corner (rate-sizer predict sizes.tcl characterisation.tcl). Simulated rates are the complete spikes that benches/rates.tcl counts in the waveforms that the sign-off run left (signoff 1.6c, configuration neuron, commit a0fcfca6f388), from its linearity bench. A point that no run simulated reads not simulated.
 
 | Input (% of full scale) | Current (nA) | Predicted at tt (MHz) | Simulated at tt (MHz) | Predicted at fs_hot (MHz) | Simulated at fs_hot (MHz) |
 |---|---|---|---|---|---|
