@@ -12,7 +12,7 @@ LEAVES = lif_stack_unit lif_integrator lif_threshold lif_converter
 SPICE = $(patsubst %,build/spice/%.spice,$(LEAVES) lif_neuron)
 CHARACTERISE = $(TARGET) sizer/rate-sizer.tcl sizer/lib/characterise.tcl sizer/lib/characterisation.tcl sizer/lib/fit.tcl sizer/lib/numbers.tcl \
 	sizer/lib/netlist.tcl sizer/lib/sizes.tcl sizer/lib/target.tcl sizer/lib/corners.tcl $(wildcard sizer/decks/*) \
-	benches/spikes.tcl layout/draw.tcl layout/tile.tcl $(wildcard cells/*.tcl)
+	benches/spikes.tcl $(wildcard layout/*.tcl) $(wildcard cells/*.tcl)
 
 .PHONY: all characterise size netlist layout predict extract check-loop lifcheck datasheet test signoff clean
 
@@ -37,7 +37,7 @@ $(SPICE) &: $(SIZES) sizer/rate-sizer.tcl sizer/lib/netlist.tcl sizer/lib/sizes.
 build/magic/tile_lif_neuron.tcl: $(SIZES) sizer/rate-sizer.tcl
 	$(SIZER) tile $(SIZES) -o build/magic
 
-build/gds/lif_neuron.gds: build/magic/tile_lif_neuron.tcl layout/tile.tcl layout/draw.tcl $(wildcard cells/*.tcl) sizer/lib/sizes.tcl
+build/gds/lif_neuron.gds: build/magic/tile_lif_neuron.tcl $(wildcard layout/*.tcl) $(wildcard cells/*.tcl) sizer/lib/sizes.tcl sizer/lib/netlist.tcl
 	mkdir -p build/gds
 	$(MAGIC) build/magic/tile_lif_neuron.tcl > build/magic/tile.log 2>&1 || { tail -30 build/magic/tile.log; exit 1; }
 	test -s $@

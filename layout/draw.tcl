@@ -1,5 +1,4 @@
 namespace eval draw {
-    variable width [dict create poly 0.15 li 0.17 m1 0.14 m2 0.14 m3 0.30 m4 0.30 m5 1.60]
     variable stack {poly li m1 m2 m3 m4}
     variable cif [dict create poly POLY li LI m1 MET1 m2 MET2 m3 MET3 m4 MET4 diff DIFF tap TAP capm CAPM]
     variable terminals [dict create]
@@ -32,11 +31,6 @@ proc draw::bbox {rects} {
         set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
     }
     return [list [lindex $rects 0 0] $x1 $y1 $x2 $y2]
-}
-
-proc draw::center {rect} {
-    lassign $rect layer x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
 proc draw::overlaps {a b} {
@@ -84,40 +78,6 @@ proc draw::transform {rect orient x y} {
         [format %.3f [expr {$x + max($a, $c)}]] [format %.3f [expr {$y + max($b, $d)}]]]
 }
 
-# drain and source alternate from the left, drain first (the generator's evens rule)
-proc draw::mos_terminals {} {
-    set metal [shapes m1]
-    set diff [bbox [shapes diff]]
-    lassign $diff layer dx1 dy1 dx2 dy2
-    set ymid [expr {($dy1 + $dy2) / 2.0}]
-    set columns {}
-    set gate {}
-    foreach r $metal {
-        lassign $r layer x1 y1 x2 y2
-        if {$y1 < $ymid && $y2 > $ymid} {
-            lappend columns $r
-        } else {
-            lappend gate $r
-        }
-    }
-    set columns [lsort -real -index 1 $columns]
-    set drain {}
-    set source {}
-    set i 0
-    foreach r $columns {
-        if {$i % 2 == 0} {lappend drain $r} else {lappend source $r}
-        incr i
-    }
-    set taps [shapes tap]
-    set body {}
-    foreach r [shapes li] {
-        foreach t $taps {
-            if {[overlaps $r $t]} {lappend body $r; break}
-        }
-    }
-    return [dict create d $drain s $source g $gate b $body diff [list $diff]]
-}
-
 proc draw::cap_terminals {} {
     set plate [bbox [shapes capm]]
     set top {}
@@ -141,11 +101,7 @@ proc draw::generate {type arguments} {
         property library sky130
         property gencell $type
         property parameters $parameters
-        if {[string match *cap_mim* $type]} {
-            set found [cap_terminals]
-        } else {
-            set found [mos_terminals]
-        }
+        set found [cap_terminals]
         select top cell
         lassign [box values] x1 y1 x2 y2
         dict set found bbox [list [list box [um $x1] [um $y1] [um $x2] [um $y2]]]
@@ -180,20 +136,6 @@ proc draw::rect {layer x1 y1 x2 y2} {
     setbox [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
     paint $layer
     return [list $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-}
-
-# a manhattan path through x y pairs, ends squared out by half the width
-proc draw::wire {layer points {size {}}} {
-    variable width
-    if {$size eq {}} {set size [dict get $width $layer]}
-    set half [expr {$size / 2.0}]
-    set rects {}
-    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
-        if {$x1 != $x2 && $y1 != $y2} {error "draw: wire segment $x1 $y1 $x2 $y2 is not manhattan"}
-        lappend rects [rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]]
-    }
-    return $rects
 }
 
 # one contact between neighbouring layers, centred at x y, at least its minimum size
@@ -317,73 +259,3 @@ proc draw::gds {path} {
     return $path
 }
 
-# the bus band: name, layer, y centre, width, at a pitch of 0.44 um with 0.14 um between buses
-# PD keeps 0.47 um from MEM, so that less of its coupling lands on MEM
-namespace eval draw {
-    variable buses {
-        VSS m2 0.30 0.60  MEM m2 0.89 0.30  SHIELD m3 0.89 0.90  PD m2 1.66 0.30
-        RSTN m2 2.10 0.30  IBIAS m2 2.54 0.30  TQ m2 2.98 0.30  VTH m2 3.42 0.30
-        VREF m2 3.86 0.30  IIN m2 4.30 0.30  SPIKE m2 4.74 0.30  VDDA m2 5.33 0.60
-        VDD m2 6.07 0.60
-    }
-}
-
-proc draw::bus {name x1 x2} {
-    variable buses
-    foreach {bus layer y size} $buses {
-        if {$bus eq $name} {
-            set half [expr {$size / 2.0}]
-            return [list $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]
-        }
-    }
-    error "draw: no bus $name"
-}
-
-# every bus from x = 0 to the width, the MEM shield tied to the VSS bus by a via2 at x = tie
-# spans gives a bus its own x range, or none with {}, so that MEM and PD run only where they are used
-proc draw::band {width {tie {}} {spans {}}} {
-    variable buses
-    foreach {bus layer y size} $buses {
-        if {$bus eq "SHIELD"} continue
-        set x1 0
-        set x2 $width
-        if {[dict exists $spans $bus]} {
-            if {[dict get $spans $bus] eq {}} continue
-            lassign [dict get $spans $bus] x1 x2
-        }
-        rect {*}[bus $bus $x1 $x2]
-        if {$bus eq "MEM"} {
-            set shield [list [expr {$x1 > 0 ? $x1 - 0.3 : 0}] [expr {$x2 < $width ? $x2 + 0.3 : $width}]]
-        }
-    }
-    if {![info exists shield]} {
-        return $width
-    }
-
-    # shield over MEM with 0.3 um to spare on every side, tied once
-    lassign $shield sx1 sx2
-    rect {*}[bus SHIELD $sx1 $sx2]
-    if {$tie eq {} || $tie < $sx1 + 0.3 || $tie > $sx2 - 0.3} {
-        set tie [expr {$tie eq {} && $sx2 - $sx1 > 2.0 ? $sx2 - 1.0 : ($sx1 + $sx2) / 2.0}]
-    }
-    lassign [bus VSS 0 $width] layer x1 y1 x2 y2
-    lassign [bus SHIELD $sx1 $sx2] layer ax1 sy1 ax2 sy2
-    set y [expr {($y1 + $y2) / 2.0}]
-    via m2 m3 $tie $y
-    rect m3 [expr {$tie - 0.19}] [expr {$y - 0.165}] [expr {$tie + 0.19}] [expr {$sy1 + 0.01}]
-    return $width
-}
-
-# a vertical metal1 stub from y up to a bus, with its via1 at the bus centre
-proc draw::stub {name x y {size 0.3}} {
-    lassign [bus $name $x $x] layer x1 y1 x2 y2
-    set centre [expr {($y1 + $y2) / 2.0}]
-    set half [expr {$size / 2.0}]
-
-    # the via's metal2 runs along the bus, since a pad taller than the bus would come within 0.14 of the next one
-    setbox [expr {$x - 0.13}] [expr {$centre - 0.13}] [expr {$x + 0.13}] [expr {$centre + 0.13}]
-    paint via1
-    rect m1 [expr {$x - 0.13}] [expr {$centre - 0.18}] [expr {$x + 0.13}] [expr {$centre + 0.18}]
-    rect m2 [expr {$x - 0.18}] [expr {$centre - 0.13}] [expr {$x + 0.18}] [expr {$centre + 0.13}]
-    return [rect m1 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$centre + 0.18}]]
-}

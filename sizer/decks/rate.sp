@@ -1,21 +1,20 @@
-extracted integrator and threshold band with its reset switch, PD driven at @pd@ V
+extracted lif_neuron with PD driven at @pd@ V and TQ fed as the converter would feed it
 @header@
 .include @cells@/lif_integrator.spice
-.include @extracted@/sizer_lif_integrator.spice
-.include @extracted@/sizer_lif_threshold.spice
+.include @extracted@/sizer_lif_neuron.spice
 VDD vdd 0 {vdd}
 VDDA vdda 0 {vdd}
 VTH vth 0 1.2
+VREF vref 0 0.3
 IBIAS vdda ibias 10n
-@bias@
+IIN iin 0 0
 VPD pd 0 @pd@
-XINT mem pd 0 sizer_lif_integrator
 * a twin of the integrator with its drain held at mid-swing, whose current is copied into TQ as the
 * converter's copy would carry it; sensing the integrator itself would copy its MIM current too
 VMID mid 0 @mid@
 XTWIN mid pd 0 lif_integrator
 FTQ tq 0 VMID 1
-XTHR vdd 0 mem vth ibias tq spike sizer_lif_threshold
+XN vdd vdda 0 iin vref vth ibias spike pd tq mem sizer_lif_neuron
 CSPIKE spike 0 100f
 .ic v(mem)={vdd}
 * with the default reltol of 1e-3 the periods scatter by 10% and spikes go missing

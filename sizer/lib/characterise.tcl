@@ -266,14 +266,6 @@ proc characterise::Interpolate {currents volts current height} {
     }
 }
 
-proc characterise::Bias {sizes} {
-    set lines {}
-    for {set i 1} {$i <= [dict get $sizes bias.diode]} {incr i} {
-        lappend lines "XB$i ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $sizes bias.w] l=[dict get $sizes bias.l]"
-    }
-    return [join $lines \n]
-}
-
 proc characterise::RateJob {context corner index pd current} {
     variable estimate_c
     variable estimate_swing
@@ -283,7 +275,7 @@ proc characterise::RateJob {context corner index pd current} {
     set period [expr {$estimate_c * $estimate_swing / $current}]
     set vdd [lindex [dict get $context corners $corner] 1]
     set text [Deck rate.sp [dict create header [Header [dict get $context corners $corner]] \
-        cells [dict get $context cells] extracted [dict get $context extracted] bias [Bias $sizes] pd $pd \
+        cells [dict get $context cells] extracted [dict get $context extracted] pd $pd \
         mid [format %.4f [expr {($vdd + 1.2) / 2.0}]] \
         step [format %.4g [expr {$period / 400.0}]] window [format %.4g [expr {$window_periods * $period}]]]]
     return [Spice $corner rate$index $folder $text [list characterise::RateDone $corner $index $pd]]
@@ -406,16 +398,15 @@ proc characterise::CapsJob {context} {
         sizes [list [file join $folder sizes.tcl]]]]
     Write [file join $folder probes.toml] [Deck probes.toml [dict create folder $folder]]
 
-    # each probe's schematic is its leaf and a wrapper with the probe's ports
-    set cells [dict get $context cells]
-    foreach {leaf ports inner} {
-        lif_integrator {MEM PD VSS} {MEM PD VSS}
-        lif_threshold {VDD VSS MEM VTH IBIAS TQ SPIKE} {VDD VSS MEM VTH IBIAS TQ SPIKE}
-    } {
-        set text [regsub {\.end\s*$} [Read [file join $cells $leaf.spice]] ""]
-        append text "\n.subckt sizer_$leaf $ports\nX1 $inner $leaf\n.ends sizer_$leaf\n.end\n"
-        Write [file join $folder sizer_$leaf.spice] $text
+    # the probe's schematic is lif_neuron with the probe's extra ports
+    set text [Read [file join [dict get $context cells] lif_neuron.spice]]
+    set header ".subckt lif_neuron VDD VDDA VSS IIN VREF VTH IBIAS SPIKE"
+    if {[string first $header $text] < 0} {
+        error "[file join [dict get $context cells] lif_neuron.spice] has no line '$header'"
     }
+    set text [string map [list $header "$header PD TQ MEM" ".ends lif_neuron" ".ends sizer_lif_neuron"] $text]
+    set text [string map [list ".subckt lif_neuron " ".subckt sizer_lif_neuron "] $text]
+    Write [file join $folder sizer_lif_neuron.spice] $text
     variable kit
     set rcfile [file join $kit sky130A libs.tech magic sky130A.magicrc]
     return [Job caps layout $folder [list magic -dnull -noconsole -rcfile $rcfile probes.tcl] \
@@ -431,44 +422,39 @@ proc characterise::LayoutDone {context folder} {
     set extract [file join [dict get $context folder] caps extract]
     file delete -force $extract
     file mkdir $extract
-    set command [list signoff extract -j 1 [file join $folder probes.toml] \
-        sizer_lif_integrator sizer_lif_threshold \
+    set command [list signoff extract -j 1 [file join $folder probes.toml] sizer_lif_neuron \
         --out [file join $extract reports] --to $extract]
     return [list [Job caps extract $extract $command characterise::ExtractDone $root]]
 }
 
-# MEM's coupling capacitors in each extracted probe, the MIM device left out
+# MEM's coupling capacitors in the extracted probe, the MIM device left out
 proc characterise::ExtractDone {folder} {
-    set caps [dict create]
-    foreach {part leaf} {integrator lif_integrator threshold lif_threshold} {
-        set path [file join $folder sizer_$leaf.spice]
-        if {![file readable $path]} {
-            error "signoff extract wrote no $path, see [file join $folder run.log]"
-        }
-        set sum 0.0
-        set mim 0
-        foreach line [split [Read $path] \n] {
-            if {[string match -nocase *cap_mim_m3_1* $line]} {
-                incr mim
-            } elseif {[regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
-                if {![string is double -strict $value]} {
-                    error "$path: unparsed line '$line'"
-                }
-                if {$a eq "MEM" || $b eq "MEM"} {
-                    set sum [expr {$sum + $value}]
-                }
+    set path [file join $folder sizer_lif_neuron.spice]
+    if {![file readable $path]} {
+        error "signoff extract wrote no $path, see [file join $folder run.log]"
+    }
+    set sum 0.0
+    set mim 0
+    foreach line [split [Read $path] \n] {
+        if {[string match -nocase *cap_mim_m3_1* $line]} {
+            incr mim
+        } elseif {[regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
+            if {![string is double -strict $value]} {
+                error "$path: unparsed line '$line'"
+            }
+            if {$a eq "MEM" || $b eq "MEM"} {
+                set sum [expr {$sum + $value}]
             }
         }
-        if {$part eq "integrator" && $mim == 0} {
-            error "$path holds no MIM device"
-        }
-        if {$sum <= 0} {
-            error "$path holds no capacitor on MEM"
-        }
-        dict set caps $part [Number $sum]
+    }
+    if {$mim == 0} {
+        error "$path holds no MIM device"
+    }
+    if {$sum <= 0} {
+        error "$path holds no capacitor on MEM"
     }
     variable results
-    dict set results caps $caps
+    dict set results caps [dict create total [Number $sum]]
     return {}
 }
 
@@ -617,7 +603,7 @@ proc characterise::run {sizes corners sweeps folder jobs {header "written by rat
         dict set results corners $corner rates $list
     }
     dict unset results points
-    dict set results caps_source "coupling capacitors on MEM in signoff extract of one probe cell for each leaf"
+    dict set results caps_source "coupling capacitors on MEM in signoff extract of a probe of lif_neuron"
 
     Write $output [Format $results $header]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]

@@ -25,6 +25,12 @@ proc netlist::Mos {name kind d g s b w l {fingers 1}} {
     return $line
 }
 
+# a dummy finger of the stack unit at the end of a row, drain and source on the net it stands beside so that
+# it carries no current; nf=1 keeps the layout from folding it
+proc netlist::Dummy {name net s} {
+    return "[Mos $name nl $net VSS $net VSS [dict get $s unit.w] [dict get $s unit.l]] nf=1"
+}
+
 proc netlist::Mim {name top bottom w l} {
     variable devices
     return "X$name $top $bottom [dict get $devices mim] w=[Fmt $w] l=[Fmt $l]"
@@ -50,7 +56,9 @@ proc netlist::integrator {s} {
         lappend body "XU$level $below $gate $source VSS lif_stack_unit"
         set below $source
     }
-    lappend body [Mim C1 VSS MEM [dict get $s mim.w] [dict get $s mim.l]]
+    lappend body [Dummy DU1 MEM $s]
+    lappend body [Dummy DU2 VSS $s]
+    lappend body [Mim C1 MEM VSS [dict get $s mim.w] [dict get $s mim.l]]
     return [Subckt lif_integrator "MEM PD VSS" $body]
 }
 
@@ -80,7 +88,7 @@ proc netlist::converter {s} {
     for {set i 1} {$i <= [dict get $s ota.skew]} {incr i} {
         lappend body [Mos OL$i n CG NA VSS VSS $lw $ll]
     }
-    lappend body [Mim CC VSS CG [dict get $s comp.w] [dict get $s comp.l]]
+    lappend body [Mim CC CG VSS [dict get $s comp.w] [dict get $s comp.l]]
 
     # cascode and pfet copy
     lappend body [Mos C1 n D1 CG IIN VSS [dict get $s cascode.w] [dict get $s cascode.l]]
@@ -89,6 +97,8 @@ proc netlist::converter {s} {
     lappend body [Mos P1 p D1 D1 VDDA VDDA $cw $cl]
     lappend body [Mos P2 p PD D1 VDDA VDDA $cw $cl]
     lappend body [Mos P3 p TQ D1 VDDA VDDA $cw $cl]
+    lappend body [Mos DP1 p TQ VDDA TQ VDDA [expr {$cw / 2.0}] $cl]
+    lappend body [Mos DP2 p TQ VDDA TQ VDDA [expr {$cw / 2.0}] $cl]
     return [Subckt lif_converter "VDDA VSS IIN VREF IBIAS PD TQ" $body]
 }
 
@@ -181,6 +191,8 @@ proc netlist::neuron {s} {
         lappend body "XS$level $above $above $below VSS lif_stack_unit"
         set above $below
     }
+    lappend body [Dummy DS1 PD $s]
+    lappend body [Dummy DS2 VSS $s]
     lappend body "XINT MEM PD VSS lif_integrator"
     lappend body "XTHR VDD VSS MEM VTH IBIAS TQ SPIKE lif_threshold"
     return [Subckt lif_neuron "VDD VDDA VSS IIN VREF VTH IBIAS SPIKE" $body]

@@ -9,8 +9,8 @@ target cmem_floor 50e-15
 
 # integrator height and stack unit, nfet_01v8_lvt
 choice M 3
-choice unit.w 4
-choice unit.fingers 4
+choice unit.w 3.2
+choice unit.fingers 5
 choice unit.l 1
 
 # reset finger, counted by size
@@ -32,7 +32,7 @@ choice comp.l 5
 choice cascode.w 2
 choice cascode.l 0.5
 choice copy.w 4
-choice copy.l 4
+choice copy.l 2
 
 # threshold chain
 choice stage1.pair.w 4
