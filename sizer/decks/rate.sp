@@ -1,4 +1,4 @@
-extracted lif_neuron with PD driven at @pd@ V and TQ fed as the converter would feed it
+extracted lif_neuron with the PD stack fed @current@ A, which sets PD near @pd@ V, and TQ fed as the converter would feed it
 @header@
 .include @cells@/lif_integrator.spice
 .include @extracted@/sizer_lif_neuron.spice
@@ -8,7 +8,9 @@ VTH vth 0 1.2
 VREF vref 0 0.3
 IBIAS vdda ibias 10n
 IIN iin 0 0
-VPD pd 0 @pd@
+* PD is fed a current as the converter's copy feeds it, so that the reset's kick through the integrator's
+* gate stays on PD as it does in the neuron, where a voltage source would absorb it
+IPD vdda pd @current@
 * a twin of the integrator with its drain held at mid-swing, whose current is copied into TQ as the
 * converter's copy would carry it; sensing the integrator itself would copy its MIM current too
 VMID mid 0 @mid@

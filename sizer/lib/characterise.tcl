@@ -275,7 +275,7 @@ proc characterise::RateJob {context corner index pd current} {
     set period [expr {$estimate_c * $estimate_swing / $current}]
     set vdd [lindex [dict get $context corners $corner] 1]
     set text [Deck rate.sp [dict create header [Header [dict get $context corners $corner]] \
-        cells [dict get $context cells] extracted [dict get $context extracted] pd $pd \
+        cells [dict get $context cells] extracted [dict get $context extracted] pd $pd current [format %.4g $current] \
         mid [format %.4f [expr {($vdd + 1.2) / 2.0}]] \
         step [format %.4g [expr {$period / 400.0}]] window [format %.4g [expr {$window_periods * $period}]]]]
     return [Spice $corner rate$index $folder $text [list characterise::RateDone $corner $index $pd]]

@@ -5,7 +5,7 @@ foreach library {sizes corners target netlist characterisation characterise} {
 }
 
 set cases [file join [pwd] tests cases characterise]
-set first_cut [file join [pwd] tests cases first_cut.tcl]
+set compact [file join [pwd] tests cases compact.tcl]
 set work [makeDirectory characterise_work]
 set output [file join $work characterisation.tcl]
 set sweeps [characterise::sweeps [target::read sizer/targets/neuron.tcl]]
@@ -50,7 +50,7 @@ proc case_folder {case name file} {
 }
 
 test characterise-run-tt {every job at tt runs and the file is written} -body {
-    characterise::run $first_cut {tt {tt 1.8 27}} $sweeps $work 3 "written by rate-sizer characterise test"
+    characterise::run $compact {tt {tt 1.8 27}} $sweeps $work 3 "written by rate-sizer characterise test"
     file exists $output
 } -match glob -output {characterise: 11 ngspice runs, 2 other runs, *} -result 1
 
@@ -65,7 +65,7 @@ test characterise-keys {a safe interpreter reads every key of the format} -body 
     set c [loaded $output]
     list [lsort [dict keys [dict get $c corners tt]]] [lsort [dict keys [dict get $c caps]]] \
         [lsort [dict keys [dict get $c corners tt eta]]]
-} -result {{converter eta k leak process rates reset stack temp vdd vt} {integrator threshold} {1 2 3 4}}
+} -result {{converter eta k leak process rates reset stack temp vdd vt} total {1 2 3 4}}
 
 test characterise-eta-hand {eta of the 3-high stack agrees with two operating points a decade apart within 5%} -body {
     set c [loaded $output]
@@ -131,8 +131,8 @@ test characterise-gate-below {a rate point just under the sweep fails} -body {
     characterise::Interpolate {1e-09 1e-08 1e-07} {0.6 0.8 1.0} 0.99e-09 3
 } -returnCodes error -match glob -result {the rate point at 0.99 nA lies outside*}
 
-test characterise-no-mim {an extracted integrator without its MIM fails} -body {
-    set folder [case_folder extract_no_mim.spice no_mim sizer_lif_integrator.spice]
+test characterise-no-mim {an extracted probe without its MIMs fails} -body {
+    set folder [case_folder extract_no_mim.spice no_mim sizer_lif_neuron.spice]
     characterise::ExtractDone $folder
 } -returnCodes error -match glob -result {*holds no MIM device}
 
@@ -149,7 +149,7 @@ test characterise-header-rescap {a high corner exchanges the resistor and capaci
 test characterise-failed-fit {a fit past its bound fails and leaves no characterisation} -body {
     set saved $fit::eta_bound_mv
     set fit::eta_bound_mv 0.001
-    set status [catch {characterise::run $first_cut {tt {tt 1.8 27}} $sweeps $work 3} message]
+    set status [catch {characterise::run $compact {tt {tt 1.8 27}} $sweeps $work 3} message]
     set fit::eta_bound_mv $saved
     list $status [string match {corner tt, job eta: eta fit: residual*} $message] [file exists $output]
 } -result {1 1 0}

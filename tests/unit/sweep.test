@@ -79,20 +79,20 @@ test sweep-2mhz {the 2 MHz target's rate points reach past its 109 nA and its ra
 
 # limits
 
-test sweep-weak-inside {a 4 MHz target on 3.34/1 um fingers needs 266.6 nA, under its 267.2 nA limit, which ends the sweep} -body {
+test sweep-weak-inside {a 4 MHz target on five 2.67/1 um fingers needs 266.6 nA, under its 267 nA limit, which ends the sweep} -body {
     set case [variant sizer/targets/neuron.tcl four.tcl {^target rate_fs .*$} {target rate_fs 4e6}]
-    lindex [dict get [sweeps_of $case inside.tcl {^choice unit\.w .*$} {choice unit.w 3.34}] sweep] end
-} -result 2.672e-07
+    lindex [dict get [sweeps_of $case inside.tcl {^choice unit\.w .*$} {choice unit.w 2.67}] sweep] end
+} -result 2.67e-07
 
-test sweep-weak-grid {the same target on 4/1 um fingers ends on the grid point of 316.2 nA, under its 320 nA limit} -body {
+test sweep-weak-grid {the same target on the default 16/1 um unit ends on the grid point of 316.2 nA, under its 320 nA limit} -body {
     set case [variant sizer/targets/neuron.tcl four.tcl {^target rate_fs .*$} {target rate_fs 4e6}]
     lindex [dict get [characterise::sweeps [target::read $case]] sweep] end
 } -result 3.162e-07
 
-test sweep-weak-outside {the same target on 3.33/1 um fingers goes past its 266.4 nA limit and is named} -body {
+test sweep-weak-outside {the same target on five 2.66/1 um fingers goes past its 266 nA limit and is named} -body {
     set case [variant sizer/targets/neuron.tcl four.tcl {^target rate_fs .*$} {target rate_fs 4e6}]
-    sweeps_of $case outside.tcl {^choice unit\.w .*$} {choice unit.w 3.33}
-} -returnCodes error -match glob -result {target rate_fs 4e6 with cmem_floor 50e-15 needs about 231.9 nA at full scale, and the stack sweep must reach 266.6 nA, past 266.4 nA, the most that a 13.32/1 um stack unit*}
+    sweeps_of $case outside.tcl {^choice unit\.w .*$} {choice unit.w 2.66}
+} -returnCodes error -match glob -result {target rate_fs 4e6 with cmem_floor 50e-15 needs about 231.9 nA at full scale, and the stack sweep must reach 266.6 nA, past 266.0 nA, the most that a 13.3/1 um stack unit*}
 
 test sweep-least-inside {a range from 0.058 puts the lowest rate point just over 2 nA} -body {
     nano [lindex [dict get [sweeps_of sizer/targets/neuron.tcl low.tcl {^target range .*$} {target range 0.058 1.0}] rate] 0]

@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 source sizer/lib/sizes.tcl
 source sizer/lib/netlist.tcl
+source layout/rows.tcl
 source cells/lif_threshold.tcl
 
 set first_cut [sizes::read tests/cases/first_cut.tcl]
@@ -9,17 +10,17 @@ set devices [threshold::devices $first_cut]
 
 # the fingers of one row as the band draws them
 proc row_of {devices index} {
-    set row [threshold::place_row $devices [lrange [lindex $threshold::rows $index] 1 end]]
+    set row [rows::place_row $devices [rows::segments [lindex $threshold::rows $index]]]
     return $row
 }
 
 proc island_of {devices name} {
     foreach spec $threshold::rows {
-        foreach segment [lrange $spec 1 end] {
+        foreach segment [rows::segments $spec] {
             set order [lindex $segment 1]
             if {$name ni [concat {*}$order]} continue
-            set kept [lmap item $order {expr {[llength $item] == 2 || [dict exists $devices $item] ? $item : [continue]}}]
-            foreach island [threshold::chain $devices [threshold::expand $devices $kept]] {
+            set kept [lmap item $order {expr {[llength $item] > 1 || [dict exists $devices $item] ? $item : [continue]}}]
+            foreach island [rows::chain $devices [rows::expand $devices $kept]] {
                 if {$name in [lmap finger $island {lindex $finger 0}]} {return $island}
             }
         }
@@ -28,21 +29,21 @@ proc island_of {devices name} {
 }
 
 test threshold-rows-cover {the rows place every device of the netlist} -body {
-    threshold::check_rows $devices $threshold::rows
+    rows::check_rows $devices $threshold::rows
 } -result {}
 
 test threshold-rows-missing {a device that no row places is named} -body {
     dict set extra XX [dict get $devices T9]
-    threshold::check_rows [dict merge $devices $extra] $threshold::rows
-} -returnCodes error -result {threshold: the netlist has a device XX that no row places}
+    rows::check_rows [dict merge $devices $extra] $threshold::rows
+} -returnCodes error -result {rows: the netlist has a device XX that no row places}
 
 test threshold-rows-twice {a device placed twice is named} -body {
-    threshold::check_rows $devices [list {up {n {T9 T9}}}]
-} -returnCodes error -result {threshold: T9 is placed twice}
+    rows::check_rows $devices [list {up {n {T9 T9}}}]
+} -returnCodes error -result {rows: T9 is placed twice}
 
 test threshold-rows-kind {an nfet in a p segment is refused} -body {
-    threshold::check_rows $devices [list {up {p {T9}}}]
-} -returnCodes error -result {threshold: T9 stands in a segment of kind p}
+    rows::check_rows $devices [list {up {p {T9}}}]
+} -returnCodes error -result {rows: T9 stands in a segment of kind p}
 
 test threshold-reset-fingers {the reset switch has reset.fingers fingers on one diffusion with the leak pfet} -body {
     set s $first_cut
@@ -71,36 +72,36 @@ test threshold-wide-fingers {stage 1's 8 um loads are drawn as fingers of at mos
     set s $first_cut
     dict set s stage1.load.w 8
     set wide [threshold::devices $s]
-    list [threshold::fingers [dict get $wide T3]] [threshold::width $wide T3]
+    list [rows::fingers [dict get $wide T3]] [rows::width $wide T3]
 } -result {4 2.000}
 
 test threshold-short-delay {a delay of two stages leaves the rows' third and fourth stages out} -body {
     set s $first_cut
     dict set s delay.stages 2
     set short [threshold::devices $s]
-    threshold::check_rows $short $threshold::rows
+    rows::check_rows $short $threshold::rows
     lsearch -all -inline [lmap gate [dict get [row_of $short 1] gates] {lindex $gate 0}] E*
 } -result {E1P E2P}
 
 test threshold-feed-near {a feed goes where it lengthens its tracks least} -body {
-    threshold::feed_x {{3.0 4.0} {3.5 5.0}} {} 1.0 10.0
+    rows::feed_x {{3.0 4.0} {3.5 5.0}} {} 1.0 10.0
 } -result 3.500
 
 test threshold-feed-taken {a feed keeps its pitch from one already placed} -body {
-    threshold::feed_x {{3.0 3.0}} {3.0} 1.0 10.0
+    rows::feed_x {{3.0 3.0}} {3.0} 1.0 10.0
 } -result 2.350
 
 test threshold-feed-none {no room for a feed fails} -body {
-    threshold::feed_x {{3.0 3.0}} {3.0} 2.9 3.1
-} -returnCodes error -result {threshold: no room for a feed}
+    rows::feed_x {{3.0 3.0}} {3.0} 2.9 3.1
+} -returnCodes error -result {rows: no room for a feed}
 
 test threshold-tracks-order {a gate from above keeps its track over a gate of another net close below} -body {
-    set routed [threshold::tracks {{A 1.0 top} {B 1.2 bottom} {B 3.0 bottom}}]
+    set routed [rows::tracks {{A 1.0 top} {B 1.2 bottom} {B 3.0 bottom}}]
     expr {[dict get $routed nets A] < [dict get $routed nets B]}
 } -result 1
 
 test threshold-tracks-cycle {two nets that must each lie above the other fail} -body {
-    threshold::tracks {{A 1.0 top} {B 1.2 bottom} {B 3.0 top} {A 3.2 bottom}}
-} -returnCodes error -match glob -result {threshold: a channel has a cycle among *}
+    rows::tracks {{A 1.0 top} {B 1.2 bottom} {B 3.0 top} {A 3.2 bottom}}
+} -returnCodes error -match glob -result {rows: a channel has a cycle among *}
 
 cleanupTests
