@@ -1,10 +1,14 @@
-# magic reads every argument as a file to load, so the sizes file comes from ::sizes_file or from SIZES
+# magic reads every argument as a file to load, so the sizes file comes from ::sizes_file or from SIZES,
+# and the output folder from ::gds_folder
 namespace eval tile {}
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {![info exists ::sizes_file]} {
     set ::sizes_file [expr {[info exists ::env(SIZES)] ? $::env(SIZES) : "$root/build/sizer/sizes.tcl"}]
 }
 set ::sizes_file [file normalize $::sizes_file]
+if {![info exists ::gds_folder]} {
+    set ::gds_folder [file join $root build gds]
+}
 cd $root
 
 proc tile::fail {message} {
@@ -22,8 +26,8 @@ if {[catch {set plan [floorplan::plan $s]} message]} {
     tile::fail $message
 }
 
-file delete -force build/gds
-file mkdir build/gds
+file delete -force $::gds_folder
+file mkdir $::gds_folder
 if {[catch {tile::neuron $s $plan} message]} {
     if {[info exists ::env(TILE_DEBUG)]} {puts stderr $::errorInfo}
     tile::fail $message
@@ -40,5 +44,5 @@ dict for {band longest} [dict get $plan bands] {
 if {[info exists ::env(TILE_DRC)] && $::env(TILE_DRC)} {
     draw::check
 }
-draw::gds build/gds/lif_neuron.gds
+draw::gds [file join $::gds_folder lif_neuron.gds]
 quit -noprompt

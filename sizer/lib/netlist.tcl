@@ -97,8 +97,14 @@ proc netlist::converter {s} {
     lappend body [Mos P1 p D1 D1 VDDA VDDA $cw $cl]
     lappend body [Mos P2 p PD D1 VDDA VDDA $cw $cl]
     lappend body [Mos P3 p TQ D1 VDDA VDDA $cw $cl]
-    lappend body [Mos DP1 p TQ VDDA TQ VDDA [expr {$cw / 2.0}] $cl]
-    lappend body [Mos DP2 p TQ VDDA TQ VDDA [expr {$cw / 2.0}] $cl]
+
+    # dummies at the TQ ends of the copy array, each of one copy finger
+    set half [expr {$cw / 2.0}]
+    set least [dict get $sizes::minimum mos.w]
+    if {$half < $least - 1e-9} {
+        error "key copy.w = [Fmt $cw] gives fingers of [Fmt $half] um, below the kit minimum of $least um"
+    }
+    lappend body [Mos DP1 p TQ VDDA TQ VDDA $half $cl] [Mos DP2 p TQ VDDA TQ VDDA $half $cl]
     return [Subckt lif_converter "VDDA VSS IIN VREF IBIAS PD TQ" $body]
 }
 

@@ -112,4 +112,47 @@ test netlist-integrator {the integrator is M high with its top gate on PD} -body
     list [regexp -all {XU[0-9]+ } $text] [regexp {XU1 MEM PD I1 VSS} $text] [regexp {XU4 I3 I3 VSS VSS} $text]
 } -result {4 1 1}
 
+test netlist-mim-plates {MEM is the first terminal of the integrator's MIM, the capm top plate} -body {
+    set s [sizes::read $first_cut]
+    set text [netlist::integrator $s]
+    list [regexp -all -line {^XC1 MEM VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3$} $text] \
+        [regexp -all -line {^XC1 VSS MEM } $text]
+} -result {1 0}
+
+test netlist-stack-dummies {one unit finger at each end of both stacks, drain and source on one net, held to one finger by nf=1} -body {
+    set s [sizes::read $first_cut]
+    dict set s unit.w 1.6
+    dict set s unit.fingers 5
+    dict set s unit.l 0.5
+    set neuron [netlist::neuron $s]
+    set integrator [netlist::integrator $s]
+    set found {}
+    foreach {text name nodes} {
+        neuron DS1 {PD VSS PD VSS} neuron DS2 {VSS VSS VSS VSS}
+        integrator DU1 {MEM VSS MEM VSS} integrator DU2 {VSS VSS VSS VSS}
+    } {
+        lappend found [regexp -all -line "^X$name $nodes sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 nf=1\$" [set $text]]
+    }
+    list $found [regexp -all -line {^XD[SU][12] .* nf=1$} $neuron$integrator]
+} -result {{1 1 1 1} 4}
+
+test netlist-copy-dummies {two pfet dummies of one copy finger at the TQ ends} -body {
+    set s [sizes::read $first_cut]
+    dict set s copy.w 4
+    dict set s copy.l 2
+    set text [netlist::converter $s]
+    list [regexp -all -line {^XDP[12] TQ VDDA TQ VDDA sky130_fd_pr__pfet_01v8 w=2 l=2$} $text] \
+        [regexp -all -line {^XP[123] .* w=4 l=2$} $text]
+} -result {2 3}
+
+test netlist-copy-narrow {a copy whose half is under the kit minimum is named and nothing is written} -body {
+    lassign [run_netlist [variant copy_narrow.tcl {^size copy\.w .*$} {size copy.w 0.82}]] status written output
+    list $status $written [string match {*key copy.w = 0.82 gives fingers of 0.41 um, below the kit minimum of 0.42 um*} $output]
+} -result {1 0 1}
+
+test netlist-copy-narrowest {a copy whose half is exactly the kit minimum passes} -body {
+    lassign [run_netlist [variant copy_narrowest.tcl {^size copy\.w .*$} {size copy.w 0.84}]] status written
+    list $status $written
+} -result {0 5}
+
 cleanupTests
