@@ -119,17 +119,17 @@ Findings F1 to F3 come from the plan's design review, section "Review of the com
      - critical
      - The first cut's 64 devices do not fit the budget. The few-nA sinks of 4 µm and 8 µm length alone need about 20 µm of row, and an interdigitated stack array needs diffusion breaks between units.
      - Every band is counted device by device before it is drawn. The few-nA sinks of the threshold band are mirrored from an IBIAS diode of W/L = 8, so T0 and T6 are 1.26/1 µm (3/16 of IBIAS) and L1 is 0.42/1 µm (1/19). Each stack is one row of whole units sharing diffusion.
-     - The count of the threshold band in doc/reports/area.md (131.6 µm² against 150 µm²), the band as drawn (about 329 µm², so the count's routing allowance did not hold) and lif_neuron.area_um2 in the signoff run (1853.8 µm²).
-     - threshold band counted and drawn, stack and converter bands no
+     - The counts in doc/reports/area.md: the threshold band (131.6 µm² against 150 µm², drawn at about 329 µm²) and the three bands of the compact floor plan (706 µm², 779 µm² as a bounding box, which does not close under 360 µm²). lif_neuron.area_um2 in the signoff run of the build of commit 3f03e7b (910.5 µm², attempt 7). tests/unit/floorplan.test with sizes files just inside and just past the frame that layout/tile.tcl enforces.
+     - all three bands counted and drawn; the count did not close, and the row stays open
    * - F2
      - major
      - Halving a stack unit's W at L = 1 µm raises V(PD) by about 92 mV at −40 °C, while fs_cold has 15 mV of PD margin at 16/1.
      - Stack units shrink at constant W/L only, and the size command's headroom table judges every shrink at every corner.
-     - The headroom table of the size command, which stops on a negative margin, and tests/unit/size.test with a case 10 mV past each bound. The rate bench at fs_cold in signoff.
-     - yes, no shrink made yet
+     - The headroom table of the size command, which stops on a negative margin, and tests/unit/size.test with a case 10 mV past each bound. The shrinks to 8/0.5 µm and 11.2/0.7 µm at W/L = 16 were tried and stopped at fs_cold (−83 mV and −29 mV, doc/reports/area.md, Stack units), so the units stay 16/1 µm with +20 mV. The rate bench at fs_cold in signoff.
+     - yes, shrinks tried and refused
    * - F3
      - major
      - With MEM on the MIM's metal3 plate, the VSS capm plate sits inside it, so the shield rule fails on a clean layout or the check must exempt the MIM.
      - MEM is the capm top plate, strapped on metal4 and covered by VSS metal5, with the larger metal3 plate on VSS below it.
-     - The shield check and the shield-removed fault.
-     - no
+     - tests/unit/netlist.test (netlist-mim-plates) for the plate order in the schematic, and lvs in the signoff run, which matches the capm and metal3 plates terminal by terminal. The shield check and the shield-removed fault are not built yet.
+     - drawn; the shield check not yet

@@ -1,6 +1,6 @@
 # Area of the neuron
 
-The area row asks for at most 400 µm². Every layout so far is one row of leaf cells under a shared bus band, and every one has missed the row by a factor of eight or more. The figures are signoff's lif_neuron.area_um2, each from a run that also passed drc, lvs and pex.
+The area row asks for at most 400 µm². The first five layouts were one row of leaf cells under a shared bus band, and the last two are the three bands of the compact floor plan drawn by one row engine. Every one has missed the row, the last by a factor of 2.3. The figures are signoff's lif_neuron.area_um2, each from a run that also passed drc, lvs and pex.
 
 | Attempt | Layout | Area (µm²) |
 |---|---|---|
@@ -9,8 +9,12 @@ The area row asks for at most 400 µm². Every layout so far is one row of leaf 
 | 3 | band at 0.44 µm pitch (the metal2 minimum spacing between buses) | 3388 |
 | 4 | few-nA sinks of 1 µm and 2 µm length from an IBIAS diode of W/L = 4, the layout otherwise as before | 3352 |
 | 5 | threshold band of three rows with the reset switch inside it, sinks of try 3 below | 1853.8 |
+| 6 | three bands in eight rows of one row engine, no bus band, stack units of 8/0.5 µm | 726.4 |
+| 7 | as attempt 6 with stack units of 16/1 µm as five fingers of 3.2 µm and the converter nfets in a third row of the stack band | 910.5 |
 
 Attempt 3 cut 12% by height alone. Attempt 4 comes from the signoff run of signoff/neuron.toml on main at ea11197 with the sinks of try 2 below, and attempt 5 from the signoff run on main at 9549c97, the first band of the compact floor plan. Later changes to the threshold chain (an O1 stage of four devices in place of an inverter, a stage-1 load of 8 µm) brought the row back to about 3600 µm², which the pending list carries with the latest run's figure.
+
+Attempt 6 comes from `signoff run signoff/neuron.toml --only drc,lvs,pex` on the working tree that became commit e06f3b2, with a sizes file edited to stack units of 8/0.5 µm. It was never sized, because the size command stops on those units (see Stack units below), so it is no candidate. Attempt 7 comes from `signoff run signoff/neuron.toml --only drc,lvs,pex,spec` on the build of commit 3f03e7b, in which every row met before is still met at all six corners.
 
 ## The first cut's analysis, withdrawn
 
@@ -85,6 +89,9 @@ The drawn band is 2.5 times its count and twice its 150 µm² share. The count l
 The bias mirrors are matched devices, so the mismatch spread was run beyond the fixed seeds after each change of their sizes. On the build of try 2 (main at ea11197 with its sizes) `signoff sim signoff/neuron.toml mc --corner tt --samples 200 -j 4` gave 4.71% against 3.53% on the signoff run's 40 fixed seeds. On the build of attempt 5 (main at 9549c97) the same command gave 4.65% (sigma 32.7 kHz about a mean near 0.70 MHz, samples from 0.615 MHz to 0.781 MHz) against 4.66% on the 40 fixed seeds. The first cut gave 4.4% for 200 samples.
 
 ## Compact floor plan, counted before drawing
+
+The count below was made while the rows of attempt 6 were being drawn, not before, so the rule that the floor plan is drawn only once its count closes under 360 µm² was not kept. The count does not close, and the two drawn attempts that follow it bear it out.
+
 
 This count covers the three bands of the compact floor plan before the stack and converter bands are drawn. Every band is drawn by the threshold band's row engine, so there is no bus band and nets between bands run on metal2 tracks in the channels and on metal3 feeds. Rows face in pairs around a shared gate channel, and each row has its tap strip on its contact side with the contact tracks between the strip and the diffusion. Devices are counted with the rules of the threshold band's count above (0.29 µm at each contacted end, the gate lengths, 0.31 µm for each contacted source or drain between fingers, 0.21 µm between series gates over an uncontacted node, 0.27 µm between islands), folded to fingers of at most 2 µm. No node in the two new bands goes uncontacted, because every node between units is also a gate.
 
@@ -217,3 +224,39 @@ Closing needs rows near the 2.72 µm standard-cell height of the count above, wi
 | The track counts pack the nets by their spans on the counted rows. They were not drawn. | One more track in either channel adds about 11 µm². |
 | The threshold band's feeds still turn up to the bus band for VTH, SPIKE, IBIAS, TQ and the supplies. Without the bus band they turn down into the stack band. | None counted. |
 | Whether a row of 2 µm fingers fits 2.72 µm with its gate contacts and a share of a tap strip has not been tried. The count above assumed 1.75 µm of diffusion in that height. | The closing figure of 2.72 µm may be out of reach at 2 µm fingers. |
+
+## Three bands as drawn
+
+Every transistor of lif_neuron is drawn by one row engine (layout/rows.tcl), which also draws the threshold band, in eight rows under one set of channels and feeds. layout/floorplan.tcl lists the rows of each band (cells/lif_threshold.tcl, cells/lif_integrator.tcl, cells/lif_converter.tcl), places the two MIMs and judges the result against a frame of 24 µm by 40 µm. layout/tile.tcl stops with the band and the figure when a size makes a row longer or the bands taller than the frame, or would put the integrator's MIM over the threshold rows.
+
+| Band | Rows | Length (µm) | Height (µm) | Area (µm²) | Counted (µm²) |
+|---|---|---|---|---|---|
+| Threshold | 3, as before | 23.6 | 15.35 | 362 | 325 |
+| Stack | PD stack, integrator, converter nfets | 23.6 | 11.25 | 266 | 203 in two rows at 8/0.5 µm |
+| Converter | copies, then the OTA pair and bias pfets | 23.6 | 11.99 | 283 | 178 |
+| lif_neuron | 8 | 23.60 | 38.58 | 910.5 | 779 |
+
+The heights are taken between the shared tap strips of the plan that layout/floorplan.tcl prints for the sizes of commit 3f03e7b. The threshold rows are as before, but the stack rows set the neuron's width, so the band spans 2.4 µm more. The converter band ends in the gate channel of its lower row.
+
+The gates take 201.4 µm² of W·L (96.0 µm² in the six stack units, 20.8 µm² in the six dummy fingers and 84.6 µm² in the other 57 devices), and the two MIMs 34.6 µm² of capm (the integrator's 3.1 µm by 3.1 µm and the compensation MIM's 5 µm by 5 µm). The neuron takes 4.5 times its gate area.
+
+### Stack units
+
+A shrink of the stack units at constant W/L was the plan (F2 in the design review of the compact floor plan). The size command's headroom table refused it at every length tried, because the kit's shorter channels have a higher threshold that more than undoes the W/L kept:
+
+| Unit | W/L | Gate area (µm²) | V(PD) at fs_cold | Margin at fs_cold | Margin at ss_cold |
+|---|---|---|---|---|---|
+| 8/0.5 µm, five fingers of 1.6 µm | 16 | 4 | 1.553 V | −0.083 V | −0.051 V |
+| 11.2/0.7 µm, seven fingers of 1.6 µm | 16 | 7.8 | 1.499 V | −0.029 V | 0.000 V |
+| 16/1 µm, five fingers of 3.2 µm | 16 | 16 | 1.450 V | +0.020 V | +0.049 V |
+
+The margins are the size command's at the full-scale current that each unit's characterisation gave (61.9 nA to 63.7 nA), with VDDA − V(PD) of at least 0.15 V needed. The units stay 16/1 µm, drawn as five fingers so that the three units of a stack share one diffusion. They fill the stack rows, so the converter's nfets stand in a third row of the band rather than beside them, and each stack row ends in one dummy finger of the unit's width and length rather than a whole dummy unit.
+
+### Copies and mismatch
+
+The pfet copies shrank from 4/4 µm to 4/2 µm, half the gate area, each drawn as two fingers of 2 µm about the array's centre. On the build of commit 3f03e7b the signoff run's 40 fixed seeds gave a spread of 6.46% and `signoff sim signoff/neuron.toml mc --corner tt --samples 200 -j 6` gave 6.11% (sigma 42.1 kHz, samples from 0.581 MHz to 0.798 MHz), against 4.66% and 4.65% on attempt 5 and the 10% row. The rise follows the copies' gate area, whose mismatch sets the input current's copy into PD.
+
+### Closing the row
+
+The count above shows the way. Rows near the 2.72 µm standard-cell height with their gate contacts inside the row and the nets on metal2 and metal3 over the diffusion, instead of rows of about 4 µm beside gate channels of three to seven tracks, and rows packed full. The row engine draws neither, so the threshold band, which already fills 362 µm² of the 400 µm², would have to be drawn that way too. The row stays open at 910.5 µm².
+
