@@ -805,7 +805,7 @@ proc datasheet::build {report_folder sizer_folder config_path source} {
     lappend out [markdown_table {Corner N {1 − N·η_N·VT·K2} η_1 η_2 η_3 η_4 {K2 (1/V)}} $fit_rows]
     lappend out ""
     set cmem [dict get $sizer cmem]
-    lappend out "C_mem is the sum of a cap_mim_m3_1 device of [dict get $cmem mim_w] µm by [dict get $cmem mim_l] µm, MEM's wiring in the integrator and in the threshold band with its reset switch of [dict get $sizes reset.fingers] fingers, and the devices on MEM. The MIM is sized at [dict get $cmem corner] as the part of C_mem's floor of [dict get $cmem floor] fF that the other parts leave. The MIM follows the kit's capacitor corner, and the devices are the rest of the prediction's C_mem at each corner."
+    lappend out "C_mem is the sum of a cap_mim_m3_1 device of [dict get $cmem mim_w] µm by [dict get $cmem mim_l] µm, MEM's wiring across the neuron, from the integrator's top drain and the MIM's top plate to the threshold band with its reset switch of [dict get $sizes reset.fingers] fingers, and the devices on MEM. The MIM is sized at [dict get $cmem corner] as the part of C_mem's floor of [dict get $cmem floor] fF that the other parts leave. The MIM follows the kit's capacitor corner, and the devices are the rest of the prediction's C_mem at each corner."
     lappend out ""
     set cap_rows {}
     dict for {corner data} [dict get $sizer corners] {

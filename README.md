@@ -1,6 +1,6 @@
 # circuit-rate-sizer
 
-circuit-rate-sizer sizes a fast leaky integrate-and-fire neuron on SKY130 1.8 V devices from a target firing-rate curve. The neuron converts its summed input current into a membrane current through a regulated-cascode input, a pfet copy and a stack of diode-connected nfet_01v8_lvt devices, whose voltage drives an integrator stack of the same height, so that the membrane current follows the input over every corner. The membrane (MEM) falls from VDD at I/C until a referenced comparator against the VTH pin fires the threshold chain, and a one-shot resets MEM through a pfet switch and gives one rail-to-rail pulse on SPIKE. The tool is written in Tcl and runs under tclsh. It writes the neuron's SPICE, tiles its Magic leaf cells into the layout `lif_neuron`, and the sign-off command judges what was built.
+circuit-rate-sizer sizes a fast leaky integrate-and-fire neuron on SKY130 1.8 V devices from a target firing-rate curve. The neuron converts its summed input current into a membrane current through a regulated-cascode input, a pfet copy and a stack of diode-connected nfet_01v8_lvt devices, whose voltage drives an integrator stack of the same height, so that the membrane current follows the input over every corner. The membrane (MEM) falls from VDD at I/C until a referenced comparator against the VTH pin fires the threshold chain, and a one-shot resets MEM through a pfet switch and gives one rail-to-rail pulse on SPIKE. The tool is written in Tcl and runs under tclsh. It writes the neuron's SPICE, draws the layout `lif_neuron` in Magic as three bands of transistor rows from the same sizes, and the sign-off command judges what was built.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -25,10 +25,10 @@ circuit-rate-sizer sizes a fast leaky integrate-and-fire neuron on SKY130 1.8 V 
 | `tclsh sizer/rate-sizer.tcl characterise TARGET -o build/sizer -j JOBS` | target file, kit models | ngspice control scripts under build/sizer/characterise/ and their fits in build/sizer/characterisation.tcl |
 | `tclsh sizer/rate-sizer.tcl size TARGET CHARACTERISATION -o build/sizer` | target, characterisation | build/sizer/sizes.tcl and the headroom table in build/sizer/size.txt, or an error on a negative margin |
 | `tclsh sizer/rate-sizer.tcl netlist SIZES -o build/spice` | sizes | SPICE of each leaf cell and of lif_neuron |
-| `tclsh sizer/rate-sizer.tcl tile SIZES -o build/magic` | sizes | the Magic script that tiles the leaf cells into build/gds/lif_neuron.gds |
+| `tclsh sizer/rate-sizer.tcl tile SIZES -o build/magic` | sizes | the Magic script that draws the three bands into build/gds/lif_neuron.gds, or stops where a size makes a band overflow the floor plan's frame |
 | `tclsh sizer/rate-sizer.tcl predict SIZES CHARACTERISATION -o build/sizer` | sizes, characterisation | build/sizer/predict.tcl, the rate at 10%, 50% and 100% of full scale at every corner |
 
-The target file gives the rate at full scale at the slowest corner, the input range, the supply, the corners, the floor of MEM's capacitance and every device size that the designer fixes. The tool computes the predistortion stack height N, the MIM, the reset fingers and the full-scale current. `make netlist layout SIZES=tests/cases/first_cut.tcl` builds the first-cut sizes instead.
+The target file gives the rate at full scale at the slowest corner, the input range, the supply, the corners, the floor of MEM's capacitance and every device size that the designer fixes. The tool computes the predistortion stack height N, the MIM, the reset fingers and the full-scale current. `make netlist layout SIZES=tests/cases/first_cut.tcl` writes the first cut's SPICE, and the layout step stops on it, because its threshold band of 38.8 µm is longer than the 24 µm frame of the three-band floor plan.
 
 ## Tools
 
@@ -43,8 +43,8 @@ The project's own checks run beside signoff: `make check-loop` (phase margin and
 | Folder | Contents |
 |---|---|
 | sizer/ | the Tcl tool, its sizes and target files |
-| cells/ | Magic Tcl scripts that draw the leaf cells |
-| layout/ | drawing library and the tiling script |
+| cells/ | the rows of each band and the drawing of its MIM |
+| layout/ | drawing library, row engine, floor plan and the tiling script |
 | benches/ | ngspice decks for signoff and their spike counting |
 | signoff/ | configurations, copies of the locked limits, pending list |
 | doc/ | design review and reports |
