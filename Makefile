@@ -10,11 +10,12 @@ CORNERS = tt ss_cold ff_hot fs_cold sf_cold fs_hot
 HOLDS = $(patsubst %,build/lifcheck/%/hold.txt,$(CORNERS))
 LEAVES = lif_stack_unit lif_integrator lif_threshold lif_converter
 SPICE = $(patsubst %,build/spice/%.spice,$(LEAVES) lif_neuron)
+LAYOUT_SCRIPTS = $(filter-out layout/check_shield.tcl,$(wildcard layout/*.tcl))
 CHARACTERISE = $(TARGET) sizer/rate-sizer.tcl sizer/lib/characterise.tcl sizer/lib/characterisation.tcl sizer/lib/fit.tcl sizer/lib/numbers.tcl \
 	sizer/lib/netlist.tcl sizer/lib/sizes.tcl sizer/lib/target.tcl sizer/lib/corners.tcl $(wildcard sizer/decks/*) \
-	benches/spikes.tcl $(wildcard layout/*.tcl) $(wildcard cells/*.tcl)
+	benches/spikes.tcl $(LAYOUT_SCRIPTS) $(wildcard cells/*.tcl)
 
-.PHONY: all characterise size netlist layout predict extract check-loop lifcheck datasheet test signoff clean
+.PHONY: all characterise size netlist layout predict extract check-loop check-shield lifcheck datasheet test signoff clean
 
 all: netlist layout predict
 
@@ -37,7 +38,7 @@ $(SPICE) &: $(SIZES) sizer/rate-sizer.tcl sizer/lib/netlist.tcl sizer/lib/sizes.
 build/magic/tile_lif_neuron.tcl: $(SIZES) sizer/rate-sizer.tcl
 	$(SIZER) tile $(SIZES) -o build/magic
 
-build/gds/lif_neuron.gds: build/magic/tile_lif_neuron.tcl $(wildcard layout/*.tcl) $(wildcard cells/*.tcl) sizer/lib/sizes.tcl sizer/lib/netlist.tcl
+build/gds/lif_neuron.gds: build/magic/tile_lif_neuron.tcl $(LAYOUT_SCRIPTS) $(wildcard cells/*.tcl) sizer/lib/sizes.tcl sizer/lib/netlist.tcl
 	mkdir -p build/gds
 	$(MAGIC) build/magic/tile_lif_neuron.tcl > build/magic/tile.log 2>&1 || { tail -30 build/magic/tile.log; exit 1; }
 	test -s $@
@@ -51,6 +52,13 @@ build/extracted/lif_neuron.spice: build/gds/lif_neuron.gds $(SPICE)
 check-loop: netlist extract
 	$(TCLSH) benches/study/loopcheck.tcl
 
+# magic exits 0 when a script stops on an error, so only a last line of PASS passes
+check-shield: layout
+	mkdir -p build/shield
+	$(MAGIC) layout/check_shield.tcl < /dev/null > build/shield/check.log 2>&1; status=$$?; \
+		grep '^shield:' build/shield/check.log; \
+		test $$status -eq 0 && test "$$(grep '^shield:' build/shield/check.log | tail -1)" = "shield: PASS"
+
 $(HOLDS) &: build/extracted/lif_neuron.spice build/signoff/neuron/spec/values.csv build/sizer/predict.tcl \
 		checks/hold.tcl checks/hold.sp checks/lifcheck.tcl sizer/lib/corners.tcl
 	$(TCLSH) checks/hold.tcl
@@ -61,7 +69,7 @@ lifcheck: extract $(HOLDS)
 datasheet:
 	$(TCLSH) doc/datasheet.tcl build/signoff/neuron build/sizer doc/datasheet.md
 
-test: check-loop
+test: check-loop check-shield
 	$(TCLSH) tests/all.tcl
 
 signoff: all
