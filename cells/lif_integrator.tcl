@@ -20,11 +20,11 @@ proc integrator::rows {s} {
     return [list [list up [list n $pd]] [list down [list n $int]] [list up [list n $nfets]]]
 }
 
-# MEM is the MIM's top plate: metal4 from MEM's metal2 at island, the plate's metal3 on VSS below it
-# and metal5 on VSS over every piece of MEM's metal4
-proc integrator::capacitor {s island capm} {
-    lassign $island x y
-    lassign $capm x1 y1 x2 y2
+# MEM is the MIM's top plate: metal4 from MEM's metal2 at its island, the plate's metal3 on VSS below it,
+# and VSS metal5 over the MIM, MEM's metal4 and island, and MEM's pieces under the plate
+proc integrator::capacitor {s plan} {
+    lassign [dict get $plan island] x y
+    lassign [dict get $plan mim] x1 y1 x2 y2
     set type sky130_fd_pr__cap_mim_m3_1
     set arguments [list w [dict get $s mim.w] l [dict get $s mim.l]]
     set generated [draw::generate $type $arguments]
@@ -39,13 +39,14 @@ proc integrator::capacitor {s island capm} {
     draw::via m2 m4 $x $y
     draw::rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$tx1 + 0.6}] [expr {$y + 0.2}]
 
-    # metal5 cover, tied by via4 on the bottom plate's metal4
+    # metal5 0.3 um past every piece it covers, tied by via4 on the bottom plate's metal4
     set vx [expr {($bx1 + $bx2) / 2.0}]
     set vy [expr {($by1 + $by2) / 2.0}]
     draw::setbox [expr {$vx - 0.59}] [expr {$vy - 0.59}] [expr {$vx + 0.59}] [expr {$vy + 0.59}]
     paint via4
-    set bottom [expr {min($y - 0.2, $ty1) - 0.35}]
-    set top [expr {max($y + 0.2, $ty2) + 0.35}]
-    set cover [draw::rect m5 0 [expr {min($bottom, $vy - 0.8)}] [expr {$vx + 0.71}] [expr {max($top, $vy + 0.8)}]]
+    lassign [dict get $plan mem_below] low high
+    set bottom [expr {min($low, $y - 0.245, $y1) - 0.3}]
+    set top [expr {max($high, $y2, [dict get $plan cover_floor]) + 0.3}]
+    set cover [draw::rect m5 0 [expr {min($bottom, $vy - 0.8)}] [expr {max($x2 + 0.3, $vx + 0.71)}] [expr {max($top, $vy + 0.8)}]]
     return [dict create mim $mim cover $cover]
 }

@@ -7,8 +7,8 @@ namespace eval floorplan {
 
     # MEM's metal2 runs down the left edge; its metal3 island keeps 0.4 um from the wide VSS plate (met3.3d)
     # and 1.34 um from any capm (capm.11)
-    variable mem_x 0.45
-    variable capm_left 2.1
+    variable mem_x 0.55
+    variable capm_left 2.2
 
     # the kit's MIM draws its bottom plate's contact 1.66 um beyond the capm, and 0.2 um on the other side
     variable contact_side 1.66
@@ -105,7 +105,7 @@ proc floorplan::plan {s} {
     dict set plan mim $mim
     dict set plan comp $comp
     set stack_top [expr {[dict get $plan rows [dict get $first stack] tap] + 0.085}]
-    dict set plan plate [list m3 1.15 [expr {$bottom + 0.3 - $plain_side}] $plate_right $stack_top]
+    dict set plan plate [list m3 1.2 [expr {$bottom + 0.3 - $plain_side}] $plate_right $stack_top]
 
     # CG reaches the compensation MIM's top plate where its feed passes the plate
     lassign [dict get $plan feeds CG] cg_x found

@@ -7,7 +7,7 @@ proc tile::neuron {s plan} {
     draw::cell lif_neuron
     set painted [rows::draw $plan]
     draw::rect {*}[dict get $plan plate]
-    integrator::capacitor $s [dict get $plan island] [dict get $plan mim]
+    integrator::capacitor $s $plan
     converter::capacitor $s [dict get $plan comp] [dict get $plan cg]
 
     set index 0

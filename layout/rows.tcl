@@ -768,6 +768,32 @@ proc rows::plan {devices rows {options {}}} {
         dict set plan pins $i $pins($i)
         dict set plan routed $i $routed($i)
     }
+
+    # y extent of MEM's pieces above the plate and under it: tracks, gate pads and the contacts' li
+    if {$mem_net ne {}} {
+        set spans [dict create above {} below {}]
+        foreach i $mem_regions {
+            dict lappend spans [expr {$i < $plate_region ? "above" : "below"}] [dict get $ys $i,$mem_net]
+        }
+        for {set r 0} {$r < $count} {incr r} {
+            set side [expr {$r < $plate_row ? "above" : "below"}]
+            set sign [dict get $plan rows $r sign]
+            set edge [dict get $plan rows $r base]
+            foreach p [dict get $plan rows $r gate_at] {
+                lassign $p net x py
+                if {$net eq $mem_net} {dict lappend spans $side [expr {$py - 0.165}] [expr {$py + 0.165}]}
+            }
+            foreach item [dict get $row($r) contacts] {
+                lassign $item net x w
+                if {$net eq $mem_net} {dict lappend spans $side [expr {$edge - $sign * 0.02}] [expr {$edge + $sign * ($w + 0.02)}]}
+            }
+        }
+        dict for {side list} $spans {
+            if {[llength $list]} {
+                dict set plan mem_$side [list [grid [tcl::mathfunc::min {*}$list]] [grid [tcl::mathfunc::max {*}$list]]]
+            }
+        }
+    }
     return $plan
 }
 
@@ -961,20 +987,10 @@ proc rows::draw {plan} {
     set top [tcl::mathfunc::max {*}$mem_ys]
     set low [tcl::mathfunc::min {*}$mem_ys]
     paint_box m2 [expr {$mem_x - 0.13}] $low [expr {$mem_x + 0.13}] $top
-    set lowest $low
-    set highest $top
-    for {set r 0} {$r < $count} {incr r} {
-        foreach p [dict get $plan rows $r gate_at] {
-            lassign $p net x py
-            if {$net eq $mem_net} {
-                set lowest [expr {min($lowest, $py)}]
-                set highest [expr {max($highest, $py)}]
-            }
-        }
-    }
-    set floor [expr {$lowest - 0.5}]
+    lassign [dict get $plan mem_above] lowest highest
+    set floor [expr {$lowest - 0.3}]
     if {[dict exists $plan cover_floor]} {set floor [dict get $plan cover_floor]}
-    set top [grid [expr {$highest + 0.5}]]
+    set top [grid [expr {$highest + 0.3}]]
     set plate_row [dict get $plan plate_row]
     if {$plate_row < $count} {
         set split [grid [expr {[dict get $plan rows $plate_row tap] + 0.085}]]
