@@ -10,10 +10,11 @@ CORNERS = tt ss_cold ff_hot fs_cold sf_cold fs_hot
 HOLDS = $(patsubst %,build/lifcheck/%/hold.txt,$(CORNERS))
 LEAVES = lif_stack_unit lif_integrator lif_threshold lif_converter
 SPICE = $(patsubst %,build/spice/%.spice,$(LEAVES) lif_neuron)
-LAYOUT_SCRIPTS = $(filter-out layout/check_shield.tcl,$(wildcard layout/*.tcl))
+PROBE_SCRIPTS = layout/draw.tcl layout/rows.tcl layout/floorplan.tcl layout/neuron.tcl
+LAYOUT_SCRIPTS = $(PROBE_SCRIPTS) layout/tile.tcl
 CHARACTERISE = $(TARGET) sizer/rate-sizer.tcl sizer/lib/characterise.tcl sizer/lib/characterisation.tcl sizer/lib/fit.tcl sizer/lib/numbers.tcl \
 	sizer/lib/netlist.tcl sizer/lib/sizes.tcl sizer/lib/target.tcl sizer/lib/corners.tcl $(wildcard sizer/decks/*) \
-	benches/spikes.tcl $(LAYOUT_SCRIPTS) $(wildcard cells/*.tcl)
+	benches/spikes.tcl $(PROBE_SCRIPTS) $(wildcard cells/*.tcl)
 
 .PHONY: all characterise size netlist layout predict extract check-loop check-shield lifcheck datasheet test signoff clean
 

@@ -29,32 +29,24 @@ For each judged layer, every MEM shape is grown by 0.3 µm on every side and pai
 
 Magic exits 0 when a script stops on a Tcl error. The check therefore catches every error itself and prints a FAIL line, and the make target passes only when Magic exits 0 and the last line is `shield: PASS`.
 
-## Result on the current layout
+## Result on the layout
 
-The layout is built from branch i10 at commit 6ccc65d (`make JOBS=3`). The i11-check branch leaves the layout code unchanged. `make check-shield` takes about half a second and fails. It finds 34 MEM shapes (li 9, metal1 13, metal2 7, metal3 1, capm 1, metal4 3), 70 VSS and 29 VDD shapes on the covering layers, and 2 MEM shapes on poly that the rule leaves out.
+On the build of branch i11 at commit 585e472, `make check-shield` passes. It finds 34 MEM shapes (li 9, metal1 13, metal2 7, metal3 1, capm 1, metal4 3), 70 VSS and 29 VDD shapes on the covering layers, and 2 MEM shapes on poly that the rule leaves out, and prints `shield: 34 MEM shapes, uncovered area 0.000000 um2` and `shield: PASS`.
 
-| Layer | Uncovered piece (µm) | Area (µm²) | MEM shape beside it |
-|---|---|---|---|
-| li | 1.215 −2.255 1.985 −1.595 | 0.5082 | drain contact at x = 1.6 in the top threshold row |
-| li | 2.315 −2.255 3.085 −1.595 | 0.5082 | drain contact at x = 2.7 in the top threshold row |
-| li | 3.415 −2.255 4.185 −1.595 | 0.5082 | drain contact at x = 3.8 in the top threshold row |
-| li | 0.665 −26.450 1.150 −23.845 | 1.2634 | drain contact at x = 1.05 in the integrator row |
-| m2 | −0.050 −3.185 0.000 −2.325 | 0.0430 | MEM track of the top threshold row, from x = 0.25 |
-| m2 | −0.050 −5.995 0.000 −5.135 | 0.0430 | MEM track to stage 1's gates, from x = 0.25 |
-| m2 | −0.050 −23.520 0.000 −22.660 | 0.0430 | MEM track of the integrator row, from x = 0.25 |
-| m3 | −0.095 −23.635 0.000 −22.545 | 0.1036 | island pad of the metal2 to metal4 stack, from x = 0.205 |
-| capm | 1.800 −20.435 5.500 −20.290 | 0.5365 | MIM top plate, 2.10 −23.69 5.20 −20.59 |
-| capm | 1.800 −23.990 5.500 −23.845 | 0.5365 | MIM top plate, same |
-| m4 | −0.050 −23.590 0.000 −22.590 | 0.0500 | strap from the island to the top plate, from x = 0.25 |
+The first run, on the three-band layout as it stood at commit 6ccc65d, failed with 4.1436 µm² in 11 pieces of four kinds, each mended in the layout code:
 
-The uncovered area is 4.1436 µm² in 11 pieces, of four kinds.
-
-- The drain contacts of the reset switch and the leak pfet in the top threshold row reach 0.36 µm above the VSS metal3 cover, which stops at y = −2.255.
-- The integrator row's leftmost drain contact, at x = 0.965 to 1.135, lies just left of the VSS plate, which starts at x = 1.15, and runs below the metal5 cover, which stops at y = −23.845.
-- MEM's metal2 tracks, its metal4 strap and its metal3 island pad start 0.25 µm (the pad 0.205 µm) from the cell's left edge, where every cover starts.
-- The metal5 cover passes the MIM's capm by only 0.155 µm above and below it.
+| Pieces | Cause | Mended by |
+|---|---|---|
+| li, three drain contacts of the reset switch and the leak pfet in the top threshold row, 0.508 µm² each | the VSS metal3 cover ended 0.5 µm past MEM's tracks and gate pads, short of the contacts' li, which spans the 2 µm fingers | the cover's extent is taken from every MEM piece, the contacts' li included, plus 0.3 µm |
+| li, the integrator row's leftmost drain contact, 1.263 µm² | it stood left of the VSS plate, which must keep 0.4 µm from MEM's metal3 island, and below the metal5 cover | metal5 reaches 0.3 µm past every MEM piece under the plate |
+| metal2, metal3 and metal4 pieces at the cell's left edge, 0.043 µm² to 0.104 µm² | MEM's column stood 0.45 µm from the edge, so its pieces began 0.205 µm to 0.25 µm in from every cover | the column moved to 0.55 µm, with the plate, the island's clearances and the MIM moved along |
+| capm, above and below, 0.537 µm² each | metal5 passed the capm by 0.155 µm | metal5 reaches 0.3 µm past the capm |
 
 With the mem_short fault applied to a scratch copy of the layout, the check stops with `MEM is one net with VSS`.
+
+## Faults
+
+Two [[fault]] entries of signoff/neuron.toml build the layout with a patch and run `make check-shield`, which must fail with `shield: FAIL`. tests/faults/shield_removed.patch leaves out the metal3 strip over MEM's metal2 column in the stack band, and the check names a metal2 piece of 4.33 µm². tests/faults/mim_cover_removed.patch leaves out the VSS metal5 over the integrator MIM, and the check names capm and metal4 pieces of 31.7 µm² in all. Both results come from runs of the tile and the check under Magic on the sizes of the build above, outside signoff; the signoff run catches both as its fault entries.
 
 ## Tests
 
@@ -92,4 +84,3 @@ tests/unit/shield.test runs the check under Magic on small hand-written cells in
 - A supply short is found only through the top cell's labels in MEM's traced net. A short through a device or an unlabelled net is not found here. LVS finds it.
 - Piece coordinates are bounding boxes, and the MEM shape named beside a piece is the first one it touches, which may be a fragment of a longer wire.
 - Only lif_neuron is checked. lif_row holds four MEM nets, which one label name cannot tell apart.
-- `make test` lists check-shield as a prerequisite, so tests/all.tcl does not run under `make test` until the layout closes the shield. It still runs on its own as `tclsh tests/all.tcl`.
