@@ -16,9 +16,13 @@ namespace eval floorplan {
     variable capm_space 0.84
 
     variable bands {threshold stack converter}
+
+    # feeds that run on to the neuron's edges: shared nets to the buses that the row lays over the top,
+    # IIN and VSS down to the synapse below
+    variable edges {VDD top VSS both VDDA top IBIAS top VTH top VREF top SPIKE top IIN bottom}
 }
 foreach path {layout/rows.tcl sizer/lib/sizes.tcl sizer/lib/netlist.tcl cells/lif_threshold.tcl
-        cells/lif_integrator.tcl cells/lif_converter.tcl} {
+        cells/lif_integrator.tcl cells/lif_converter.tcl cells/lif_synapse.tcl} {
     source [file join $floorplan::root $path]
 }
 
@@ -62,6 +66,7 @@ proc floorplan::plan {s} {
     variable plain_side
     variable capm_space
     variable bands
+    variable edges
 
     set devices [devices $s]
     set rows {}
@@ -90,7 +95,8 @@ proc floorplan::plan {s} {
             if {$net eq "MEM"} {set plate_right [expr {max($plate_right, $x + 0.6)}]}
         }
     }
-    set plan [rows::plan $devices $rows [dict create mem [list MEM $mem_x] plate [list VSS $plate_right] plate_row [dict get $first stack] plate_feed $plate_feed]]
+    set plan [rows::plan $devices $rows [dict create mem [list MEM $mem_x] plate [list VSS $plate_right] \
+        plate_row [dict get $first stack] plate_feed $plate_feed edges $edges]]
 
     # the integrator's top drain track sets MEM's island
     set row_b [expr {[dict get $first stack] + 1}]
@@ -142,6 +148,25 @@ proc floorplan::plan {s} {
     if {[lindex $comp 3] + $capm_space > [lindex $mim 1] + 1e-6} {
         error [format "floorplan: the compensation MIM reaches y = %.2f um, within %.2f um of the integrator MIM at %.2f um" \
             [lindex $comp 3] $capm_space [lindex $mim 1]]
+    }
+    return $plan
+}
+
+# the synapse under a neuron of the row: IIN meets the neuron's feed at its own x, the neuron's VSS feed
+# keeps its x free for the row's jumper, no feed of the synapse comes within 1.34 um of the compensation
+# MIM's capm above it (capm.11), IUNIT runs to the bus under the synapses and the weight bits to
+# the row's lower edge
+proc floorplan::synapse {s neuron} {
+    set devices [rows::parse [netlist::synapse $s]]
+    set keep [list [rows::feed_of $neuron VSS]]
+    lassign [dict get $neuron comp] cx1 cy1 cx2 cy2
+    for {set x 0.0} {$x < $cx2 + 1.34 + 0.5} {set x [expr {$x + 0.6}]} {lappend keep $x}
+    set options [dict create fixed [dict create IIN [rows::feed_of $neuron IIN]] keep $keep \
+        edges {IIN top IUNIT bottom W0 bottom W1 bottom W2 bottom W3 bottom}]
+    set plan [rows::plan $devices [synapse::rows $s] $options]
+    if {[dict get $plan width] > [dict get $neuron width] + 1e-6} {
+        error [format "floorplan: the synapse is %.2f um long, past the neuron's %.2f um above it" \
+            [dict get $plan width] [dict get $neuron width]]
     }
     return $plan
 }

@@ -502,7 +502,8 @@ proc rows::jumper {over_of channel_of rows net found} {
 # plate {net right} keeps every other feed that reaches a region of plate_row or below right of a plate on
 # metal3 from x = 0 to right,
 # plate_feed lets the plate's own supply feed start further left; a cover_floor that the caller sets in the
-# plan ends the cover there
+# plan ends the cover there; fixed {net x} places a net's feed at x, keep lists x values where no feed may
+# stand, and edges {net top|bottom|both} runs a net's feed on to the cell's edges
 proc rows::plan {devices rows {options {}}} {
     variable feed_pitch
     variable end_margin
@@ -612,8 +613,26 @@ proc rows::plan {devices rows {options {}}} {
     # feeds that reach a region under the plate keep right of it
     set plate_first [expr {max($first_feed, $plate_right + 0.6)}]
 
-    # supply feeds first, far right, each over every segment of its supply so that it meets every tap strip
+    # nets whose feeds run on to the cell's top or bottom edge, for a neighbouring cell or a bus over the cell
+    set edges [expr {[dict exists $options edges] ? [dict get $options edges] : {}}]
+    dict for {net side} $edges {
+        if {$side ni {top bottom both}} {error "rows: edge $side of $net is none of top, bottom, both"}
+    }
+
+    # feeds at a fixed x come first, so that a neighbouring cell's feed of the same net meets them
     set taken {}
+    set fixed [expr {[dict exists $options fixed] ? [dict get $options fixed] : {}}]
+    dict for {net x} $fixed {
+        foreach t $taken {
+            if {abs($t - $x) < $feed_pitch - 1e-6} {
+                error "rows: the fixed feed of $net at x = [grid $x] stands within $feed_pitch um of another fixed feed at x = [grid $t]"
+            }
+        }
+        lappend taken $x
+    }
+    if {[dict exists $options keep]} {lappend taken {*}[dict get $options keep]}
+
+    # supply feeds, far right, each over every segment of its supply so that it meets every tap strip
     set supply_feeds {}
     set supply_x [dict create]
     foreach net $supply_nets {
@@ -631,6 +650,15 @@ proc rows::plan {devices rows {options {}}} {
             }
         }
         if {$net eq $plate_net && [dict exists $options plate_feed]} {set from [dict get $options plate_feed]}
+        if {[dict exists $fixed $net]} {
+            set x [dict get $fixed $net]
+            if {$x < $lo + 0.5 || $x > $hi - 0.5} {
+                error "rows: the fixed $net feed at x = [grid $x] misses the segments on $net between x = [grid $lo] and [grid $hi]"
+            }
+            lappend supply_feeds [list $net $x]
+            dict set supply_x $net $x
+            continue
+        }
         if {[catch {feed_x [list [list [expr {$lo + 0.5}] [expr {$hi - 0.5}]]] $taken [slot $first_feed $from 1] [slot $first_feed [expr {$width - $end_margin}] -1] -$feed_pitch} x]} {
             error "rows: no room for the $net feed, which must cross every segment on $net between x = [grid $lo] and [grid $hi] and lie right of x = [grid $from]"
         }
@@ -667,11 +695,11 @@ proc rows::plan {devices rows {options {}}} {
     foreach net [dict keys $present] {
         if {$net eq $mem_net || [dict exists $supply_x $net]} continue
         set found [lsort -integer [dict keys [dict get $present $net]]]
-        if {[llength $found] < 2} continue
+        if {[llength $found] < 2 && ![dict exists $edges $net]} continue
 
         # a diode-connected net of one row crosses its own row in metal1 where no gate stands near
         set jumper [jumper $over_of $channel_of [array get row] $net $found]
-        if {$jumper ne {}} {
+        if {$jumper ne {} && ![dict exists $edges $net]} {
             lassign $jumper r x
             lappend jumpers [list $net $r $x]
             foreach i $found {lappend pins($i) [list $net $x none]}
@@ -693,6 +721,12 @@ proc rows::plan {devices rows {options {}}} {
     }
     foreach item [lsort -real -index 1 $wanted] {
         lassign $item net left spans found
+        if {[dict exists $fixed $net]} {
+            set x [dict get $fixed $net]
+            dict set feeds $net [list $x $found]
+            foreach i $found {lappend pins($i) [list $net $x none]}
+            continue
+        }
         set from [expr {[lindex $found end] >= $plate_region ? $plate_first : $first_feed}]
         if {[catch {feed_x $spans $taken [slot $first_feed $from 1] [expr {$width - $end_margin}] $feed_pitch} x]} {
             error "rows: no room for the $net feed right of x = [grid $from], with [llength $taken] feeds placed before it at [lsort -real $taken]"
@@ -755,7 +789,7 @@ proc rows::plan {devices rows {options {}}} {
     }
 
     set plan [dict create devices $devices count $count width $width regions $regions ys $ys \
-        feeds $feeds jumpers $jumpers supply_feeds $supply_feeds supply_regions $supply_regions \
+        feeds $feeds jumpers $jumpers supply_feeds $supply_feeds supply_regions $supply_regions edges $edges \
         mem_net $mem_net mem_x $mem_x mem_regions $mem_regions cover_right $cover_right first_feed $first_feed \
         plate_row $plate_row \
         plate_net $plate_net bottom $y]
@@ -814,6 +848,26 @@ proc rows::net_tracks {plan net} {
     return $rects
 }
 
+# the cell's edges that a net's feed runs on to, as y values
+proc rows::edge_ys {plan net} {
+    set list {}
+    if {[dict exists $plan edges $net]} {
+        set side [dict get $plan edges $net]
+        if {$side in {top both}} {lappend list 0.0}
+        if {$side in {bottom both}} {lappend list [dict get $plan bottom]}
+    }
+    return $list
+}
+
+# the x of a net's feed, supply or other, or none
+proc rows::feed_of {plan net} {
+    if {[dict exists $plan feeds $net]} {return [lindex [dict get $plan feeds $net] 0]}
+    foreach feed [dict get $plan supply_feeds] {
+        if {[lindex $feed 0] eq $net} {return [lindex $feed 1]}
+    }
+    return {}
+}
+
 proc rows::draw {plan} {
     variable track
     set devices [dict get $plan devices]
@@ -839,7 +893,7 @@ proc rows::draw {plan} {
         }
     }
 
-    # wells of each p supply, joined into one
+    # wells of each p supply, joined into one and run to the cell's sides, so that neighbours' wells merge
     set wells [dict create]
     for {set r 0} {$r < $count} {incr r} {
         set info [dict get $plan rows $r]
@@ -848,11 +902,11 @@ proc rows::draw {plan} {
         set segments [dict get $row segments]
         foreach segment $segments next [concat [lrange $segments 1 end] {{}}] {
             lassign $segment kind sx1 sx2 supply
-            set x1 [expr {$previous eq {} ? 0.3 : ([lindex $previous 2] + $sx1) / 2.0}]
+            set x1 [expr {$previous eq {} ? 0.0 : ([lindex $previous 2] + $sx1) / 2.0}]
             set previous $segment
             if {$kind ne "p"} continue
-            set x2 [expr {$next eq {} ? $width - 0.3 : ($sx2 + [lindex $next 1]) / 2.0}]
-            set edges [list [expr {$base - $sign * 0.2}] [expr {$tap + $sign * 0.3}]]
+            set x2 [expr {$next eq {} ? $width : ($sx2 + [lindex $next 1]) / 2.0}]
+            set edges [list [expr {$base - $sign * 0.2}] [expr {$tap + $sign * 0.45}]]
             dict lappend wells $supply [list $x1 [tcl::mathfunc::min {*}$edges] $x2 [tcl::mathfunc::max {*}$edges]]
         }
     }
@@ -943,19 +997,28 @@ proc rows::draw {plan} {
     # feeds
     dict for {net feed} [dict get $plan feeds] {
         lassign $feed x found
-        set list {}
+        set list [edge_ys $plan $net]
         foreach i $found {
             set ty [dict get $ys $i,$net]
             lappend list $ty
             via2 $x $ty
         }
-        paint_box m3 [expr {$x - 0.165}] [tcl::mathfunc::min {*}$list] [expr {$x + 0.165}] [tcl::mathfunc::max {*}$list]
+        set lo [tcl::mathfunc::min {*}$list]
+        set hi [tcl::mathfunc::max {*}$list]
+        if {$hi - $lo < 0.75} {
+            if {[dict exists $plan edges $net] && [dict get $plan edges $net] eq "bottom"} {
+                set hi [expr {$lo + 0.75}]
+            } else {
+                set lo [expr {$hi - 0.75}]
+            }
+        }
+        paint_box m3 [expr {$x - 0.165}] $lo [expr {$x + 0.165}] $hi
     }
 
     # supplies, through every tap strip of their own and every channel where a gate sits on them
     foreach feed [dict get $plan supply_feeds] {
         lassign $feed net x
-        set list {}
+        set list [edge_ys $plan $net]
         foreach strip $taps($net) {
             lassign $strip r x1 x2 y
             if {$x < $x1 + 0.3 || $x > $x2 - 0.3} {

@@ -33,16 +33,26 @@ if {[catch {tile::neuron $s $plan} message]} {
     tile::fail $message
 }
 
-select top cell
-lassign [box values] x1 y1 x2 y2
-set width [expr {[draw::um $x2] - [draw::um $x1]}]
-set height [expr {[draw::um $y2] - [draw::um $y1]}]
-puts [format "tile: lif_neuron %.2f by %.2f um, %.1f um2" $width $height [expr {$width * $height}]]
+proc tile::report {name} {
+    load $name
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set width [expr {[draw::um $x2] - [draw::um $x1]}]
+    set height [expr {[draw::um $y2] - [draw::um $y1]}]
+    puts [format "tile: %s %.2f by %.2f um, %.1f um2" $name $width $height [expr {$width * $height}]]
+    if {[info exists ::env(TILE_DRC)] && $::env(TILE_DRC)} {
+        draw::check
+    }
+    draw::gds [file join $::gds_folder $name.gds]
+}
+
+tile::report lif_neuron
 dict for {band longest} [dict get $plan bands] {
     puts [format "tile: %s band rows up to %.2f um" $band $longest]
 }
-if {[info exists ::env(TILE_DRC)] && $::env(TILE_DRC)} {
-    draw::check
+if {[catch {tile::row $s $plan} message]} {
+    if {[info exists ::env(TILE_DEBUG)]} {puts stderr $::errorInfo}
+    tile::fail $message
 }
-draw::gds [file join $::gds_folder lif_neuron.gds]
+tile::report lif_row
 quit -noprompt
