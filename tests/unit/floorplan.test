@@ -43,11 +43,11 @@ test floorplan-long-past {a stack row just past the frame's width stops the plan
 
 test floorplan-tall-inside {bands just inside the frame's height are planned} -body {
     format %.2f [expr {-[dict get [plan_of tall_inside] bottom]}]
-} -result 39.91
+} -result 39.97
 
 test floorplan-tall-past {bands just past the frame's height stop the plan} -body {
     plan_of tall_past
-} -returnCodes error -result {floorplan: the bands are 40.01 um tall, past the frame's 40.00 um}
+} -returnCodes error -result {floorplan: the bands are 40.07 um tall, past the frame's 40.00 um}
 
 test floorplan-tile-past {the tile stops on a stack row past the frame and names it} -body {
     tile_with long_past

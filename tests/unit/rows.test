@@ -81,4 +81,33 @@ test rows-supply-gate {a gate on a supply reaches that supply's feed along its c
     list [dict exists $plan supply_regions VSS] [lsearch -index 0 [dict get $plan pins 1] VSS] 
 } -result {1 0}
 
+test rows-fixed {a fixed feed stands at its x, and a port net in one region still gets a feed} -body {
+    set devices [dict create A [nfet a g VSS 8 0.5] B [nfet b g VSS 8 0.5]]
+    set plan [rows::plan $devices {{up {n {A B}}}} [dict create fixed {g 6.5} edges {g bottom}]]
+    list [rows::feed_of $plan g] [rows::edge_ys $plan g] [rows::feed_of $plan a]
+} -result {6.5 -4.175 {}}
+
+test rows-fixed-close {two fixed feeds closer than the feed pitch are refused} -body {
+    set devices [dict create A [nfet a g VSS 8 0.5] B [nfet b h VSS 8 0.5]]
+    rows::plan $devices {{up {n {A B}}}} [dict create fixed {g 6.5 h 7.0}]
+} -returnCodes error -result {rows: the fixed feed of h at x = 7.000 stands within 0.65 um of another fixed feed at x = 6.500}
+
+test rows-keep {no feed stands within the feed pitch of a kept x} -body {
+    set devices [dict create A [nfet a g VSS 8 0.5] B [nfet b g VSS 8 0.5]]
+    set free [rows::feed_of [rows::plan $devices {{up {n {A B}}}} [dict create edges {g top}]] g]
+    set kept [rows::feed_of [rows::plan $devices {{up {n {A B}}}} [dict create edges {g top} keep [list $free]]] g]
+    expr {abs($kept - $free) >= $rows::feed_pitch - 1e-6}
+} -result 1
+
+test rows-edge-side {an edge that is none of top, bottom and both is refused} -body {
+    set devices [dict create A [nfet a g VSS 8 0.5]]
+    rows::plan $devices {{up {n {A}}}} [dict create edges {g left}]
+} -returnCodes error -result {rows: edge left of g is none of top, bottom, both}
+
+test rows-edge-supply {a supply feed runs on to the top edge as well as through its strips} -body {
+    set devices [dict create A [nfet a g VSS 8 0.5] B [nfet b g VSS 8 0.5]]
+    set plan [rows::plan $devices {{up {n {A B}}}} [dict create edges {VSS top}]]
+    list [rows::edge_ys $plan VSS] [expr {[rows::feed_of $plan VSS] ne {}}]
+} -result {0.0 1}
+
 cleanupTests

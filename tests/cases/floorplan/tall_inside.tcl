@@ -1,8 +1,8 @@
-# tests/cases/compact.tcl with unit.w 3.8: bands 39.91 um tall, just inside the 40 um frame
+# tests/cases/compact.tcl with unit.w 3.6: bands 39.97 um tall, just inside the 40 um frame
 input full_scale 6.094e-08
 size N 3
 size M 3
-size unit.w 3.8
+size unit.w 3.6
 size unit.fingers 5
 size unit.l 1
 size mim.w 2.90

@@ -1,8 +1,8 @@
-# tests/cases/compact.tcl with unit.w 3.85: bands 40.01 um tall, just past the 40 um frame
+# tests/cases/compact.tcl with unit.w 3.65: bands 40.07 um tall, just past the 40 um frame
 input full_scale 6.094e-08
 size N 3
 size M 3
-size unit.w 3.85
+size unit.w 3.65
 size unit.fingers 5
 size unit.l 1
 size mim.w 2.90
