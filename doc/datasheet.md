@@ -3,7 +3,7 @@
 
 lif_neuron is a leaky integrate-and-fire neuron on SKY130 1.8 V devices. Its input current is summed at IIN, which a regulated cascode holds at VREF, and a pfet copy carries it into a stack of N = 3 diode-connected nfet_01v8_lvt devices. The stack's voltage drives an integrator stack of M = 3 such devices, so that the two stacks form a translinear loop and the membrane current follows the input at every corner.
 
-The membrane MEM falls from VDD until a comparator against VTH fires the threshold chain. A one-shot then resets MEM through a pfet switch and gives one rail-to-rail pulse on SPIKE. The firing rate rises in proportion to the input up to the full scale of 61.9 nA.
+The membrane MEM falls from VDD until a comparator against VTH fires the threshold chain. A one-shot then resets MEM through a pfet switch and gives one rail-to-rail pulse on SPIKE. The firing rate rises in proportion to the input up to the full scale of 61.5 nA.
 
 ## Ports
 
@@ -26,30 +26,30 @@ Each figure below names the run that made it. A run is named by the signoff vers
 
 | Run | Made by | Files |
 |---|---|---|
-| sign-off | signoff 1.6c, configuration neuron, commit a0fcfca6f388, verdict OPEN | build/signoff/neuron/report.json, build/signoff/neuron/spec/table.md and build/signoff/neuron/spec/values.csv |
+| sign-off | signoff 1.6c, configuration neuron, commit d70c3282e9ce, verdict OPEN | build/signoff/neuron/report.json, build/signoff/neuron/spec/table.md and build/signoff/neuron/spec/values.csv |
 | characterisation | rate-sizer characterise neuron.tcl | build/sizer/characterisation.tcl |
 | sizing | rate-sizer size neuron.tcl characterisation.tcl | build/sizer/sizes.tcl and build/sizer/size.txt |
 | prediction | rate-sizer predict sizes.tcl characterisation.tcl | build/sizer/predict.tcl |
 
 ## Specification
 
-Every row must hold at every corner. The figures are those of the sign-off run (signoff 1.6c, configuration neuron, commit a0fcfca6f388) on the extracted layout. The worst figure is the least of a row's values for a lower limit and the greatest for an upper limit, picked from values.csv and checked against the run's table. A statistic over mismatch samples is taken from the run's table. A stretch row is printed and gates nothing.
+Every row must hold at every corner. The figures are those of the sign-off run (signoff 1.6c, configuration neuron, commit d70c3282e9ce) on the extracted layout. The worst figure is the least of a row's values for a lower limit and the greatest for an upper limit, picked from values.csv and checked against the run's table. A statistic over mismatch samples is taken from the run's table. A stretch row is printed and gates nothing.
 
 | Row | Limit | Worst | Unit | Corner | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| firing rate at full-scale input, complete spikes only (rate_fs) | at least 1 MHz | 1.1686 | MHz | fs_hot | 1.1686 | 1.7052 | met |
-| rate against input current, deviation from the best-fit line over 10% to 100% of the input range, in % of the full-scale rate (linearity) | at most 5 % | 0.647 | % | ss_cold | 0.472 | 0.647 | met |
-| energy per spike at 1 MHz, whole neuron from all supplies (energy) | at most 2 pJ | 1.9206 | pJ | fs_hot | 1.0982 | 1.9206 | met |
-| idle power of integrator, threshold chain and reset (idle_power) | at most 50 nW | 26.213 | nW | ff_hot | 3.2544 | 26.213 | met |
-| Monte Carlo spread of the rate at mid-scale input (mc_spread) | at most 0.1 as sigma/mean of 40 samples | 0.046602 |  | tt, sigma/mean of 40 samples | 0.046602 | 0.046602 | met |
-| neuron cell area (area) | at most 400 um2 | 1853.8 | um2 | the bounding box of lif_neuron | 1853.8 | 1853.8 | missed |
-| converter supply current (converter_current) | at most 2 uA | 0.022108 | uA | ff_hot | 0.020458 | 0.022108 | met (stretch) |
+| firing rate at full-scale input, complete spikes only (rate_fs) | at least 1 MHz | 1.1356 | MHz | fs_hot | 1.1356 | 1.6526 | met |
+| rate against input current, deviation from the best-fit line over 10% to 100% of the input range, in % of the full-scale rate (linearity) | at most 5 % | 0.677 | % | fs_cold | 0.52 | 0.677 | met |
+| energy per spike at 1 MHz, whole neuron from all supplies (energy) | at most 2 pJ | 1.9431 | pJ | fs_hot | 1.0863 | 1.9431 | met |
+| idle power of integrator, threshold chain and reset (idle_power) | at most 50 nW | 26.243 | nW | ff_hot | 3.2931 | 26.243 | met |
+| Monte Carlo spread of the rate at mid-scale input (mc_spread) | at most 0.1 as sigma/mean of 40 samples | 0.064606 |  | tt, sigma/mean of 40 samples | 0.064606 | 0.064606 | met |
+| neuron cell area (area) | at most 400 um2 | 910.49 | um2 | the bounding box of lif_neuron | 910.49 | 910.49 | missed |
+| converter supply current (converter_current) | at most 2 uA | 0.022125 | uA | ff_hot | 0.020465 | 0.022125 | met (stretch) |
 | input dynamic range (dynamic_range) | at least 40 dB | 20 | dB | tt | 20 | 20 | missed (stretch) |
-| sizing tool's predicted rate against ngspice at three input currents (accuracy) | at most 15 % | 10.84 | % | fs_cold | 0.08 | 10.84 | met |
+| sizing tool's predicted rate against ngspice at three input currents (accuracy) | at most 15 % | 9.271 | % | fs_cold | 0.399 | 9.271 | met |
 | Verilog-A model's rate against the transistor view at five input currents, in % of the full-scale rate (model_agreement) | at most 5 % | none | % | none | none | none | not measured |
 | spikes at zero input, over the idle bench's window (idle_quiet) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| complete spikes after the supplies ramp from 0 V with MEM at 0 V and full-scale input (powerup) | at least 2 | 8 |  | ff_hot | 8 | 33 | met |
-| net current into MEM held at the nominal V_TH with zero input, positive toward VDD (leak_at_threshold) | at least 1 pA | 143.12 | pA | fs_cold | 143.12 | 527.93 | met |
+| complete spikes after the supplies ramp from 0 V with MEM at 0 V and full-scale input (powerup) | at least 2 | 6 |  | ff_hot | 6 | 45 | met |
+| net current into MEM held at the nominal V_TH with zero input, positive toward VDD (leak_at_threshold) | at least 1 pA | 139.32 | pA | fs_cold | 139.32 | 523.96 | met |
 
 The run's verdict is OPEN. Its checks and the items of each that did not pass are these.
 
@@ -69,26 +69,26 @@ Each item that is not met or not built stands below with its reason.
 
 | Check | Item | Status | Reason |
 |---|---|---|---|
-| spec | area | fail | 1854 um2 against 400 um2 (attempt 5 in doc/reports/area.md): the threshold band with its reset switch is drawn, 21.2 um by 15.5 um and 329 um2 against its 150 um2 share, but the converter, PD stack and integrator of the first cut with their rings still take 60 um of the 81 um row; the stack and converter bands of the compact floor plan are still to be drawn |
+| spec | area | fail | 910.5 um2 against 400 um2 (attempt 7 in doc/reports/area.md): the three bands are drawn, 23.6 um by 38.6 um, with the threshold band alone at 362 um2; the count of the compact floor plan (706 um2 of bands) shows that rows of this engine, about 4 um tall beside gate channels, cannot close it, and rows of standard-cell height with routing over the diffusion are not drawn |
 | spec | model_agreement | fail | not built: needs the Verilog-A model |
 | spec | dynamic_range | missed (stretch) | 20 dB (at least 40) at tt; 6 values from 20 to 20, 6 outside |
 
 ## Rate curve
 
-The curve is given at tt and at fs_hot, the slowest corner, where rate_fs has its worst figure. Predicted rates come from the prediction's model f = 1 / (C_mem·ΔV / (I − I_leak) + T_ref) at each corner (rate-sizer predict sizes.tcl characterisation.tcl). Simulated rates are the complete spikes that benches/rates.tcl counts in the waveforms that the sign-off run left (signoff 1.6c, configuration neuron, commit a0fcfca6f388), from its linearity bench. A point that no run simulated reads not simulated.
+The curve is given at tt and at fs_hot, the slowest corner, where rate_fs has its worst figure. Predicted rates come from the prediction's model f = 1 / (C_mem·ΔV / (I − I_leak) + T_ref) at each corner (rate-sizer predict sizes.tcl characterisation.tcl). Simulated rates are the complete spikes that benches/rates.tcl counts in the waveforms that the sign-off run left (signoff 1.6c, configuration neuron, commit d70c3282e9ce), from its linearity bench. A point that no run simulated reads not simulated.
 
 | Input (% of full scale) | Current (nA) | Predicted at tt (MHz) | Simulated at tt (MHz) | Predicted at fs_hot (MHz) | Simulated at fs_hot (MHz) |
 |---|---|---|---|---|---|
-| 10 | 6.19 | 0.1353 | 0.1452 | 0.1163 | 0.1241 |
-| 20 | 12.38 | 0.2784 | 0.2879 | 0.2368 | 0.2444 |
-| 30 | 18.57 | 0.4215 | 0.4278 | 0.3573 | 0.3630 |
-| 40 | 24.76 | 0.5645 | 0.5668 | 0.4778 | 0.4799 |
-| 50 | 30.96 | 0.7076 | 0.7041 | 0.5982 | 0.5953 |
-| 60 | 37.15 | 0.8505 | 0.8417 | 0.7186 | 0.7121 |
-| 70 | 43.34 | 0.9935 | 0.9750 | 0.8390 | 0.8271 |
-| 80 | 49.53 | 1.1364 | 1.1108 | 0.9594 | 0.9389 |
-| 90 | 55.72 | 1.2793 | 1.2416 | 1.0797 | 1.0544 |
-| 100 | 61.91 | 1.4221 | 1.3798 | 1.2001 | 1.1686 |
+| 10 | 6.15 | 0.1386 | 0.1432 | 0.1163 | 0.1202 |
+| 20 | 12.30 | 0.2852 | 0.2835 | 0.2368 | 0.2374 |
+| 30 | 18.45 | 0.4317 | 0.4213 | 0.3573 | 0.3530 |
+| 40 | 24.60 | 0.5782 | 0.5583 | 0.4778 | 0.4672 |
+| 50 | 30.75 | 0.7246 | 0.6926 | 0.5982 | 0.5798 |
+| 60 | 36.91 | 0.8711 | 0.8281 | 0.7186 | 0.6927 |
+| 70 | 43.06 | 1.0175 | 0.9615 | 0.8390 | 0.8021 |
+| 80 | 49.21 | 1.1639 | 1.0933 | 0.9594 | 0.9138 |
+| 90 | 55.36 | 1.3102 | 1.2259 | 1.0797 | 1.0249 |
+| 100 | 61.51 | 1.4565 | 1.3566 | 1.2001 | 1.1356 |
 
 ## Sizing
 
@@ -96,22 +96,22 @@ The curve is given at tt and at fs_hot, the slowest corner, where rate_fs has it
 
 | Corner | N | 1 − N·η_N·VT·K2 | η_1 | η_2 | η_3 | η_4 | K2 (1/V) |
 |---|---|---|---|---|---|---|---|
-| tt | 3 | +0.047 | 1.3204 | 1.4162 | 1.5023 | 1.5796 | 8.175 |
-| ss_cold | 3 | +0.058 | 1.3500 | 1.4356 | 1.5080 | 1.5697 | 10.359 |
-| ff_hot | 3 | +0.052 | 1.3052 | 1.4137 | 1.5177 | 1.6164 | 6.749 |
-| fs_cold | 3 | +0.051 | 1.3495 | 1.4342 | 1.5056 | 1.5662 | 10.453 |
-| sf_cold | 3 | +0.064 | 1.3504 | 1.4410 | 1.5197 | 1.5883 | 10.219 |
-| fs_hot | 3 | +0.043 | 1.3092 | 1.4110 | 1.5051 | 1.5916 | 6.864 |
+| tt | 3 | +0.043 | 1.3205 | 1.4160 | 1.5018 | 1.5787 | 8.212 |
+| ss_cold | 3 | +0.060 | 1.3502 | 1.4356 | 1.5076 | 1.5690 | 10.340 |
+| ff_hot | 3 | +0.041 | 1.3052 | 1.4134 | 1.5171 | 1.6155 | 6.826 |
+| fs_cold | 3 | +0.053 | 1.3496 | 1.4341 | 1.5051 | 1.5653 | 10.438 |
+| sf_cold | 3 | +0.062 | 1.3505 | 1.4408 | 1.5193 | 1.5874 | 10.243 |
+| fs_hot | 3 | +0.036 | 1.3093 | 1.4108 | 1.5045 | 1.5907 | 6.918 |
 
-C_mem is the sum of a cap_mim_m3_1 device of 3.45 µm by 3.45 µm, MEM's wiring in the integrator and in the threshold band with its reset switch of 5 fingers, and the devices on MEM. The MIM is sized at tt as the part of C_mem's floor of 50.0 fF that the other parts leave. The MIM follows the kit's capacitor corner, and the devices are the rest of the prediction's C_mem at each corner.
+C_mem is the sum of a cap_mim_m3_1 device of 3.10 µm by 3.10 µm, MEM's wiring across the neuron, from the integrator's top drain and the MIM's top plate to the threshold band with its reset switch of 5 fingers, and the devices on MEM. The MIM is sized at tt as the part of C_mem's floor of 50.0 fF that the other parts leave. The MIM follows the kit's capacitor corner, and the devices are the rest of the prediction's C_mem at each corner.
 
 | Corner | Capacitor corner | C_mem (fF) | MIM (fF) | Wiring (fF) | Devices (fF) |
 |---|---|---|---|---|---|
-| tt | nom | 50.4 | 25.9 | 12.0 | 12.5 |
-| ss_cold | high | 61.3 | 30.4 | 12.0 | 18.9 |
-| ff_hot | low | 42.6 | 21.9 | 12.0 | 8.8 |
-| fs_cold | nom | 56.9 | 25.9 | 12.0 | 19.0 |
-| sf_cold | nom | 51.8 | 25.9 | 12.0 | 13.9 |
-| fs_hot | nom | 49.8 | 25.9 | 12.0 | 11.9 |
+| tt | nom | 50.3 | 21.1 | 12.3 | 16.9 |
+| ss_cold | high | 58.8 | 25.0 | 12.3 | 21.6 |
+| ff_hot | low | 44.2 | 17.7 | 12.3 | 14.2 |
+| fs_cold | nom | 55.1 | 21.1 | 12.3 | 21.7 |
+| sf_cold | nom | 51.0 | 21.1 | 12.3 | 17.6 |
+| fs_hot | nom | 50.6 | 21.1 | 12.3 | 17.2 |
 
-The full scale is 61.9 nA, set by fs_hot, the corner that needs the most input for the target rate at full scale (rate-sizer size neuron.tcl characterisation.tcl).
+The full scale is 61.5 nA, set by fs_hot, the corner that needs the most input for the target rate at full scale (rate-sizer size neuron.tcl characterisation.tcl).
