@@ -131,5 +131,5 @@ Findings F1 to F3 come from the plan's design review, section "Review of the com
      - major
      - With MEM on the MIM's metal3 plate, the VSS capm plate sits inside it, so the shield rule fails on a clean layout or the check must exempt the MIM.
      - MEM is the capm top plate, strapped on metal4 and covered by VSS metal5, with the larger metal3 plate on VSS below it.
-     - tests/unit/netlist.test (netlist-mim-plates) for the plate order in the schematic, and lvs in the signoff run, which matches the capm and metal3 plates terminal by terminal. The shield check and the shield-removed fault are not built yet.
-     - drawn; the shield check not yet
+     - tests/unit/netlist.test (netlist-mim-plates) for the plate order in the schematic, and lvs in the signoff run, which matches the capm and metal3 plates terminal by terminal. `make check-shield` (layout/check_shield.tcl, run by make test) on the built layout, with the cases of tests/unit/shield.test, and the fault entries shield_removed and mim_cover_removed of signoff/neuron.toml, which remove the metal3 strip over MEM's column and the metal5 over the MIM (doc/reports/shield.md).
+     - yes

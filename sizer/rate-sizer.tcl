@@ -38,6 +38,16 @@ proc arguments {words count options} {
     return [list $positional $chosen]
 }
 
+# a path under the working folder as a relative path, any other as an absolute one
+proc relative {path} {
+    set path [file normalize $path]
+    set here [file normalize [pwd]]
+    if {[string first $here/ $path] == 0} {
+        return [string range $path [string length $here/] end]
+    }
+    return $path
+}
+
 proc header {command files} {
     return "written by rate-sizer $command [join [lmap f $files {file tail $f}] { }]"
 }
@@ -106,8 +116,9 @@ proc main {argv} {
             set path [file join $folder tile_lif_neuron.tcl]
             set chan [open $path w]
             puts $chan "# [header tile $files]"
-            puts $chan [list set ::sizes_file [file normalize [lindex $files 0]]]
-            puts $chan [list source [file join [file dirname $::here] layout tile.tcl]]
+            # paths inside the working folder stay relative, so that a copy of the project runs its own tile
+            puts $chan [list set ::sizes_file [relative [lindex $files 0]]]
+            puts $chan [list source [relative [file join [file dirname $::here] layout tile.tcl]]]
             close $chan
             puts "tile: $path"
         }

@@ -108,6 +108,16 @@ test floorplan-mem-plate {MEM's island keeps 0.4 um of metal3 from the plate and
         [expr {[dict get $plan cover_floor] - ($y + 0.245) >= 0.4}]
 } -result {1 1 1}
 
+test floorplan-tile-script {the tile script names files under the working folder by relative paths, so that a copy runs its own} -body {
+    set folder [makeDirectory tile_script]
+    exec tclsh sizer/rate-sizer.tcl tile tests/cases/compact.tcl -o $folder
+    set chan [open [file join $folder tile_lif_neuron.tcl] r]
+    set lines [lrange [split [read $chan] \n] 1 2]
+    close $chan
+    removeDirectory tile_script
+    set lines
+} -result {{set ::sizes_file tests/cases/compact.tcl} {source layout/tile.tcl}}
+
 removeDirectory tile_long_past
 removeDirectory tile_long_inside
 cleanupTests
