@@ -64,8 +64,9 @@ proc main {argv} {
                 return -options $stop $result
             }
             set folder [dict get $options -o]
-            sizes::write [file join $folder sizes.tcl] [dict get $result sizes] [header size $files] \
-                [dict create full_scale [format %.4g [dict get $result full_scale]]]
+            set inputs [dict create full_scale [format %.4g [dict get $result full_scale]] \
+                unit_current [format %.4g [dict get $result unit_current]]]
+            sizes::write [file join $folder sizes.tcl] [dict get $result sizes] [header size $files] $inputs
             set chan [open [file join $folder size.txt] w]
             puts $chan "# [header size $files]"
             puts $chan [join [dict get $result report] \n]

@@ -108,7 +108,16 @@ proc characterise::sweeps {target} {
     return [dict create full_scale $estimate rate $rate sweep $sweep]
 }
 
-# characterise at the target's corners with its choices, N = M and a provisional MIM and reset
+# least width of a synapse unit that carries a current in weak inversion on at least a gate area, on a
+# 0.01 um grid
+proc characterise::unit_width {length current {area 0}} {
+    variable weak_inversion
+    set width [expr {max($length * $current / $weak_inversion, $area / $length, [dict get $sizes::minimum mos.w])}]
+    return [format %.2f [expr {ceil($width * 100 - 1e-6) / 100.0}]]
+}
+
+# characterise at the target's corners with its choices, N = M, a provisional MIM and reset, and synapse
+# units as narrow as weak inversion allows at the top of the sweep
 proc characterise::from_target {target folder jobs header} {
     variable provisional
     set sweeps [sweeps $target]
@@ -119,6 +128,7 @@ proc characterise::from_target {target folder jobs header} {
         [expr {[lindex $sweep 0] * 1e9}] [expr {[lindex $sweep end] * 1e9}]]
     set sizes [dict merge [dict get $target choices] $provisional]
     dict set sizes N [dict get $sizes M]
+    dict set sizes syn.unit.w [unit_width [dict get $sizes syn.unit.l] [expr {[lindex $sweep end] / 15.0}]]
     set path [sizes::write [file join $folder provisional.tcl] $sizes "$header, provisional sizes"]
     set corners [dict create]
     foreach name [dict get $target target corners] {

@@ -385,6 +385,41 @@ proc characterise::LeakDone {corner folder} {
     return {}
 }
 
+# one synapse against unit currents of a fifteenth of the stack sweep, so that a full scale inside that sweep
+# has its unit current inside this one
+proc characterise::LegJob {context corner} {
+    set sizes [dict get $context sizes]
+    set folder [file join [dict get $context folder] $corner leg]
+    set currents [lmap current [dict get $context sweep] {Number [expr {$current / 15.0}]}]
+    set text [Deck leg.sp [dict create header [Header [dict get $context corners $corner]] cells [dict get $context cells] \
+        vdd [lindex [dict get $context corners $corner] 1] currents $currents \
+        unit_w [dict get $sizes syn.unit.w] unit_l [dict get $sizes syn.unit.l]]]
+    return [Spice $corner leg $folder $text [list characterise::LegDone $context $corner]]
+}
+
+# the unit's gate, the least drain of the four legs and the full weight's share of 15 units, then the
+# current of weight 0
+proc characterise::LegDone {context corner folder} {
+    set log [file join $folder run.log]
+    set points [Figures $log]
+    set count [llength [dict get $context sweep]]
+    if {[dict size $points] != $count} {
+        error "$log: [dict size $points] sweep points, $count expected"
+    }
+    Require $log $points {vgs l0 l1 l2 l3 full off}
+    set leg [dict create currents {} vgs {} vds {} ratio {} off {}]
+    dict for {point values} $points {
+        dict lappend leg currents [Number $point]
+        dict lappend leg vgs [Number [dict get $values vgs]]
+        set drains [lmap k {0 1 2 3} {dict get $values l$k}]
+        dict lappend leg vds [Number [tcl::mathfunc::min {*}$drains]]
+        dict lappend leg ratio [Number [expr {[dict get $values full] / (15.0 * $point)}]]
+        dict lappend leg off [Number [dict get $values off]]
+    }
+    Store $corner leg $leg
+    return {}
+}
+
 # caps: probe layouts in Magic, then signoff extract
 
 proc characterise::CapsJob {context} {
@@ -564,7 +599,8 @@ proc characterise::run {sizes corners sweeps folder jobs {header "written by rat
         set vt [expr {$boltzmann * ($temp + 273.15)}]
         dict set results corners $corner [dict create vt [Number $vt] vdd $vdd temp $temp process $process]
         lappend first [EtaJob $context $corner]
-        lappend rest [ConverterJob $context $corner] [ResetJob $context $corner] [LeakJob $context $corner]
+        lappend rest [ConverterJob $context $corner] [ResetJob $context $corner] [LeakJob $context $corner] \
+            [LegJob $context $corner]
     }
     variable pending [dict create]
     execute [concat $first $rest] $jobs

@@ -204,7 +204,36 @@ proc netlist::neuron {s} {
     return [Subckt lif_neuron "VDD VDDA VSS IIN VREF VTH IBIAS SPIKE" $body]
 }
 
-# leaf cells each in a file of their own, and the neuron with every subcircuit it uses
+# four binary-weighted legs, each a switch over 2^k unit sinks of their own lines
+proc netlist::synapse {s} {
+    set uw [dict get $s syn.unit.w]
+    set ul [dict get $s syn.unit.l]
+    set body {}
+    for {set k 0} {$k < 4} {incr k} {
+        set weight [expr {1 << $k}]
+        lappend body [Mos SW$k n IIN W$k L$k VSS [expr {$weight * [dict get $s syn.switch.w]}] [dict get $s syn.switch.l]]
+        for {set i 1} {$i <= $weight} {incr i} {
+            lappend body [Mos U${k}_$i n L$k IUNIT VSS VSS $uw $ul]
+        }
+    }
+    return [Subckt lif_synapse "IIN IUNIT W0 W1 W2 W3 VSS" $body]
+}
+
+proc netlist::row {s} {
+    set body [list [Mos UB n IUNIT IUNIT VSS VSS [dict get $s syn.unit.w] [dict get $s syn.unit.l]]]
+    set ports {VDD VDDA VSS VREF VTH IBIAS IUNIT}
+    set spikes {}
+    for {set n 0} {$n < 4} {incr n} {
+        set bits [lmap k {0 1 2 3} {format S%dW%d $n $k}]
+        lappend ports {*}$bits
+        lappend spikes SPIKE$n
+        lappend body "XN$n VDD VDDA VSS IIN$n VREF VTH IBIAS SPIKE$n lif_neuron"
+        lappend body "XS$n IIN$n IUNIT [join $bits] VSS lif_synapse"
+    }
+    return [Subckt lif_row [join [concat $ports $spikes]] $body]
+}
+
+# leaf cells each in a file of their own, and the neuron and the row with every subcircuit they use
 proc netlist::write {s folder command} {
     set leaves [dict create \
         lif_stack_unit [stack_unit $s] \
@@ -221,6 +250,9 @@ proc netlist::write {s folder command} {
     }
     append all [integrator $s] [neuron $s]
     dict set texts lif_neuron "* written by $command\n$all"
+    set synapse [synapse $s]
+    dict set texts lif_synapse "* written by $command\n$synapse"
+    dict set texts lif_row "* written by $command\n$all$synapse[row $s]"
 
     file mkdir $folder
     dict for {cell text} $texts {

@@ -4,12 +4,18 @@ namespace eval size {
     variable headroom_cg 0.1
     variable synapse_vds 0.1
     variable vth_pin 1.2
-    variable vref_pin 0.3
     variable restore_margin 3.0
     variable min_width_left 0.1
     variable min_width 0.42
     variable mim_grid 0.05
     variable mim_min 2.0
+    variable unit_count 15
+
+    # the synapse's mismatch may take half of weight_linearity's 5% at three sigma, the rest being left to
+    # the neuron's own curvature
+    variable weight_linearity 5.0
+    variable linearity_share 0.5
+    variable sigmas 3.0
 }
 
 # linear interpolation of ys at x over ascending xs, failing outside the range
@@ -234,7 +240,6 @@ proc size::headroom {corners sizes full_scale low_fraction} {
     variable headroom_cg
     variable synapse_vds
     variable vth_pin
-    variable vref_pin
     set rows {}
     set n [dict get $sizes N]
     set m [dict get $sizes M]
@@ -264,8 +269,9 @@ proc size::headroom {corners sizes full_scale low_fraction} {
         lassign $least cg margin current
         lappend rows [dict create corner $name row CG value $cg margin $margin current $current \
             rule [format "V(CG) %.2f V inside the OTA's output range" $headroom_cg]]
-        lappend rows [dict create corner $name row IIN value $vref_pin margin [expr {$vref_pin - $synapse_vds}] \
-            current $full_scale rule [format "V_DS of the synapse legs >= %.2f V" $synapse_vds]]
+        set vds [unit_drain $name $corner $full_scale]
+        lappend rows [dict create corner $name row IIN value $vds margin [expr {$vds - $synapse_vds}] \
+            current $full_scale rule [format "V_DS of the synapse units >= %.2f V" $synapse_vds]]
     }
     return $rows
 }
@@ -331,12 +337,17 @@ proc size::run {target characterisation} {
             [expr {[dict get $row narrow] * 1e9}] $size::min_width [dict get $row left]]
     }
 
-    # headroom, stopping on a negative margin with the table in the error's code
+    # headroom and the synapse unit, stopping on a negative margin with the table in the error's code
     set need [format "target rate_fs %s needs %.1f nA at full scale (set by %s)" [dict get $goal rate_fs] \
         [expr {$current * 1e9}] $slowest]
     if {[catch {headroom $corners $sizes $current [lindex [dict get $goal range] 0]} table]} {
         return -code error -errorcode [list RATESIZER REPORT $report] "$need, but $table"
     }
+    if {[catch {synapse $corners $current [dict get $sizes syn.unit.l] [dict get $provisional syn.unit.w]} unit]} {
+        return -code error -errorcode [list RATESIZER REPORT $report] "$need, but $unit"
+    }
+    dict set sizes syn.unit.w [dict get $unit w]
+    lappend report {*}[dict get $unit report]
     foreach row $table {
         lappend report [format "headroom %-8s %-3s %.3f V, margin %+.3f V" [dict get $row corner] [dict get $row row] \
             [dict get $row value] [dict get $row margin]]
@@ -357,5 +368,130 @@ proc size::run {target characterisation} {
         }
         return -code error -errorcode [list RATESIZER REPORT $report] $message
     }
-    return [dict create sizes $sizes report $report full_scale $current slowest $slowest models $models]
+    return [dict create sizes $sizes report $report full_scale $current slowest $slowest models $models \
+        unit_current [dict get $unit current]]
+}
+
+# the synapse's leg sweep at a corner, failing where the characterisation predates the synapse
+proc size::leg {name corner} {
+    if {![dict exists $corner leg]} {
+        error "the characterisation has no synapse leg at $name, so it must be characterised again"
+    }
+    return [dict get $corner leg]
+}
+
+# V_DS of the synapse units at full weight, each unit carrying a fifteenth of the full scale
+proc size::unit_drain {name corner full_scale} {
+    variable unit_count
+    set leg [leg $name $corner]
+    return [lookup "the synapse units' drain at $name" [dict get $leg currents] [dict get $leg vds] \
+        [expr {$full_scale / $unit_count}]]
+}
+
+# standard deviation of the worst code's deviation from the best-fit line of codes 1 to 15, in units of
+# one unit's sigma over the full weight, for legs of 1, 2, 4 and 8 independent units
+proc size::code_spread {} {
+    variable unit_count
+    set codes {}
+    for {set code 1} {$code <= $unit_count} {incr code} {
+        lappend codes $code
+    }
+    set mean [expr {[tcl::mathop::+ {*}$codes] / double([llength $codes])}]
+    set sxx 0.0
+    foreach code $codes {
+        set sxx [expr {$sxx + ($code - $mean) ** 2}]
+    }
+
+    # each leg's share of a code's residual once the line through the means is taken off
+    set worst {0.0 0}
+    foreach code $codes {
+        set variance 0.0
+        for {set k 0} {$k < 4} {incr k} {
+            set residual [expr {($code >> $k) & 1}]
+            foreach other $codes {
+                set weight [expr {1.0 / [llength $codes] + ($code - $mean) * ($other - $mean) / $sxx}]
+                set residual [expr {$residual - $weight * (($other >> $k) & 1)}]
+            }
+            set variance [expr {$variance + (1 << $k) * $residual ** 2}]
+        }
+        set spread [expr {sqrt($variance) / $unit_count}]
+        if {$spread > [lindex $worst 0]} {
+            set worst [list $spread $code]
+        }
+    }
+    return $worst
+}
+
+# the kit's threshold mismatch of nfet_01v8, sigma(Vth) times sqrt(W L), in V um
+proc size::kit_mismatch {} {
+    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set path [file join $root sky130A libs.tech ngspice parameters invariant.spice]
+    if {![file readable $path]} {
+        error "no mismatch parameters $path"
+    }
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    if {![regexp {sky130_fd_pr__nfet_01v8__vth0_slope\s*=\s*(\S+)} $text -> slope] || ![string is double -strict $slope] || !($slope > 0)} {
+        error "$path: no sky130_fd_pr__nfet_01v8__vth0_slope"
+    }
+    return $slope
+}
+
+# the least n*VT of the unit over its sweep at any corner: dV_GS / d ln I, which is least in deepest weak
+# inversion and sets the largest current mismatch for a given threshold mismatch
+proc size::unit_slope {corners} {
+    set least {}
+    dict for {name corner} $corners {
+        set leg [leg $name $corner]
+        set currents [dict get $leg currents]
+        set volts [dict get $leg vgs]
+        for {set i 1} {$i < [llength $currents]} {incr i} {
+            set slope [expr {([lindex $volts $i] - [lindex $volts $i-1]) / log([lindex $currents $i] / [lindex $currents $i-1])}]
+            if {!($slope > 0)} {
+                error "the synapse unit's gate does not rise with its current at $name"
+            }
+            if {$least eq {} || $slope < [lindex $least 0]} {
+                set least [list $slope $name]
+            }
+        }
+    }
+    return $least
+}
+
+# unit width at the chosen length, the wider of the matching budget's and weak inversion's, with report lines
+proc size::synapse {corners full_scale length characterised} {
+    variable unit_count
+    variable weight_linearity
+    variable linearity_share
+    variable sigmas
+    set current [expr {$full_scale / $unit_count}]
+    lassign [code_spread] spread code
+    lassign [unit_slope $corners] slope steepest
+    set pelgrom [kit_mismatch]
+    set budget [expr {$linearity_share * $weight_linearity / 100.0}]
+    set sigma_unit [expr {$budget / ($sigmas * $spread)}]
+    set area [expr {($pelgrom / ($sigma_unit * $slope)) ** 2}]
+    set width [characterise::unit_width $length $current $area]
+    set matched [expr {$area / $length}]
+    set weak [expr {$length * $current / $characterise::weak_inversion}]
+
+    set report {}
+    lappend report [format "synapse unit %.2f nA (full scale / %d), W/L %s/%s um, the wider of %.2f um for matching and %.2f um for weak inversion at %.0f nA per square" \
+        [expr {$current * 1e9}] $unit_count $width $length $matched $weak [expr {$characterise::weak_inversion * 1e9}]]
+    lappend report [format "synapse matching: code %d strays from the best-fit line by %.3f sigma_u of full weight, so %.2f%% at %.0f sigma (%.0f%% of weight_linearity's %.1f%%) allows sigma_u %.2f%%, which the kit's %.3f mV um (Pelgrom) over n*VT of %.1f mV (%s) gives on %.2f um2" \
+        $code $spread [expr {$budget * 100}] $sigmas [expr {$linearity_share * 100}] $weight_linearity [expr {$sigma_unit * 100}] [expr {$pelgrom * 1e3}] [expr {$slope * 1e3}] $steepest $area]
+
+    # the legs were characterised with units of another width, so the mirror's ratio is read at the
+    # current density of the chosen unit
+    set matched_current [expr {$current * $characterised / $width}]
+    dict for {name corner} $corners {
+        set leg [leg $name $corner]
+        set currents [dict get $leg currents]
+        set ratio [lookup "the synapse's full weight at $name" $currents [dict get $leg ratio] $matched_current]
+        set off [lookup "the synapse's weight 0 at $name" $currents [dict get $leg off] $current]
+        lappend report [format "synapse %-8s full weight %.3f of %d units, weight 0 sinks %.1f pA" \
+            $name $ratio $unit_count [expr {$off * 1e12}]]
+    }
+    return [dict create w $width current $current area $area report $report]
 }

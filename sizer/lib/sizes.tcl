@@ -9,6 +9,7 @@ namespace eval sizes {
         stage1.idle.w stage1.idle.l stage1.track.w stage1.track.l stage1.track.ratio
         leak.sink.w leak.sink.l leak.mirror.w leak.mirror.l leak.out.w leak.out.l
         chain.n.w chain.n.l chain.p.w chain.p.l logic.l oneshot.w delay.slow.l delay.stages spike.w
+        syn.unit.w syn.unit.l syn.switch.w syn.switch.l
     }
     variable counts {N M unit.fingers reset.fingers bias.diode bias.ota ota.skew stage1.track.ratio delay.stages}
 
@@ -107,10 +108,10 @@ proc sizes::write {path sizes header {inputs {}}} {
     return $path
 }
 
-# an input that the sizes were made for, such as the full-scale current in A
+# an input that the sizes were made for, the full-scale current or the synapse's unit current in A
 proc sizes::Input {reader key value args} {
-    if {[llength $args] || $key ne "full_scale" || ![string is double -strict $value] || $value <= 0} {
-        error "input $key $value is not a positive full_scale"
+    if {[llength $args] || $key ni {full_scale unit_current} || ![string is double -strict $value] || $value <= 0} {
+        error "input $key $value is not a positive full_scale or unit_current"
     }
     $reader eval [list dict set ::inputs $key $value]
     return

@@ -1,6 +1,6 @@
 namespace eval target {
     # sizes that the tool computes, never chosen
-    variable computed {N mim.w mim.l reset.fingers}
+    variable computed {N mim.w mim.l reset.fingers syn.unit.w}
     variable required {kit rate_fs range supply corners cmem_floor}
 }
 

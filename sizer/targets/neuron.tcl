@@ -59,3 +59,8 @@ choice oneshot.w 4
 choice delay.slow.l 1
 choice delay.stages 2
 choice spike.w 6
+
+# synapse of the row, nfet_01v8 switches over units whose width size computes
+choice syn.unit.l 2
+choice syn.switch.w 0.42
+choice syn.switch.l 0.5

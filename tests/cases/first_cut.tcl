@@ -57,3 +57,8 @@ size oneshot.w 1
 size delay.slow.l 8
 size delay.stages 4
 size spike.w 6
+
+size syn.unit.w 1.9
+size syn.unit.l 2
+size syn.switch.w 0.42
+size syn.switch.l 0.5

@@ -52,7 +52,7 @@ proc case_folder {case name file} {
 test characterise-run-tt {every job at tt runs and the file is written} -body {
     characterise::run $compact {tt {tt 1.8 27}} $sweeps $work 3 "written by rate-sizer characterise test"
     file exists $output
-} -match glob -output {characterise: 11 ngspice runs, 2 other runs, *} -result 1
+} -match glob -output {characterise: 12 ngspice runs, 2 other runs, *} -result 1
 
 test characterise-first-line {the file names the command that wrote it} -body {
     set chan [open $output r]
@@ -65,7 +65,7 @@ test characterise-keys {a safe interpreter reads every key of the format} -body 
     set c [loaded $output]
     list [lsort [dict keys [dict get $c corners tt]]] [lsort [dict keys [dict get $c caps]]] \
         [lsort [dict keys [dict get $c corners tt eta]]]
-} -result {{converter eta k leak process rates reset stack temp vdd vt} total {1 2 3 4}}
+} -result {{converter eta k leak leg process rates reset stack temp vdd vt} total {1 2 3 4}}
 
 test characterise-eta-hand {eta of the 3-high stack agrees with two operating points a decade apart within 5%} -body {
     set c [loaded $output]
@@ -118,6 +118,34 @@ test characterise-garbled {a garbled value in a sweep fails} -body {
 test characterise-missing-log {a missing log fails} -body {
     characterise::EtaDone $case_context tt [file join $work nowhere]
 } -returnCodes error -match glob -result {no file *run.log}
+
+test characterise-leg {the leg sweep holds a drain near VREF and a full weight near 15 units at tt} -body {
+    set leg [dict get [loaded $output] corners tt leg]
+    set drains [dict get $leg vds]
+    set ratios [dict get $leg ratio]
+    list [llength [dict get $leg currents]] [expr {[tcl::mathfunc::min {*}$drains] > 0.29}] \
+        [expr {[tcl::mathfunc::min {*}$ratios] > 0.9 && [tcl::mathfunc::max {*}$ratios] < 1.1}]
+} -result {10 1 1}
+
+test characterise-leg-truncated {a leg sweep cut short fails} -body {
+    set folder [case_folder leg_truncated.out leg_truncated run.log]
+    characterise::LegDone $case_context tt $folder
+} -returnCodes error -match glob -result {*7 sweep points, 13 expected}
+
+test characterise-leg-garbled {a garbled drain in the leg sweep fails} -body {
+    set folder [case_folder leg_garbled.out leg_garbled run.log]
+    characterise::LegDone $case_context tt $folder
+} -returnCodes error -match glob -result {*unparsed line 'l3 = nan'}
+
+test characterise-leg-no-off {a leg sweep without its weight-0 current fails} -body {
+    set folder [case_folder leg_no_off.out leg_no_off run.log]
+    characterise::LegDone $case_context tt $folder
+} -returnCodes error -match glob -result {*no off at 6.66667e-11 A}
+
+test characterise-unit-width {the provisional unit is as narrow as weak inversion allows at the sweep's top} -body {
+    # 100 nA / 15 at 2 um and 20 nA per square is 0.667 um
+    list [characterise::unit_width 2 [expr {1e-7 / 15}]] [characterise::unit_width 2 1e-10]
+} -result {0.67 0.42}
 
 test characterise-gate-inside {a rate point at the sweep's top end takes the top voltage} -body {
     characterise::Interpolate {1e-09 1e-08 1e-07} {0.6 0.8 1.0} 1e-07 3

@@ -5,6 +5,7 @@ source sizer/lib/netlist.tcl
 
 set cases [file join [pwd] tests cases]
 set first_cut [file join [pwd] tests cases first_cut.tcl]
+set compact [file join [pwd] tests cases compact.tcl]
 
 # run the command as a user would, in a fresh folder
 proc run_netlist {sizes} {
@@ -29,10 +30,10 @@ proc variant {name pattern replacement} {
     return $path
 }
 
-test netlist-first-cut {first-cut sizes give five netlists, the reset switch inside the threshold band} -body {
+test netlist-first-cut {first-cut sizes give seven netlists, the reset switch inside the threshold band} -body {
     lassign [run_netlist $first_cut] status written
     list $status $written
-} -result {0 5}
+} -result {0 7}
 
 test netlist-first-line {each file names its generator} -body {
     set folder [makeDirectory first_line]
@@ -62,7 +63,7 @@ test netlist-below-minimum {a width under the kit minimum is named} -body {
 test netlist-at-minimum {a width exactly at the kit minimum passes} -body {
     lassign [run_netlist [variant narrowest.tcl {^size reset\.w .*$} {size reset.w 0.42}]] status written
     list $status $written
-} -result {0 5}
+} -result {0 7}
 
 test netlist-short-length {a length under the kit minimum is named} -body {
     lassign [run_netlist [variant short.tcl {^size logic\.l .*$} {size logic.l 0.14}]] status written output
@@ -153,6 +154,87 @@ test netlist-copy-narrow {a copy whose half is under the kit minimum is named an
 test netlist-copy-narrowest {a copy whose half is exactly the kit minimum passes} -body {
     lassign [run_netlist [variant copy_narrowest.tcl {^size copy\.w .*$} {size copy.w 0.84}]] status written
     list $status $written
-} -result {0 5}
+} -result {0 7}
+
+test netlist-synapse-missing-key {a sizes file without one of the synapse's keys fails, naming it, and writes nothing} -body {
+    set found {}
+    foreach key {syn.unit.w syn.unit.l syn.switch.w syn.switch.l} {
+        set pattern "^size [string map {. \\.} $key] .*\$"
+        lassign [run_netlist [variant no_$key.tcl $pattern {}]] status written output
+        lappend found $status $written [string match "*key $key is missing*" $output]
+    }
+    set found
+} -result {1 0 1 1 0 1 1 0 1 1 0 1}
+
+test netlist-synapse-legs {legs of 1, 2, 4 and 8 unit lines, each under its own switch, and no m=} -body {
+    set s [sizes::read $first_cut]
+    dict set s syn.unit.w 1.52
+    dict set s syn.unit.l 2
+    dict set s syn.switch.w 0.42
+    dict set s syn.switch.l 0.5
+    set text [netlist::synapse $s]
+    set units [lmap k {0 1 2 3} {
+        regexp -all -line "^XU${k}_\\d+ L$k IUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=1.52 l=2\$" $text
+    }]
+    set switches [lmap {k w} {0 0.42 1 0.84 2 1.68 3 3.36} {
+        regexp -all -line "^XSW$k IIN W$k L$k VSS sky130_fd_pr__nfet_01v8 w=$w l=0.5\$" $text
+    }]
+    list $units $switches [regexp -all -line {^X} $text] [regexp -all {m=} $text] \
+        [regexp -all -line {^XU3_8 } $text] [regexp -all -line {^XU3_9 } $text] \
+        [regexp -line {^\.subckt lif_synapse IIN IUNIT W0 W1 W2 W3 VSS$} $text]
+} -result {{1 2 4 8} {1 1 1 1} 19 0 1 0 1}
+
+test netlist-row {four neurons and four synapses on the row's pins in order, the unit diode on IUNIT} -body {
+    set s [sizes::read $first_cut]
+    set text [netlist::row $s]
+    set ports "VDD VDDA VSS VREF VTH IBIAS IUNIT S0W0 S0W1 S0W2 S0W3 S1W0 S1W1 S1W2 S1W3 S2W0 S2W1 S2W2 S2W3\
+        S3W0 S3W1 S3W2 S3W3 SPIKE0 SPIKE1 SPIKE2 SPIKE3"
+    set found [list [regexp -all -line "^\\.subckt lif_row [join $ports]\$" $text] \
+        [regexp -all -line {^XUB IUNIT IUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=1\.9 l=2$} $text]]
+    for {set n 0} {$n < 4} {incr n} {
+        lappend found [regexp -all -line "^XN$n VDD VDDA VSS IIN$n VREF VTH IBIAS SPIKE$n lif_neuron\$" $text] \
+            [regexp -all -line "^XS$n IIN$n IUNIT S${n}W0 S${n}W1 S${n}W2 S${n}W3 VSS lif_synapse\$" $text]
+    }
+    list $found [regexp -all -line {^X} $text] [regexp -all {m=} $text]
+} -result {{1 1 1 1 1 1 1 1 1 1} 9 0}
+
+test netlist-row-file {the row's file defines every subcircuit that it instantiates, the synapse's file only its own} -body {
+    set folder [makeDirectory row_file]
+    exec tclsh sizer/rate-sizer.tcl netlist $first_cut -o $folder
+    set found {}
+    foreach cell {lif_row lif_synapse} {
+        set chan [open [file join $folder $cell.spice] r]
+        set text [read $chan]
+        close $chan
+        set defined [lsort -unique [lmap {line name} [regexp -all -inline -line {^\.subckt (\S+)} $text] {set name}]]
+        set used [lsort -unique [lmap {line name} [regexp -all -inline -line {^X\S+ .* (lif_\S+)$} $text] {set name}]]
+        lappend found $cell $defined [lmap name $used {expr {$name in $defined}}]
+    }
+    file delete -force $folder
+    set found
+} -result {lif_row {lif_converter lif_integrator lif_neuron lif_row lif_stack_unit lif_synapse lif_threshold} {1 1 1 1 1 1} lif_synapse lif_synapse {}}
+
+test netlist-leg-hand {the weight-2 leg at tt sinks two fifteenths of the full scale within 10%} -body {
+    # compact.tcl's full scale of 60.94 nA gives 4.063 nA a unit, so 8.125 nA for two units; one unit
+    # missing or doubled would land at half or twice that
+    set s [sizes::read $compact]
+    set unit [expr {[dict get $s input.full_scale] / 15.0}]
+    set folder [makeDirectory leg_hand]
+    netlist::write $s $folder "netlist test"
+    set chan [open [file join $cases synapse leg_tt.sp] r]
+    set text [string map [list @kit@ $::env(PDK_ROOT) @synapse@ [file join $folder lif_synapse.spice] \
+        @unit@ [format %.4g $unit] @unit_w@ [dict get $s syn.unit.w] @unit_l@ [dict get $s syn.unit.l]] [read $chan]]
+    close $chan
+    set chan [open [file join $folder deck.sp] w]
+    puts -nonewline $chan $text
+    close $chan
+    set log [exec sh -c {cd "$1" && ngspice -b deck.sp 2>&1} sh $folder]
+    file delete -force $folder
+    if {![regexp -line {^leg = (\S+)$} $log -> leg] || ![string is double -strict $leg]} {
+        error "no leg current in the ngspice log:\n$log"
+    }
+    set hand [expr {2 * $unit}]
+    list [format %.3f [expr {$hand * 1e9}]] [expr {abs($leg / $hand - 1) < 0.1}]
+} -result {8.125 1}
 
 cleanupTests

@@ -76,15 +76,17 @@ test size-least-last {the least margin is found last} -body {
     dict get [size::least [margin_rows {tt PD 0.5 ss_cold CG 0.3 fs_cold PD 0.02}]] corner
 } -result fs_cold
 
-# a corner of made-up sweeps: every stack 0.35 V a level, converter CG 0.8 V under a 1.2 V tail
-proc corner {vdd {level 0.35} {cg 0.8} {tail 1.2}} {
+# a corner of made-up sweeps: every stack 0.35 V a level, converter CG 0.8 V under a 1.2 V tail, the
+# synapse units' drains at 0.3 V
+proc corner {vdd {level 0.35} {cg 0.8} {tail 1.2} {vds 0.3}} {
     set currents {1e-9 1e-8 1e-7}
     set stack {}
     foreach n {1 2 3 4} {
         dict set stack $n [dict create currents $currents volts [lmap i $currents {expr {$n * $level}}]]
     }
     return [dict create vdd $vdd stack $stack converter [dict create currents $currents \
-        cg [list $cg $cg $cg] tail [list $tail $tail $tail]]]
+        cg [list $cg $cg $cg] tail [list $tail $tail $tail]] \
+        leg [dict create currents {1e-10 1e-9 1e-8} vds [list $vds $vds $vds]]]
 }
 
 proc headroom {vdd args} {
@@ -115,6 +117,28 @@ test size-cg-low {the cascode gate 10 mV under 0.1 V is negative} -body {
     set least [headroom 2.5 0.35 0.09 1.2]
     list [dict get $least row] [format %.3f [dict get $least margin]]
 } -result {CG -0.010}
+
+test size-leg-inside {synapse units 1 mV over their 0.1 V pass} -body {
+    set least [headroom 2.5 0.35 0.8 1.2 0.101]
+    list [dict get $least row] [format %.3f [dict get $least margin]]
+} -result {IIN 0.001}
+
+test size-leg-outside {synapse units 1 mV under their 0.1 V are negative} -body {
+    set least [headroom 2.5 0.35 0.8 1.2 0.099]
+    list [dict get $least row] [format %.3f [dict get $least margin]]
+} -result {IIN -0.001}
+
+test size-leg-current {the units' drain is read at a fifteenth of the full scale} -body {
+    # 1.5 nA a unit lies halfway in ln I between 1 nA and 2.25 nA
+    set corner [dict create leg [dict create currents {1e-9 2.25e-9} vds {0.2 0.3}]]
+    format %.3f [size::unit_drain c $corner 22.5e-9]
+} -result 0.250
+
+test size-leg-missing {a corner without the synapse's leg sweep stops the headroom table, naming the corner} -body {
+    set corner [corner 2.5]
+    dict unset corner leg
+    size::headroom [dict create ss_cold $corner] {N 3 M 3} 5e-8 0.1
+} -returnCodes error -result {the characterisation has no synapse leg at ss_cold, so it must be characterised again}
 
 test size-reset-inside {a minimum-width switch that leaves MEM 0.101 V low passes} -body {
     size::check_reset [list [dict create corner tt left 0.101] [dict create corner ss_cold left 0.2]]
@@ -183,6 +207,118 @@ test size-fitted-garbled {a garbled fitted eta stops size} -body {
     dict set broken corners tt eta 3 eta -1.5
     size::run [target::read sizer/targets/neuron.tcl] $broken
 } -returnCodes error -result {eta and K2 must be positive}
+
+# the fitted case with every unit drain at one corner set to a value
+proc drains {corner vds} {
+    set changed $::fitted
+    set count [llength [dict get $changed corners $corner leg currents]]
+    dict set changed corners $corner leg vds [lrepeat $count $vds]
+    return $changed
+}
+
+test size-leg-stop {units 1 mV under 0.1 V at one corner stop size, naming the row, the corner and the margin} -body {
+    size::run [target::read sizer/targets/neuron.tcl] [drains sf_cold 0.099]
+} -returnCodes error -match glob -result {target rate_fs 1.2e6 needs 67.3 nA at full scale (set by fs_hot), which the design cannot reach: at 67.3 nA the headroom row IIN at sf_cold has a margin of -0.001 V (0.099 V, where V_DS of the synapse units >= 0.10 V is needed)}
+
+test size-leg-pass {units 1 mV over 0.1 V at one corner pass} -body {
+    set result [size::run [target::read sizer/targets/neuron.tcl] [drains sf_cold 0.101]]
+    lsearch -inline [dict get $result report] {headroom sf_cold  IIN*}
+} -result {headroom sf_cold  IIN 0.101 V, margin +0.001 V}
+
+test size-unit-current {size writes the unit current as a fifteenth of the full scale, and the unit's width} -body {
+    set folder [makeDirectory size_unit]
+    exec tclsh sizer/rate-sizer.tcl size sizer/targets/neuron.tcl tests/cases/sizer/characterisation.tcl -o $folder
+    set s [sizes::read [file join $folder sizes.tcl]]
+    file delete -force $folder
+    set ratio [expr {[dict get $s input.unit_current] * 15 / [dict get $s input.full_scale]}]
+    list [expr {abs($ratio - 1) < 1e-3}] [dict get $s syn.unit.w] [dict get $s syn.unit.l]
+} -result {1 1.52 2}
+
+test size-unit-missing-leg {a characterisation without the leg sweep stops size with the target's need} -body {
+    set broken $fitted
+    dict unset broken corners fs_cold leg
+    size::run [target::read sizer/targets/neuron.tcl] $broken
+} -returnCodes error -result {target rate_fs 1.2e6 needs 67.3 nA at full scale (set by fs_hot), but the characterisation has no synapse leg at fs_cold, so it must be characterised again}
+
+test size-unit-outside {a unit current past the leg sweep is named in nA} -body {
+    set corners [dict create tt [dict create leg [dict create currents {1e-10 1e-9} vgs {0.3 0.36} \
+        vds {0.3 0.3} ratio {1 1} off {1e-12 1e-12}]]]
+    size::synapse $corners 16e-9 2 1
+} -returnCodes error -result {the synapse's weight 0 at tt is wanted at 1.1 nA, outside its characterised 0.1 nA to 1.0 nA}
+
+test size-code-spread {the worst code of four binary legs is 8, 0.1288 unit sigmas of full weight from the line} -body {
+    # code 8 alone turns the 8-unit leg on against the 7 units of the others, so its residual carries the
+    # most unit variance: 1.932 unit sigmas over 15 units
+    lassign [size::code_spread] spread code
+    list $code [format %.4f $spread]
+} -result {8 0.1288}
+
+# two corners of made-up unit gate sweeps whose slopes d V / d ln I are given
+proc slopes {first second} {
+    set corners {}
+    foreach name {a b} slope [list $first $second] {
+        set currents {1e-9 1e-8}
+        dict set corners $name leg [dict create currents $currents vgs [list 0.4 [expr {0.4 + $slope * log(10)}]]]
+    }
+    return $corners
+}
+
+test size-slope-first {the least unit slope is found first} -body {
+    set found [size::unit_slope [slopes 0.030 0.040]]
+    list [format %.4f [lindex $found 0]] [lindex $found 1]
+} -result {0.0300 a}
+
+test size-slope-last {the least unit slope is found last} -body {
+    set found [size::unit_slope [slopes 0.040 0.030]]
+    list [format %.4f [lindex $found 0]] [lindex $found 1]
+} -result {0.0300 b}
+
+test size-slope-falling {a unit gate that falls with its current fails} -body {
+    size::unit_slope [slopes 0.030 -0.001]
+} -returnCodes error -result {the synapse unit's gate does not rise with its current at b}
+
+test size-unit-hand {the unit's area against Pelgrom by hand} -body {
+    # 2.5% over 3 x 0.12881 is sigma_u 6.469%, times 30 mV is 1.941 mV, and (3.356 / 1.941)^2 = 2.990 um2
+    set corners [slopes 0.030 0.045]
+    foreach name {a b} {
+        dict set corners $name leg ratio {1 1}
+        dict set corners $name leg off {0 0}
+    }
+    set unit [size::synapse $corners 30e-9 2 1]
+    list [format %.3f [dict get $unit area]] [dict get $unit w] [format %.2e [dict get $unit current]]
+} -result {2.990 1.50 2.00e-09}
+
+test size-unit-width {the wider of matching and weak inversion, never under the kit minimum} -body {
+    # 2.99 um2 over 2 um is 1.495 um, 20 nA per square at 8 nA and 2 um is 0.8 um
+    list [characterise::unit_width 2 8e-9 2.99] [characterise::unit_width 2 8e-9] [characterise::unit_width 0.5 1e-9]
+} -result {1.50 0.80 0.42}
+
+test size-mismatch-no-kit {a kit without its mismatch parameters fails} -body {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join [temporaryDirectory] nokit]
+    set status [catch {size::kit_mismatch} message]
+    set ::env(PDK_ROOT) $saved
+    list $status [string match {no mismatch parameters *nokit/sky130A/libs.tech/ngspice/parameters/invariant.spice} $message]
+} -result {1 1}
+
+test size-mismatch-garbled {a garbled mismatch figure fails} -body {
+    set root [makeDirectory garbled_kit]
+    set folder [file join $root sky130A libs.tech ngspice parameters]
+    file mkdir $folder
+    set chan [open [file join $folder invariant.spice] w]
+    puts $chan "+ sky130_fd_pr__nfet_01v8__vth0_slope = 3,356e-03"
+    close $chan
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $root
+    set status [catch {size::kit_mismatch} message]
+    set ::env(PDK_ROOT) $saved
+    file delete -force $root
+    list $status [string match {*: no sky130_fd_pr__nfet_01v8__vth0_slope} $message]
+} -result {1 1}
+
+test size-mismatch-kit {the kit gives nfet_01v8 3.356 mV um} -body {
+    size::kit_mismatch
+} -result 0.003356
 
 # the 2 MHz target characterised by its own sweeps, and against the 1.2 MHz characterisation
 set fast_target [target::read tests/cases/targets/rate_2mhz.tcl]

@@ -49,3 +49,7 @@ size oneshot.w 2
 size delay.slow.l 8
 size delay.stages 2
 size spike.w 6
+size syn.unit.w 1.9
+size syn.unit.l 2
+size syn.switch.w 0.42
+size syn.switch.l 0.5

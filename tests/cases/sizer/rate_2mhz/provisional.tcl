@@ -48,3 +48,7 @@ size oneshot.w 4
 size delay.slow.l 1
 size delay.stages 2
 size spike.w 6
+size syn.unit.w 0.98
+size syn.unit.l 2
+size syn.switch.w 0.42
+size syn.switch.l 0.5

@@ -24,11 +24,11 @@ circuit-rate-sizer sizes a fast leaky integrate-and-fire neuron on SKY130 1.8 V 
 |---|---|---|
 | `tclsh sizer/rate-sizer.tcl characterise TARGET -o build/sizer -j JOBS` | target file, kit models | ngspice control scripts under build/sizer/characterise/ and their fits in build/sizer/characterisation.tcl |
 | `tclsh sizer/rate-sizer.tcl size TARGET CHARACTERISATION -o build/sizer` | target, characterisation | build/sizer/sizes.tcl and the headroom table in build/sizer/size.txt, or an error on a negative margin |
-| `tclsh sizer/rate-sizer.tcl netlist SIZES -o build/spice` | sizes | SPICE of each leaf cell and of lif_neuron |
+| `tclsh sizer/rate-sizer.tcl netlist SIZES -o build/spice` | sizes | SPICE of each leaf cell, of lif_neuron, of the synapse lif_synapse and of the row lif_row |
 | `tclsh sizer/rate-sizer.tcl tile SIZES -o build/magic` | sizes | the Magic script that draws the three bands into build/gds/lif_neuron.gds, or stops where a size makes a band overflow the floor plan's frame |
 | `tclsh sizer/rate-sizer.tcl predict SIZES CHARACTERISATION -o build/sizer` | sizes, characterisation | build/sizer/predict.tcl, the rate at 10%, 50% and 100% of full scale at every corner |
 
-The target file gives the rate at full scale at the slowest corner, the input range, the supply, the corners, the floor of MEM's capacitance and every device size that the designer fixes. The tool computes the predistortion stack height N, the MIM, the reset fingers and the full-scale current. `make netlist layout SIZES=tests/cases/first_cut.tcl` writes the first cut's SPICE, and the layout step stops on it, because its threshold band of 38.8 µm is longer than the 24 µm frame of the three-band floor plan.
+The target file gives the rate at full scale at the slowest corner, the input range, the supply, the corners, the floor of MEM's capacitance and every device size that the designer fixes. The tool computes the predistortion stack height N, the MIM, the reset fingers, the full-scale current, and the unit current and unit width of the row's synapses. `make netlist layout SIZES=tests/cases/first_cut.tcl` writes the first cut's SPICE, and the layout step stops on it, because its threshold band of 38.8 µm is longer than the 24 µm frame of the three-band floor plan.
 
 ## Tools
 

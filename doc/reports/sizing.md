@@ -6,11 +6,11 @@ The neuron's sizes come from `make`, which runs the tool on sizer/targets/neuron
 
 | Command | ngspice runs | Other runs | Wall time |
 |---|---|---|---|
-| characterise | 66 (11 at each corner) | 2 (Magic for the probe cells, signoff extract) | 50 s |
+| characterise | 72 (12 at each corner) | 2 (Magic for the probe cells, signoff extract) | 50 s before the synapse's leg sweep, 166 s with it at `-j 3` on a shared machine |
 | size | 0 | 0 | under 0.1 s |
 | predict | 0 | 0 | under 0.1 s |
 
-Each corner runs one sweep of the four stacks, one converter sweep, one reset transient, one leak operating point and seven rate transients. The rate transients wait for the sweeps, because their gate voltages come from the M-high stack, and for the extraction, because they simulate the extracted leaf cells. On one core, as in signoff's fault copies, characterise took 209 s.
+Each corner runs one sweep of the four stacks, one converter sweep, one leg sweep of the synapse, one reset transient, one leak operating point and seven rate transients. The rate transients wait for the sweeps, because their gate voltages come from the M-high stack, and for the extraction, because they simulate the extracted leaf cells. On one core, as in signoff's fault copies, characterise took 209 s.
 
 ## Sweeps
 
@@ -57,3 +57,38 @@ MEM's wiring, from the extracted probe cells, is 7.3 fF in the integrator, 7.0 f
 | fs_hot | 1.200 | 1.123 | 3.88 / 3.95 / 6.45 | 0.512 |
 
 The largest error is 10.99% at full scale at sf_cold, against the 15% limit, and the prediction runs high at every corner's full scale. It takes MEM's swing, dead time and device capacitance from transients of the extracted leaf cells, averaged over the rate points, and the leak from one operating point at V_TH. The leaf cells are extracted one at a time, so the coupling between neighbouring cells and along the shared buses of the tiled row is not in the prediction.
+
+## Synapse
+
+Each neuron of lif_row takes its input from lif_synapse, four legs of 1, 2, 4 and 8 nfet_01v8 units, each leg under an nfet_01v8 switch that its weight bit gates. The units mirror the row's IUNIT pin through one diode-connected unit, so a leg of weight k sinks k times the IUNIT current from IIN, and weight 15 sinks the neuron's full scale when IUNIT carries a fifteenth of it. size writes that current as `input unit_current` in sizes.tcl beside the full scale.
+
+characterise sweeps one synapse at each corner with every leg on and IIN held at 0.3 V, at unit currents of a fifteenth of the stack sweep. The units of this sweep have a provisional width, the least that carries the sweep's top current within 20 nA per square, because size only computes the width afterwards. The sweep gives the unit's gate voltage, the least drain voltage of the four legs, the current at weight 15 over 15 unit currents, and the current at weight 0.
+
+The unit length and the switch are choices of the target file. size takes the unit width as the wider of two bounds. The weak-inversion bound keeps the unit current within 20 nA per square, the limit that the stack units already follow. The matching bound comes from the Pelgrom area rule with the kit's threshold mismatch of nfet_01v8 (3.356 mV·µm in the kit's ngspice parameters, the same figure as in the combined models). In weak inversion a unit's current error is σVth/(n·VT), and size takes the least n·VT, the slope of the unit's gate voltage against ln I, found in any corner's sweep. With independent units the deviation from the best-fit line over codes 1 to 15 is largest at code 8, where its standard deviation is 0.129 σ_u of the full weight. Three standard deviations there are held to 2.5%, half of the weight_linearity limit, and the other half is left to the neuron's own curvature.
+
+| Quantity | Value | Basis |
+|---|---|---|
+| Unit current | 4.12 nA | full scale of 61.8 nA over 15 |
+| Unit length | 2 µm | target choice |
+| Least n·VT | 30.2 mV | sf_cold |
+| Allowed σ_u | 6.47% | 2.5% over 3 × 0.129 |
+| Gate area for matching | 2.96 µm² | (3.356 mV·µm / (6.47% × 30.2 mV))² |
+| Width for matching | 1.48 µm | area over length |
+| Width for weak inversion | 0.41 µm | 2 µm × 4.12 nA / 20 nA |
+| Unit width | 1.48 µm | the wider of the two |
+| Switch of leg k | 0.42 µm × 2^k by 0.5 µm | target choice |
+
+The IIN row of the headroom table is the drain voltage of the units at full weight, which must stay at 0.1 V or more for a unit in weak inversion to saturate. IIN sits at VREF, so the margin is 0.3 V less the switch's drop less 0.1 V. The switches drop about 30 µV at full weight, which leaves 0.200 V at every corner.
+
+| Corner | Unit drain at full weight (V) | Margin (V) | Weight 15 over 15 units | Current at weight 0 (pA) |
+|---|---|---|---|---|
+| tt | 0.300 | +0.200 | 0.972 | 1.7 |
+| ss_cold | 0.300 | +0.200 | 0.934 | 1.2 |
+| ff_hot | 0.300 | +0.200 | 0.997 | 23.9 |
+| fs_cold | 0.300 | +0.200 | 0.932 | 1.2 |
+| sf_cold | 0.300 | +0.200 | 0.953 | 1.2 |
+| fs_hot | 0.300 | +0.200 | 0.983 | 7.4 |
+
+Weight 15 sinks up to 7% less than 15 IUNIT currents at the cold corners, because the diode-connected unit stands at its gate voltage of about 0.5 V while the legs' units stand at 0.3 V. This error scales every code alike, so it lowers the full-weight rate without bending the line. The current at weight 0 is the off leakage of the four switches, at most 24 pA at ff_hot against the membrane's leak of about 230 pA there.
+
+The mismatch of the combined models that the benches use grows for narrow devices, by a factor of about 1.18 at 1.48 µm by 2 µm, which the area rule leaves out. Thirty samples (the kit's ss_mm section, seeds 1 to 30, −40 °C) of fifteen units mirrored from one diode at 4.12 nA, with their drains at 0.3 V, gave σ_u of 7.7% against the budget's 6.47%, so three standard deviations at code 8 come to about 3.0% of the 5% limit rather than 2.5%.
