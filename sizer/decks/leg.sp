@@ -4,7 +4,6 @@ lif_synapse at full weight and at weight 0 against the unit current, IIN held at
 VIIN iin 0 0.3
 VW w 0 @vdd@
 IUNIT 0 iunit 1n
-XUB iunit iunit 0 0 sky130_fd_pr__nfet_01v8 w=@unit_w@ l=@unit_l@
 X1 iin iunit w w w w 0 lif_synapse
 .control
 set num_threads=1

@@ -208,7 +208,8 @@ proc netlist::neuron {s} {
 proc netlist::synapse {s} {
     set uw [dict get $s syn.unit.w]
     set ul [dict get $s syn.unit.l]
-    set body {}
+    # each synapse mirrors from a diode of its own, so the row's IUNIT carries four unit currents
+    set body [list [Mos UB n IUNIT IUNIT VSS VSS $uw $ul]]
     for {set k 0} {$k < 4} {incr k} {
         set weight [expr {1 << $k}]
         lappend body [Mos SW$k n IIN W$k L$k VSS [expr {$weight * [dict get $s syn.switch.w]}] [dict get $s syn.switch.l]]
@@ -220,7 +221,7 @@ proc netlist::synapse {s} {
 }
 
 proc netlist::row {s} {
-    set body [list [Mos UB n IUNIT IUNIT VSS VSS [dict get $s syn.unit.w] [dict get $s syn.unit.l]]]
+    set body {}
     set ports {VDD VDDA VSS VREF VTH IBIAS IUNIT}
     set spikes {}
     for {set n 0} {$n < 4} {incr n} {

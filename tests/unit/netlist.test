@@ -182,21 +182,21 @@ test netlist-synapse-legs {legs of 1, 2, 4 and 8 unit lines, each under its own 
     list $units $switches [regexp -all -line {^X} $text] [regexp -all {m=} $text] \
         [regexp -all -line {^XU3_8 } $text] [regexp -all -line {^XU3_9 } $text] \
         [regexp -line {^\.subckt lif_synapse IIN IUNIT W0 W1 W2 W3 VSS$} $text]
-} -result {{1 2 4 8} {1 1 1 1} 19 0 1 0 1}
+} -result {{1 2 4 8} {1 1 1 1} 20 0 1 0 1}
 
-test netlist-row {four neurons and four synapses on the row's pins in order, the unit diode on IUNIT} -body {
+test netlist-row {four neurons and four synapses on the row's pins in order, no diode of the row's own} -body {
     set s [sizes::read $first_cut]
     set text [netlist::row $s]
     set ports "VDD VDDA VSS VREF VTH IBIAS IUNIT S0W0 S0W1 S0W2 S0W3 S1W0 S1W1 S1W2 S1W3 S2W0 S2W1 S2W2 S2W3\
         S3W0 S3W1 S3W2 S3W3 SPIKE0 SPIKE1 SPIKE2 SPIKE3"
     set found [list [regexp -all -line "^\\.subckt lif_row [join $ports]\$" $text] \
-        [regexp -all -line {^XUB IUNIT IUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=1\.9 l=2$} $text]]
+        [regexp -all -line {^XUB } $text]]
     for {set n 0} {$n < 4} {incr n} {
         lappend found [regexp -all -line "^XN$n VDD VDDA VSS IIN$n VREF VTH IBIAS SPIKE$n lif_neuron\$" $text] \
             [regexp -all -line "^XS$n IIN$n IUNIT S${n}W0 S${n}W1 S${n}W2 S${n}W3 VSS lif_synapse\$" $text]
     }
     list $found [regexp -all -line {^X} $text] [regexp -all {m=} $text]
-} -result {{1 1 1 1 1 1 1 1 1 1} 9 0}
+} -result {{1 0 1 1 1 1 1 1 1 1} 8 0}
 
 test netlist-row-file {the row's file defines every subcircuit that it instantiates, the synapse's file only its own} -body {
     set folder [makeDirectory row_file]
@@ -236,5 +236,10 @@ test netlist-leg-hand {the weight-2 leg at tt sinks two fifteenths of the full s
     set hand [expr {2 * $unit}]
     list [format %.3f [expr {$hand * 1e9}]] [expr {abs($leg / $hand - 1) < 0.1}]
 } -result {8.125 1}
+
+test netlist-synapse-diode {each synapse mirrors its legs from a unit diode of its own on IUNIT} -body {
+    set s [sizes::read $first_cut]
+    regexp -all -line {^XUB IUNIT IUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=1\.9 l=2$} [netlist::synapse $s]
+} -result 1
 
 cleanupTests

@@ -5,7 +5,6 @@ weight-2 leg of lif_synapse at tt against a unit current, IIN held at VREF
 VIIN iin 0 0.3
 VW1 w1 0 1.8
 IUNIT 0 iunit @unit@
-XUB iunit iunit 0 0 sky130_fd_pr__nfet_01v8 w=@unit_w@ l=@unit_l@
 X1 iin iunit 0 w1 0 0 0 lif_synapse
 .control
 set num_threads=1
