@@ -92,6 +92,20 @@ proc study::points {prediction} {
     return $values
 }
 
+# the unit current of the synapse's legs from a sizes file
+proc study::unit_current {path} {
+    if {![file readable $path]} {
+        error "no sizes file $path"
+    }
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    if {![regexp -line {^input unit_current (\S+)$} $text -> unit] || ![numbers::finite $unit] || $unit <= 0} {
+        error "$path gives no unit current"
+    }
+    return $unit
+}
+
 proc study::figures {log status} {
     if {$status ne "0"} {
         error "ngspice exited $status, see $log"

@@ -129,4 +129,26 @@ test study-corner-garbled {a garbled supply fails} -body {
     study::corners [makeFile "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8V\ntemp = 27\n" garbled.toml]
 } -returnCodes error -match glob -result {*garbled supply*}
 
+test loopcheck-code-bits {a weight code sets exactly its own bits} -body {
+    lsearch -all -inline [split [loopcheck::code_blocks {8 5}] \n] {alter vb*}
+} -result {{alter vb0 dc=0} {alter vb1 dc=0} {alter vb2 dc=0} {alter vb3 dc=1} {alter vb0 dc=1} {alter vb1 dc=0} {alter vb2 dc=1} {alter vb3 dc=0}}
+
+test loopcheck-code-range {codes 0 and 16 and a word are refused} -body {
+    list [catch {loopcheck::code_blocks {0}} a] [catch {loopcheck::code_blocks {16}} b] [catch {loopcheck::code_blocks {x}} c] $c
+} -result {1 1 1 {weight code 'x' is not one of 1 to 15}}
+
+test loopcheck-code-point {each code's block names its point so that the margins can be judged per code} -body {
+    llength [lsearch -all [split [loopcheck::code_blocks {1 8 15}] \n] {echo "point current = code*"}]
+} -result 3
+
+test loopcheck-unit-missing {a sizes file with no unit current fails} -body {
+    set path [makeFile "size N 3\n" no_unit.tcl]
+    study::unit_current $path
+} -returnCodes error -match glob -result {*gives no unit current}
+
+test loopcheck-unit-garbled {a garbled unit current fails} -body {
+    set path [makeFile "input unit_current 4.1e-9x\n" garbled_unit.tcl]
+    study::unit_current $path
+} -returnCodes error -match glob -result {*gives no unit current}
+
 cleanupTests
