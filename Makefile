@@ -69,6 +69,7 @@ lifcheck: extract $(HOLDS)
 
 datasheet:
 	$(TCLSH) doc/datasheet.tcl build/signoff/neuron build/sizer doc/datasheet.md
+	$(TCLSH) doc/datasheet.tcl build/signoff/row build/sizer doc/row.md
 
 test: check-loop check-shield
 	$(TCLSH) tests/all.tcl

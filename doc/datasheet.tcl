@@ -4,10 +4,9 @@ package require sha256
 
 namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable usage "usage: tclsh doc/datasheet.tcl ?REPORT_FOLDER? ?SIZER_FOLDER? ?OUTPUT?"
+    variable usage "usage: tclsh doc/datasheet.tcl ?REPORT_FOLDER? ?SIZER_FOLDER? ?OUTPUT?, a row run's folder writing the row's sheet"
     variable defaults {build/signoff/neuron build/sizer doc/datasheet.md}
     variable cell lif_neuron
-    variable layout build/gds/lif_neuron.gds
     variable percents {10 20 30 40 50 60 70 80 90 100}
     variable sizer_files {characterisation.tcl sizes.tcl size.txt predict.tcl}
     variable table_columns {Row Limit Worst Unit Where Least Greatest Status}
@@ -17,6 +16,18 @@ namespace eval datasheet {
 
     # a simulated point must be at the prediction's current to within this fraction
     variable current_match 1e-4
+
+    variable layouts {neuron build/gds/lif_neuron.gds row build/gds/lif_row.gds}
+
+    variable row_ports {
+        VDD supply "the four neurons' integrators, threshold chains, resets and SPIKE buffers, 1.8 V (1.62 V to 1.98 V)"
+        VDDA supply "the four converters and bias mirrors, same range as VDD"
+        VSS ground "substrate and ground"
+        VREF input "voltage of the four summing nodes, 0.3 V"
+        VTH input "threshold of the four stage-1 comparators, 1.2 V"
+        IBIAS input "bias current sunk into the row, 10 nA for each neuron, 40 nA in all"
+        IUNIT input "unit current sunk into the row, one unit for each of the four synapses' diodes"
+    }
 
     variable ports {
         VDD supply "integrator, threshold chain, reset and SPIKE buffer, 1.8 V (1.62 V to 1.98 V)"
@@ -393,7 +404,7 @@ proc datasheet::judge {row entries printed} {
 
 # report.json with the run's name, version, verdict, checks and the layout's hash
 proc datasheet::report {path} {
-    variable layout
+    variable layouts
     set text [slurp $path report]
     if {[catch {json::json2dict $text} report]} {
         error "$path: $report"
@@ -403,6 +414,11 @@ proc datasheet::report {path} {
             error "$path has no $key"
         }
     }
+    set name [dict get $report name]
+    if {![dict exists $layouts $name]} {
+        error "$path is a run of configuration $name, which has no datasheet"
+    }
+    set layout [dict get $layouts $name]
     if {![dict exists $report inputs $layout]} {
         error "$path gives no hash of $layout"
     }
@@ -411,6 +427,7 @@ proc datasheet::report {path} {
         error "$path: the hash of $layout is not a SHA-256, '$hash'"
     }
     dict set report layout_hash [string range $hash 0 11]
+    dict set report layout_sha $hash
     return $report
 }
 
@@ -588,29 +605,8 @@ proc datasheet::femto {value} {
 }
 
 # the datasheet's text from a sign-off run's folder, the sizer's folder and the run's configuration
-proc datasheet::build {report_folder sizer_folder config_path source} {
-    variable ports
-    variable cell
-    variable layout
-    variable percents
-    set report_path [file join $report_folder report.json]
-    set table_path [file join $report_folder spec table.md]
-    set values_path [file join $report_folder spec values.csv]
-    set report [report $report_path]
-    lassign [toml $config_path] top tables config_files
-    set rows [rows $tables]
-    set table [table $table_path]
-    set values [values $values_path]
-    set sizer [sizer $sizer_folder]
-    set sizes [dict get $sizer sizes]
-    set prediction [dict get $sizer prediction]
-    set full_scale [dict get $sizer full_scale]
-
-    set names [lmap {port direction description} $ports {set port}]
-    if {[cell_ports $tables $cell] ne $names} {
-        error "$config_path gives the ports of $cell as '[cell_ports $tables $cell]', the datasheet '$names'"
-    }
-
+# every row of the configuration judged against the run's table and values, which must hold no other row
+proc datasheet::judge_all {rows table values table_path values_path} {
     set judged {}
     set labels {}
     foreach row $rows {
@@ -632,6 +628,105 @@ proc datasheet::build {report_folder sizer_folder config_path source} {
             error "$values_path has values for row $name, which the configuration lacks"
         }
     }
+    return $judged
+}
+
+# the specification table, the run's checks and every item not met, as lines
+proc datasheet::spec_section {report rows judged signoff_run} {
+    set out {}
+    lappend out "## Specification"
+    lappend out ""
+    set netlists [lsort -unique [concat {*}[lmap name [dict keys $judged] {expr {[dict exists $judged $name netlists] ? [dict get $judged $name netlists] : {}}}]]]
+    lappend out "Every row must hold at every corner. The figures are those of the sign-off run ($signoff_run) on the [list_words [lmap netlist $netlists {expr {$netlist eq "layout" ? "extracted layout" : $netlist}}]]. The worst figure is the least of a row's values for a lower limit and the greatest for an upper limit, picked from values.csv and checked against the run's table. A statistic over mismatch samples is taken from the run's table. A stretch row is printed and gates nothing."
+    lappend out ""
+    set spec_rows {}
+    foreach row $rows {
+        set name [dict get $row name]
+        set result [dict get $judged $name]
+        set status [dict get $result status]
+        if {[dict get $row stretch]} {
+            append status " (stretch)"
+        }
+        set worst [expr {[dict get $result worst] eq "" ? "none" : [figure [dict get $result worst]]}]
+        set where [expr {[dict get $result where] eq "" ? "none" : [dict get $result where]}]
+        lappend spec_rows [list "[dict get $row label] ($name)" [limit $row] $worst [dict get $row unit] $where \
+            [figure [dict get $result least]] [figure [dict get $result greatest]] $status]
+    }
+    lappend out [markdown_table {Row Limit Worst Unit Corner Least Greatest Status} $spec_rows]
+    lappend out ""
+
+    set open_rows {}
+    set stretch_notes {}
+    if {[dict exists $report checks spec notes]} {
+        foreach note [dict get $report checks spec notes] {
+            if {[regexp {^stretch row (\S+), ([^:]+): (.+)$} $note -> name status reason]} {
+                dict set stretch_notes $name $reason
+            }
+        }
+    }
+    dict for {check data} [dict get $report checks] {
+        if {![dict exists $data items]} continue
+        foreach item [dict get $data items] {
+            if {[dict get $item status] in {pass n/a}} continue
+            set reason [expr {[dict exists $item pending] ? [dict get $item pending] : [dict get $item text]}]
+            lappend open_rows [list $check [dict get $item name] [dict get $item status] $reason]
+        }
+    }
+    foreach row $rows {
+        set name [dict get $row name]
+        if {[dict get $row stretch] && [dict get $judged $name status] ne "met"} {
+            set reason [expr {[dict exists $stretch_notes $name] ? [dict get $stretch_notes $name] : "the run gives no reason"}]
+            lappend open_rows [list spec $name "[dict get $judged $name status] (stretch)" $reason]
+        }
+    }
+    set check_rows {}
+    dict for {check data} [dict get $report checks] {
+        set failing {}
+        if {[dict exists $data items]} {
+            foreach item [dict get $data items] {
+                if {[dict get $item status] ni {pass n/a}} {
+                    lappend failing [dict get $item name]
+                }
+            }
+        }
+        lappend check_rows [list $check [dict get $data status] [expr {[llength $failing] ? [join $failing {, }] : "none"}]]
+    }
+    lappend out "The run's verdict is [dict get $report verdict]. Its checks and the items of each that did not pass are these."
+    lappend out ""
+    lappend out [markdown_table {Check Status {Items not passing}} $check_rows]
+    lappend out ""
+    if {[llength $open_rows]} {
+        lappend out "Each item that is not met or not built stands below with its reason."
+        lappend out ""
+        lappend out [markdown_table {Check Item Status Reason} $open_rows]
+        lappend out ""
+    }
+    return $out
+}
+
+proc datasheet::build {report_folder sizer_folder config_path source} {
+    variable ports
+    variable cell
+    variable percents
+    set report_path [file join $report_folder report.json]
+    set table_path [file join $report_folder spec table.md]
+    set values_path [file join $report_folder spec values.csv]
+    set report [report $report_path]
+    lassign [toml $config_path] top tables config_files
+    set rows [rows $tables]
+    set table [table $table_path]
+    set values [values $values_path]
+    set sizer [sizer $sizer_folder]
+    set sizes [dict get $sizer sizes]
+    set prediction [dict get $sizer prediction]
+    set full_scale [dict get $sizer full_scale]
+
+    set names [lmap {port direction description} $ports {set port}]
+    if {[cell_ports $tables $cell] ne $names} {
+        error "$config_path gives the ports of $cell as '[cell_ports $tables $cell]', the datasheet '$names'"
+    }
+
+    set judged [judge_all $rows $table $values $table_path $values_path]
     if {![dict exists $judged rate_fs] || [dict get $judged rate_fs worst] eq ""} {
         error "rate_fs has no worst figure, so the slowest corner is not known"
     }
@@ -708,73 +803,7 @@ proc datasheet::build {report_folder sizer_folder config_path source} {
     lappend out [markdown_table {Run {Made by} Files} $run_rows]
     lappend out ""
 
-    lappend out "## Specification"
-    lappend out ""
-    set netlists [lsort -unique [concat {*}[lmap name [dict keys $judged] {expr {[dict exists $judged $name netlists] ? [dict get $judged $name netlists] : {}}}]]]
-    lappend out "Every row must hold at every corner. The figures are those of the sign-off run ($signoff_run) on the [list_words [lmap netlist $netlists {expr {$netlist eq "layout" ? "extracted layout" : $netlist}}]]. The worst figure is the least of a row's values for a lower limit and the greatest for an upper limit, picked from values.csv and checked against the run's table. A statistic over mismatch samples is taken from the run's table. A stretch row is printed and gates nothing."
-    lappend out ""
-    set spec_rows {}
-    foreach row $rows {
-        set name [dict get $row name]
-        set result [dict get $judged $name]
-        set status [dict get $result status]
-        if {[dict get $row stretch]} {
-            append status " (stretch)"
-        }
-        set worst [expr {[dict get $result worst] eq "" ? "none" : [figure [dict get $result worst]]}]
-        set where [expr {[dict get $result where] eq "" ? "none" : [dict get $result where]}]
-        lappend spec_rows [list "[dict get $row label] ($name)" [limit $row] $worst [dict get $row unit] $where \
-            [figure [dict get $result least]] [figure [dict get $result greatest]] $status]
-    }
-    lappend out [markdown_table {Row Limit Worst Unit Corner Least Greatest Status} $spec_rows]
-    lappend out ""
-
-    set open_rows {}
-    set stretch_notes {}
-    if {[dict exists $report checks spec notes]} {
-        foreach note [dict get $report checks spec notes] {
-            if {[regexp {^stretch row (\S+), ([^:]+): (.+)$} $note -> name status reason]} {
-                dict set stretch_notes $name $reason
-            }
-        }
-    }
-    dict for {check data} [dict get $report checks] {
-        if {![dict exists $data items]} continue
-        foreach item [dict get $data items] {
-            if {[dict get $item status] in {pass n/a}} continue
-            set reason [expr {[dict exists $item pending] ? [dict get $item pending] : [dict get $item text]}]
-            lappend open_rows [list $check [dict get $item name] [dict get $item status] $reason]
-        }
-    }
-    foreach row $rows {
-        set name [dict get $row name]
-        if {[dict get $row stretch] && [dict get $judged $name status] ne "met"} {
-            set reason [expr {[dict exists $stretch_notes $name] ? [dict get $stretch_notes $name] : "the run gives no reason"}]
-            lappend open_rows [list spec $name "[dict get $judged $name status] (stretch)" $reason]
-        }
-    }
-    set check_rows {}
-    dict for {check data} [dict get $report checks] {
-        set failing {}
-        if {[dict exists $data items]} {
-            foreach item [dict get $data items] {
-                if {[dict get $item status] ni {pass n/a}} {
-                    lappend failing [dict get $item name]
-                }
-            }
-        }
-        lappend check_rows [list $check [dict get $data status] [expr {[llength $failing] ? [join $failing {, }] : "none"}]]
-    }
-    lappend out "The run's verdict is [dict get $report verdict]. Its checks and the items of each that did not pass are these."
-    lappend out ""
-    lappend out [markdown_table {Check Status {Items not passing}} $check_rows]
-    lappend out ""
-    if {[llength $open_rows]} {
-        lappend out "Each item that is not met or not built stands below with its reason."
-        lappend out ""
-        lappend out [markdown_table {Check Item Status Reason} $open_rows]
-        lappend out ""
-    }
+    lappend out {*}[spec_section $report $rows $judged $signoff_run]
 
     lappend out "## Rate curve"
     lappend out ""
@@ -841,12 +870,11 @@ proc datasheet::source_name {output {folder .}} {
 
 # figures of a run on another layout than the one built here would be named wrongly
 proc datasheet::check_layout {report path} {
-    variable layout
     if {![file readable $path]} {
         error "no layout $path to compare with the run's"
     }
     set built [sha2::sha256 -hex -file $path]
-    if {$built ne [dict get $report inputs $layout]} {
+    if {$built ne [dict get $report layout_sha]} {
         error "$path ([string range $built 0 11]) is not the layout of the sign-off run ([dict get $report layout_hash])"
     }
 }
@@ -863,16 +891,78 @@ proc datasheet::write {path text} {
 proc datasheet::main {args} {
     variable usage
     variable defaults
-    variable layout
+    variable layouts
     if {[llength $args] > 3} {
         error $usage
     }
     lassign [concat $args [lrange $defaults [llength $args] end]] report_folder sizer_folder output
     set report [report [file join $report_folder report.json]]
-    check_layout $report $layout
-    set config [file join signoff [dict get $report name].toml]
-    write $output [build $report_folder $sizer_folder $config [source_name $output]]
+    set name [dict get $report name]
+    check_layout $report [dict get $layouts $name]
+    set config [file join signoff $name.toml]
+    set maker [expr {$name eq "row" ? "build_row" : "build"}]
+    write $output [$maker $report_folder $sizer_folder $config [source_name $output]]
     return $output
+}
+
+# the row's sheet: its pins, its run and its specification
+proc datasheet::build_row {report_folder sizer_folder config_path source} {
+    variable row_ports
+    set report_path [file join $report_folder report.json]
+    set table_path [file join $report_folder spec table.md]
+    set values_path [file join $report_folder spec values.csv]
+    set report [report $report_path]
+    lassign [toml $config_path] top tables config_files
+    set rows [rows $tables]
+    set judged [judge_all $rows [table $table_path] [values $values_path] $table_path $values_path]
+    set sizes_path [file join $sizer_folder sizes.tcl]
+    set sizes [sizes::read $sizes_path]
+    foreach key {input.unit_current input.full_scale syn.unit.w syn.unit.l syn.switch.w syn.switch.l} {
+        if {![dict exists $sizes $key]} {
+            error "$sizes_path gives no $key"
+        }
+    }
+
+    set pins {}
+    foreach {port direction description} $row_ports {
+        lappend pins [list $port $direction $description]
+    }
+    for {set n 0} {$n < 4} {incr n} {
+        for {set k 0} {$k < 4} {incr k} {
+            lappend pins [list S${n}W$k input "weight bit $k of neuron $n's synapse, at VDD to add [expr {1 << $k}] unit currents"]
+        }
+    }
+    for {set n 0} {$n < 4} {incr n} {
+        lappend pins [list SPIKE$n output "neuron $n's spikes, as SPIKE of lif_neuron"]
+    }
+    set names [lmap pin $pins {lindex $pin 0}]
+    if {[cell_ports $tables lif_row] ne $names} {
+        error "$config_path gives the ports of lif_row as '[cell_ports $tables lif_row]', the datasheet '$names'"
+    }
+
+    set signoff_run "signoff [dict get $report version], configuration [dict get $report name], $source"
+    set unit [dict get $sizes input.unit_current]
+    set out {}
+    lappend out "<!-- written by tclsh doc/datasheet.tcl from [list_words [concat [list $report_path $table_path $values_path] $config_files [list $sizes_path]]] -->"
+    lappend out "# lif_row"
+    lappend out ""
+    lappend out "lif_row holds four lif_neuron cells, each fed by a static synapse that sinks a weighted current from the neuron's IIN. A synapse has legs of 1, 2, 4 and 8 unit currents, each an nfet_01v8 switch on its weight bit over repeated unit devices, mirrored from a unit diode of its own on IUNIT. The unit current is full scale over 15, [nano $unit] nA, so code 15 gives a neuron its full-scale input of [nano [dict get $sizes input.full_scale]] nA, and IUNIT carries four unit currents, [nano [expr {4 * $unit}]] nA."
+    lappend out ""
+    lappend out "## Pins"
+    lappend out ""
+    lappend out [markdown_table {Pin Direction Description} $pins]
+    lappend out ""
+    lappend out "## Run"
+    lappend out ""
+    lappend out "Every figure below comes from the sign-off run $signoff_run, verdict [dict get $report verdict], read from [list_words [list $report_path $table_path $values_path]]."
+    lappend out ""
+    lappend out {*}[spec_section $report $rows $judged $signoff_run]
+    lappend out "## Synapse"
+    lappend out ""
+    lappend out [markdown_table {Device W (µm) L (µm) Count} [list \
+        [list "unit and diode" [dict get $sizes syn.unit.w] [dict get $sizes syn.unit.l] "16 for each synapse"] \
+        [list "switch of leg k" "[dict get $sizes syn.switch.w] × 2^k" [dict get $sizes syn.switch.l] "4 for each synapse"]]]
+    return "[join $out \n]\n"
 }
 
 if {[info script] eq $::argv0} {
