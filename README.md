@@ -13,6 +13,17 @@ circuit-rate-sizer sizes a fast leaky integrate-and-fire neuron on SKY130 1.8 V 
 | IBIAS | input | bias current sunk into the neuron, 10 nA |
 | SPIKE | output | one rail-to-rail pulse for each spike, into at most 100 fF, at least 0.4 ns wide at half of VDD |
 
+The same sizes and drawing build `lif_row`, four lif_neuron cells each fed by a static synapse of four binary-weighted legs (1, 2, 4 and 8 unit currents) that sink current from its neuron's IIN. Each synapse mirrors its legs from a unit diode of its own on IUNIT, and the unit current is full scale over 15.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VDDA, VSS | supply, ground | as for lif_neuron, shared by the four neurons |
+| VREF, VTH | input | as for lif_neuron, shared |
+| IBIAS | input | bias current sunk into the row, 10 nA for each neuron, 40 nA in all |
+| IUNIT | input | four unit currents sunk into the row, one for each synapse's diode |
+| S0W0 to S3W3 | input | weight bit k of neuron n's synapse as SnWk, at VDD to add 2^k unit currents |
+| SPIKE0 to SPIKE3 | output | each neuron's SPIKE |
+
 ## Use
 
     make          # sizes, netlists, layout and rate prediction of the neuron, from sizer/targets/neuron.tcl into build/
@@ -34,9 +45,9 @@ The target file gives the rate at full scale at the slowest corner, the input ra
 
 The project needs tclsh 8.6 with tcllib, GNU make, patch, Magic 8.3, Netgen, ngspice, KLayout, the sky130A kit under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command of this machine. `.ci/run` installs the Debian packages that are missing.
 
-The project's own checks run beside signoff: `make check-loop` (phase margin and input step, part of `make test`), `make lifcheck` (hold runs of the extracted neuron at every corner, then the rate bracket from the C_mem and membrane current that they measure, after a signoff run) and `make datasheet`, which writes doc/datasheet.md from the last signoff run and the tool's outputs.
+The project's own checks run beside signoff: `make check-loop` (phase margin with an ideal source and with the synapse at weight codes 1, 8 and 15, and the input step, part of `make test`), `make check-shield` (the supply cover over every piece of MEM, part of `make test`), `make lifcheck` (hold runs of the extracted neuron at every corner, then the rate bracket from the C_mem and membrane current that they measure, after a signoff run) and `make datasheet`, which writes doc/datasheet.md from the last signoff run and the tool's outputs.
 
-`signoff run signoff/neuron.toml` checks DRC, LVS and extraction of the layout and runs every bench of the specification on the extracted netlist at every corner. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every figure and item of the specification not met or not built yet.
+`signoff run signoff/neuron.toml` and `signoff run signoff/row.toml` check DRC, LVS and extraction of each layout and run every bench of its specification on the extracted netlist at every corner. `.ci/run` runs both after `make` and `make test`, and fails when either fails. `make datasheet` writes doc/row.md from the row's run beside doc/datasheet.md. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every figure and item of the specification not met or not built yet.
 
 ## Files
 
