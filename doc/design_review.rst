@@ -23,7 +23,7 @@ The design review of the plan gave findings R1 to R10. They are kept here with t
      - critical
      - Input loop with two high-impedance nodes rings in the spike band, hidden by an ideal source on IIN.
      - Regulated cascode input with the OTA compensated by a 5 µm × 5 µm MIM at the cascode gate.
-     - The loop check in make test (benches/study/loopcheck.tcl): phase margin of at least 45° on the schematic at tt, ss_cold and ff_hot at 6 nA, 60 nA and weight codes 1, 8 and 15, and an input step from 6 nA to 60 nA on the extracted neuron that overshoots by at most 10%. The first cut gave 67.1° and 2.03%, both at ff_hot. A margin or an overshoot that reads nan or inf fails the check (tests/unit/loopcheck.test).
+     - The loop check in make test (benches/study/loopcheck.tcl): phase margin of at least 45° on the schematic at tt, ss_cold and ff_hot at 6 nA, 60 nA and the currents of weight codes 1, 8 and 15 from an ideal source, again with the input fed by lif_synapse itself at codes 1, 8 and 15 (benches/study/loop_row.sp), and an input step from 6 nA to 60 nA on the extracted neuron that overshoots by at most 10%. The first cut gave 67.1° and 2.03%, both at ff_hot. On the three-band layout of branch i12-layout the ideal source gives 67.1° at ff_hot, the synapse between 69.6° and 73.6°, and the step 2.68% at ff_hot. A margin or an overshoot that reads nan or inf fails the check, and so does a code outside 1 to 15 (tests/unit/loopcheck.test).
      - yes
    * - R3
      - major
