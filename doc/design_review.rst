@@ -133,3 +133,73 @@ Findings F1 to F3 come from the plan's design review, section "Review of the com
      - MEM is the capm top plate, strapped on metal4 and covered by VSS metal5, with the larger metal3 plate on VSS below it.
      - tests/unit/netlist.test (netlist-mim-plates) for the plate order in the schematic, and lvs in the signoff run, which matches the capm and metal3 plates terminal by terminal. `make check-shield` (layout/check_shield.tcl, run by make test) on the built layout, with the cases of tests/unit/shield.test, and the fault entries shield_removed and mim_cover_removed of signoff/neuron.toml, which remove the metal3 strip over MEM's column and the metal5 over the MIM (doc/reports/shield.md).
      - yes
+
+Review of the three-band layout
+-------------------------------
+
+The three-band layout (branch i10 at 2093ab3) was reviewed by one reviewer who had no part in it, from shared/architecture.md, the locked limits and a description of the change with its code. The reviewer built it, ran the benches, the faults and the crossings, traced MEM with a KLayout script and edited copies of the schematic and layout to probe LVS. Nine findings came back, each with its case. G1 and G2 were mended before the change landed, the others stand as listed misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 20 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+     - Exists
+   * - G1
+     - critical
+     - `signoff run signoff/neuron.toml --only faults` failed on mem_short, because the characterisation's probe of lif_neuron now shares the neuron's drawing and the short stopped the build in the probe's extraction.
+     - The short is planted in layout/tile.tcl alone, which the probe does not use, and the tile script names the project's files by relative paths, so that a fault's copy tiles its own patched layout.
+     - The faults check of the signoff run (mem_short caught by lvs) and tests/unit/floorplan.test (floorplan-tile-script).
+     - yes
+   * - G2
+     - major
+     - Eleven pieces of MEM lacked 0.3 µm of supply cover: the integrator MIM's capm (0.155 µm of metal5), MEM's metal2, metal3 and metal4 at the left edge (0.205 µm to 0.25 µm), DU1's outer contact and the reset switch's drain straps (no cover).
+     - Closed in the layout by issue 11: MEM's column 0.1 µm further in, the metal3 cover over MEM's contacts as drawn, metal5 0.3 µm past the MIM and MEM's pieces under the plate.
+     - `make check-shield` in make test and the shield fault entries (doc/reports/shield.md).
+     - yes
+   * - G3
+     - major
+     - The floor plan was drawn before its count closed (706 µm² of bands against 360 µm²), and the tile's frame of 24 µm by 40 µm accepts 960 µm², 2.4 times the row.
+     - None within this release. The frame bounds the drawn bands so that a size cannot grow them unseen, and the area row stays open with its figure.
+     - doc/reports/area.md (count and attempts 6 and 7), signoff/pending, tests/unit/floorplan.test for the frame.
+     - listed miss
+   * - G4
+     - minor
+     - LVS passes with DS2 or DU2, the all-VSS dummies, deleted from the schematic or with their poly cut in the layout, because a device with every terminal on VSS drops out of the comparison.
+     - None. A dummy at the VSS end has no other net to stand on without carrying current.
+     - None; DU1 and DP1 are seen by LVS.
+     - listed miss
+   * - G5
+     - minor
+     - Energy at fs_hot is 1.943 pJ nominal, and 40 mismatch samples give 1.882 pJ to 2.017 pJ, three of them over 2 pJ. fs_hot with the high-MIM models gives 1.982 pJ.
+     - None. The energy row is judged at the nominal corners, where it holds.
+     - The energy row of the signoff run.
+     - listed weakness
+   * - G6
+     - minor
+     - Each reset kicks PD up by about 35 mV through U1's gate-drain capacitance, so VDDA − V(PD) falls to 0.130 V for about 100 ns of the 610 ns period at fs_cold and full scale, under the headroom table's 0.15 V.
+     - None. A 100 mV rise of VDDA moves the rate by 0.8%, so the copy still works through the kick.
+     - None.
+     - listed weakness
+   * - G7
+     - minor
+     - With PD fed a current in the characterisation, the prediction's error moved from the 10% point to full scale, over-predicted by 5.1% to 9.3%, so full scale is sized low and rate_fs at fs_hot fell from 1.169 MHz to 1.136 MHz. The architecture's wording has K2 fitted with the integrator's gate driven by a voltage.
+     - None. The accuracy row holds at 9.27%, and rate_fs holds.
+     - The accuracy and rate rows of the signoff run.
+     - listed weakness
+   * - G8
+     - minor
+     - The pfet copies are common-centroid in finger order but not in x: the islands fall as DP1 P3 P1, then P2 P2 P1, then P3 DP2, so P1's centroid lies 0.29 µm from P2's and P3's.
+     - None yet. The row engine joins fingers greedily into islands, which a symmetric break would need to override.
+     - tests/unit/floorplan.test (floorplan-centroid) checks the finger order only.
+     - listed miss
+   * - G9
+     - minor
+     - The converter nfets stand in a third row of the stack band, not beside the stack rows, each stack row ends in a dummy finger, not a dummy unit, and the mismatch spread at fs_cold rose from 5.70% to 7.88% on 40 seeds (7.46% on 200), near the 8% that the architecture allows for the shrink.
+     - Stated in doc/reports/area.md. The mismatch row is judged at tt, where it holds at 6.46%.
+     - The mc row of the signoff run.
+     - listed weakness
