@@ -11,6 +11,7 @@ The area row asks for at most 400 µm². The first five layouts were one row of 
 | 5 | threshold band of three rows with the reset switch inside it, sinks of try 3 below | 1853.8 |
 | 6 | three bands in eight rows of one row engine, no bus band, stack units of 8/0.5 µm | 726.4 |
 | 7 | as attempt 6 with stack units of 16/1 µm as five fingers of 3.2 µm and the converter nfets in a third row of the stack band | 910.5 |
+| 8 | as attempt 7 with the feeds that the row needs run to the cell's edges and the wells run to its sides | 932.2 |
 
 Attempt 3 cut 12% by height alone. Attempt 4 comes from the signoff run of signoff/neuron.toml on main at ea11197 with the sinks of try 2 below, and attempt 5 from the signoff run on main at 9549c97, the first band of the compact floor plan. Later changes to the threshold chain (an O1 stage of four devices in place of an inverter, a stage-1 load of 8 µm) brought the row back to about 3600 µm², which the pending list carries with the latest run's figure.
 
@@ -259,4 +260,16 @@ The pfet copies shrank from 4/4 µm to 4/2 µm, half the gate area, each drawn a
 ### Closing the row
 
 The count above shows the way. Rows near the 2.72 µm standard-cell height with their gate contacts inside the row and the nets on metal2 and metal3 over the diffusion, instead of rows of about 4 µm beside gate channels of three to seven tracks, and rows packed full. The row engine draws neither, so the threshold band, which already fills 362 µm² of the 400 µm², would have to be drawn that way too. The row stays open at 910.5 µm².
+
+## The row
+
+lif_row places four lif_neuron cells side by side at the neuron's width of 23.8 µm, each over its synapse, and draws no second copy of the neuron. The neuron's feeds of VDD, VSS, VDDA, IBIAS, VTH, VREF and SPIKE run on to its top edge, where metal4 buses across the four neurons take the shared nets, and IIN and VSS run down to the synapse. That cost the neuron two more feeds (VTH and VREF, whose tracks had no feed before) and one channel track, and its wells now reach its sides so that neighbours' wells merge, which together made it 23.8 µm by 39.17 µm, 932.2 µm² (attempt 8). The synapse is drawn by the same row engine in three rows under its neuron (the 8-unit leg, then the unit diode and the other legs, then the four switches), 9.37 µm tall.
+
+| Part | Width (µm) | Height (µm) | Area (µm²) |
+|---|---|---|---|
+| Four neurons | 95.2 | 39.17 | 3729 |
+| Four synapses with the IUNIT bus | 95.2 | 9.37 | 892 |
+| lif_row | 95.2 | 48.53 | 4620.5 |
+
+The row's limit is 2000 µm², of which the architecture gives each synapse about 100 µm² beside four neurons of 400 µm². At 932 µm² a neuron, the four neurons alone take 3729 µm², so the row misses its limit for the neuron's reasons above, and the synapses at 223 µm² each are twice their share, mostly the sixteen units of 1.48/2 µm that the matching budget asks for.
 
