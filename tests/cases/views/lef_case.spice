@@ -1,0 +1,3 @@
+* lef_case
+.subckt lef_case VDD VSS IIN SPIKE
+.ends lef_case

@@ -26,8 +26,8 @@ The same sizes and drawing build `lif_row`, four lif_neuron cells each fed by a 
 
 ## Use
 
-    make          # sizes, netlists, layout and rate prediction of the neuron, from sizer/targets/neuron.tcl into build/
-    make test     # the input loop check and the unit tests of the tool and of the project's measurements
+    make          # sizes, netlists, layout, rate prediction and hand-over views, from sizer/targets/neuron.tcl into build/
+    make test     # the input loop, shield and symbol checks and the unit tests of the tool and of the project's measurements
 
 `make` runs the tool in five steps, each of which can be run alone:
 
@@ -41,9 +41,24 @@ The same sizes and drawing build `lif_row`, four lif_neuron cells each fed by a 
 
 The target file gives the rate at full scale at the slowest corner, the input range, the supply, the corners, the floor of MEM's capacitance and every device size that the designer fixes. The tool computes the predistortion stack height N, the MIM, the reset fingers, the full-scale current, and the unit current and unit width of the row's synapses. `make netlist layout SIZES=tests/cases/first_cut.tcl` writes the first cut's SPICE, and the layout step stops on it, because its threshold band of 38.8 µm is longer than the 24 µm frame of the three-band floor plan.
 
+## Views
+
+The symbol and LEF views of lif_neuron and lif_row are built from the netlist and the layout, and copies are committed under views/ for use outside the project.
+
+| View | Built by | Written to | Committed as |
+|---|---|---|---|
+| xschem symbol | `make views`, `tclsh views/symbol.tcl SPICE CELL -o FOLDER` from the .subckt line of the cell's netlist | build/views/CELL.sym | views/CELL.sym |
+| LEF | `make views`, layout/lef.tcl under Magic from the cell's GDS | build/lef/CELL.lef | views/CELL.lef |
+
+Each symbol has the cell's pins in the order of its .subckt line, with SPIKE and SPIKE0 to SPIKE3 as outputs (`dir=out`) and every supply and input as `dir=in`. It is a subcircuit symbol with `spice_primitive=true`, so xschem writes only the instance line `x1 ... lif_neuron` and no empty subcircuit of its own. To place the neuron, add views/ to XSCHEM_LIBRARY_PATH and include build/spice/lif_neuron.spice (or lif_row.spice) in the schematic's netlist, for example from a code block. The symbol names no netlist file (it has no `spice_sym_def`), so the schematic chooses which build of the cell it includes.
+
+The LEF is Magic's `lef write` of the cell read back from its GDS, with the ports that the tile script labels in the top cell. The script gives each pin the direction and use of the views' table in views/views.tcl: VDD and VDDA are INOUT and POWER, VSS is INOUT and GROUND, SPIKE pins are OUTPUT and every other pin is INPUT. It stops, and leaves no LEF, where a labelled port and the netlist's ports differ or where the written LEF does not read back whole. Magic writes no date into the LEF, so the only line that the script adds is the first, which names the script and the GDS.
+
+`make check-symbol`, part of `make test`, netlists the one-instance schematics tests/cases/views/lif_neuron.sch and lif_row.sch with xschem in batch against the committed symbols and compares the instance line with the .subckt line of build/spice. It fails on an xschem error (a missing symbol, or an output pin that drives nothing), on a pin out of order and on a pin whose direction differs from the table. `signoff run signoff/neuron.toml` compares views/lif_neuron.lef and views/lif_neuron.sym with the ones just built ([[rebuilt]]) and checks the committed LEF against the layout (lef). After a change that moves them, copy build/views/*.sym and build/lef/*.lef into views/ and commit them.
+
 ## Tools
 
-The project needs tclsh 8.6 with tcllib, GNU make, patch, Magic 8.3, Netgen, ngspice, KLayout, the sky130A kit under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command of this machine. `.ci/run` installs the Debian packages that are missing.
+The project needs tclsh 8.6 with tcllib, GNU make, patch, Magic 8.3, Netgen, ngspice, KLayout, xschem 3.4, the sky130A kit under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command of this machine. `.ci/run` installs the Debian packages that are missing.
 
 The project's own checks run beside signoff: `make check-loop` (phase margin with an ideal source and with the synapse at weight codes 1, 8 and 15, and the input step, part of `make test`), `make check-shield` (the supply cover over every piece of MEM, part of `make test`), `make lifcheck` (hold runs of the extracted neuron at every corner, then the rate bracket from the C_mem and membrane current that they measure, after a signoff run) and `make datasheet`, which writes doc/datasheet.md from the last signoff run and the tool's outputs.
 
@@ -55,7 +70,8 @@ The project's own checks run beside signoff: `make check-loop` (phase margin wit
 |---|---|
 | sizer/ | the Tcl tool, its sizes and target files |
 | cells/ | the rows of each band and the drawing of its MIM |
-| layout/ | drawing library, row engine, floor plan and the tiling script |
+| layout/ | drawing library, row engine, floor plan, the tiling script and the LEF script |
+| views/ | the symbol generator and check, the views' table of pin directions, and the committed symbols and LEFs |
 | benches/ | ngspice decks for signoff and their spike counting |
 | signoff/ | configurations, copies of the locked limits, pending list |
 | doc/ | design review and reports |
