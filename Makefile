@@ -4,6 +4,7 @@ JOBS ?= $(shell nproc)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH ?= tclsh
 SIZER = $(TCLSH) sizer/rate-sizer.tcl
+OPENVAF ?= openvaf
 export PDK_ROOT ?= /opt/pdk
 
 CORNERS = tt ss_cold ff_hot fs_cold sf_cold fs_hot
@@ -12,19 +13,21 @@ LEAVES = lif_stack_unit lif_integrator lif_threshold lif_converter
 SPICE = $(patsubst %,build/spice/%.spice,$(LEAVES) lif_neuron lif_synapse lif_row)
 PROBE_SCRIPTS = layout/draw.tcl layout/rows.tcl layout/floorplan.tcl layout/neuron.tcl
 LAYOUT_SCRIPTS = $(PROBE_SCRIPTS) layout/tile.tcl
+MODEL = build/models/lif_neuron_params.spice build/models/lif_neuron.osdi
 CHARACTERISE = $(TARGET) sizer/rate-sizer.tcl sizer/lib/characterise.tcl sizer/lib/characterisation.tcl sizer/lib/fit.tcl sizer/lib/numbers.tcl \
 	sizer/lib/netlist.tcl sizer/lib/sizes.tcl sizer/lib/target.tcl sizer/lib/corners.tcl $(wildcard sizer/decks/*) \
 	benches/spikes.tcl $(PROBE_SCRIPTS) $(wildcard cells/*.tcl)
 
-.PHONY: all characterise size netlist layout predict extract check-loop check-shield lifcheck datasheet test signoff clean
+.PHONY: all characterise size netlist layout predict model extract check-loop check-shield lifcheck datasheet test signoff clean
 
-all: netlist layout predict
+all: netlist layout predict model
 
 characterise: build/sizer/characterisation.tcl
 size: build/sizer/sizes.tcl
 netlist: $(SPICE)
 layout: build/gds/lif_neuron.gds
 predict: build/sizer/predict.tcl
+model: $(MODEL)
 extract: build/extracted/lif_neuron.spice
 
 build/sizer/characterisation.tcl: $(CHARACTERISE)
@@ -46,6 +49,15 @@ build/gds/lif_neuron.gds: build/magic/tile_lif_neuron.tcl $(LAYOUT_SCRIPTS) $(wi
 
 build/sizer/predict.tcl: $(SIZES) build/sizer/characterisation.tcl sizer/lib/predict.tcl sizer/lib/size.tcl
 	$(SIZER) predict $(SIZES) build/sizer/characterisation.tcl -o build/sizer
+
+build/models/lif_neuron_params.spice: build/sizer/predict.tcl build/sizer/characterisation.tcl sizer/rate-sizer.tcl \
+		sizer/lib/model.tcl sizer/lib/predict.tcl sizer/lib/size.tcl sizer/lib/characterisation.tcl
+	$(SIZER) model build/sizer/predict.tcl build/sizer/characterisation.tcl -o build/models
+
+# openvaf's default target is the host's own processor
+build/models/lif_neuron.osdi: models/lif_neuron.va
+	mkdir -p build/models
+	$(OPENVAF) --target_cpu generic models/lif_neuron.va -o $@
 
 build/extracted/lif_neuron.spice: build/gds/lif_neuron.gds $(SPICE)
 	signoff extract signoff/neuron.toml lif_neuron

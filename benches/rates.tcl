@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] spikes.tcl]
 source [file join [file dirname [info script]] .. sizer lib predict.tcl]
+source [file join [file dirname [info script]] .. sizer lib model.tcl]
 
 namespace eval rates {
     variable benches [file dirname [file normalize [info script]]]
@@ -24,6 +25,11 @@ namespace eval rates {
     # currents below the linearity points, in % of full scale, and the distance from the line they may keep
     variable range_points {5 2 1 0.5 0.2}
     variable range_tolerance 0.1
+
+    # the Verilog-A model against the neuron, in % of full scale
+    variable model_points {10 32.5 55 77.5 100}
+    variable model_parameters build/models/lif_neuron_params.spice
+    variable model_library build/models/lif_neuron.osdi
 }
 
 # least-squares line through the points as {offset slope}
@@ -272,6 +278,66 @@ proc rates::run_points {model currents {window window}} {
     return $result
 }
 
+# the Verilog-A model's deck, which loads the compiled model and instantiates one corner's card
+proc rates::model_deck {folder current stop card parameters library} {
+    variable steps_per_period
+    variable periods
+    file mkdir $folder
+    set step [format %.4g [expr {$stop / $periods / $steps_per_period}]]
+    set chan [open [file join $folder run.sp] w]
+    puts $chan "lif_neuron Verilog-A model $card at [format %.4g $current] A for [format %.4g $stop] s"
+    puts $chan ".include $::env(SIGNOFF_HEADER)"
+    puts $chan ".include $parameters"
+    puts $chan "VDD vdd 0 {vdd}"
+    puts $chan "VDDA vdda 0 {vdd}"
+    puts $chan "VREF vref 0 0.3"
+    puts $chan "VTH vth 0 1.2"
+    puts $chan "IBIAS vdda ibias 10n"
+    puts $chan "IIN iin 0 [format %.6g $current]"
+    puts $chan "NDUT vdd vdda 0 iin vref vth ibias spike $card"
+    puts $chan "CSPIKE spike 0 100f"
+    puts $chan ".control"
+    puts $chan "pre_osdi $library"
+    puts $chan "set num_threads=1"
+    puts $chan "tran $step [format %.6g $stop]"
+    puts $chan "wrdata rate.txt v(ndut#mem) v(spike) v(vdd)"
+    puts $chan ".endc"
+    puts $chan ".end"
+    close $chan
+}
+
+# transient length for the model at a current, in periods of its own card
+proc rates::card_window {card current} {
+    variable periods
+    set rate [expr {[dict get $card gain] * [predict::rate $card $current]}]
+    if {$rate <= 0} {
+        error "the model's card gives no spikes at [format %.4g $current] A, so the window is undefined"
+    }
+    return [expr {$periods / $rate}]
+}
+
+# largest distance between the model's rates and the neuron's, in % of the neuron's rate at the last point,
+# which is full scale
+proc rates::model_error {model_rates neuron_rates} {
+    if {[llength $neuron_rates] < 1 || [llength $model_rates] != [llength $neuron_rates]} {
+        error "the model has [llength $model_rates] rates against [llength $neuron_rates] of the neuron"
+    }
+    foreach rate [concat $model_rates $neuron_rates] {
+        if {![numbers::finite $rate] || $rate < 0} {
+            error "rate '$rate' is not a number of zero or more"
+        }
+    }
+    set scale [lindex $neuron_rates end]
+    if {$scale <= 0} {
+        error "the neuron has no rate at full scale, so the model's error has no scale"
+    }
+    set worst 0.0
+    foreach model_rate $model_rates neuron_rate $neuron_rates {
+        set worst [expr {max($worst, abs($model_rate - $neuron_rate))}]
+    }
+    return [expr {100.0 * $worst / $scale}]
+}
+
 # the power-up deck with the full-scale current of the prediction
 proc rates::powerup_deck {folder full_scale} {
     variable benches
@@ -470,8 +536,11 @@ proc rates::main {{bench ""}} {
     variable energy_rate
     variable range_points
     variable range_tolerance
-    if {$bench ni {rate linearity accuracy energy mc range powerup}} {
-        error "usage: tclsh benches/rates.tcl rate|linearity|accuracy|energy|mc|range|powerup"
+    variable model_points
+    variable model_parameters
+    variable model_library
+    if {$bench ni {rate linearity accuracy energy mc range powerup model}} {
+        error "usage: tclsh benches/rates.tcl rate|linearity|accuracy|energy|mc|range|powerup|model"
     }
     foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)]} {
@@ -545,6 +614,34 @@ proc rates::main {{bench ""}} {
             powerup_deck $folder $full_scale
             simulate [list $folder] powerup.txt
             spikes::powerup_figures [file join $folder powerup.txt]
+        }
+        model {
+            set parameters [file normalize [expr {[info exists ::env(MODEL_PARAMETERS)] ? $::env(MODEL_PARAMETERS) : $model_parameters}]]
+            set library [file normalize [expr {[info exists ::env(MODEL_LIBRARY)] ? $::env(MODEL_LIBRARY) : $model_library}]]
+            if {![file readable $library]} {
+                error "no compiled model $library"
+            }
+            set cards [::model::load $parameters]
+            if {![dict exists $cards $corner]} {
+                error "the model parameters $parameters have no corner $corner"
+            }
+            set currents {}
+            foreach percent $model_points {
+                dict set currents percent_$percent [expr {$full_scale * $percent / 100.0}]
+            }
+            set neuron_rates [dict values [run_points $model $currents]]
+            set folders {}
+            dict for {name current} $currents {
+                set folder [file join $::env(SIGNOFF_DIR) model_$name]
+                model_deck $folder $current [card_window [dict get $cards $corner] $current] lif_neuron_$corner $parameters $library
+                lappend folders $folder
+            }
+            simulate $folders
+            set model_rates [lmap folder $folders {counted_rate $folder}]
+            foreach model_rate $model_rates neuron_rate $neuron_rates {
+                puts [format "model_mhz = %.5f\nneuron_mhz = %.5f" [expr {$model_rate / 1e6}] [expr {$neuron_rate / 1e6}]]
+            }
+            puts "model_err_pct = [format %.3f [model_error $model_rates $neuron_rates]]"
         }
         range {
             set currents {}

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 set here [file dirname [file normalize [info script]]]
-foreach library {sizes corners target netlist size predict} {
+foreach library {sizes corners target netlist size predict model} {
     source [file join $here lib $library.tcl]
 }
 source [file join $here lib characterisation.tcl]
@@ -16,6 +16,7 @@ proc usage {} {
     size TARGET CHARACTERISATION ?-o FOLDER?
     netlist SIZES ?-o FOLDER?
     predict SIZES CHARACTERISATION ?-o FOLDER?
+    model PREDICTION CHARACTERISATION ?-o FOLDER?
     tile SIZES ?-o FOLDER?"
     exit 2
 }
@@ -109,6 +110,16 @@ proc main {argv} {
                 puts [format "predict %-8s %s" $name [join [lmap {percent point} $points {
                     format "%s%% %.3f MHz" $percent [expr {[dict get $point rate] / 1e6}]}] {, }]]
             }
+        }
+        model {
+            lassign [arguments $rest 2 {-o build/models}] files options
+            lassign $files prediction_file characterisation_file
+            set cards [model::cards [predict::load $prediction_file] [characterise::load $characterisation_file]]
+            set path [model::write [file join [dict get $options -o] lif_neuron_params.spice] $cards [header model $files]]
+            dict for {name card} $cards {
+                puts [format "model %-8s gain %.4f" $name [dict get $card gain]]
+            }
+            puts "model: $path"
         }
         tile {
             lassign [arguments $rest 1 {-o build/magic}] files options

@@ -14,6 +14,9 @@ namespace eval characterise {
     variable window_periods 6
     variable least_spikes 4
 
+    # whole-neuron rate points, in fractions of the full-scale estimate, for the gain of the Verilog-A model
+    variable neuron_points {0.1 0.55 1.0}
+
     variable error_pattern {(?i)error|warning from|failed|no such|interrupted|aborted|too small|singular|could not|unknown}
 
     variable results {}
@@ -318,6 +321,39 @@ proc characterise::RateDone {corner index pd folder} {
     return {}
 }
 
+# the extracted probe as a whole neuron, its converter feeding PD and TQ
+proc characterise::NeuronJob {context corner index current} {
+    variable estimate_c
+    variable estimate_swing
+    variable window_periods
+    set folder [file join [dict get $context folder] $corner neuron$index]
+    set period [expr {$estimate_c * $estimate_swing / $current}]
+    set text [Deck neuron.sp [dict create header [Header [dict get $context corners $corner]] \
+        extracted [dict get $context extracted] current [format %.4g $current] \
+        step [format %.4g [expr {$period / 400.0}]] window [format %.4g [expr {$window_periods * $period}]]]]
+    return [Spice $corner neuron$index $folder $text [list characterise::NeuronDone $corner $index $current]]
+}
+
+proc characterise::NeuronDone {corner index current folder} {
+    variable least_spikes
+    Figures [file join $folder run.log]
+    lassign [spikes::load [file join $folder rate.txt]] time mem spike vdd
+    set found [spikes::find $time $mem $spike $vdd]
+    if {[llength $found] && ![dict get [lindex $found end] complete]} {
+        set found [lrange $found 0 end-1]
+    }
+    set complete 0
+    foreach entry $found {
+        incr complete [dict get $entry complete]
+    }
+    if {$complete < $least_spikes} {
+        error "$complete complete spikes in [file join $folder rate.txt], at least $least_spikes are needed"
+    }
+    variable results
+    dict set results neuron $corner $index [list current [Number $current] rate [Number [spikes::rate $found]]]
+    return {}
+}
+
 proc characterise::ConverterJob {context corner} {
     set sizes [dict get $context sizes]
     set folder [file join [dict get $context folder] $corner converter]
@@ -573,6 +609,7 @@ proc characterise::run {sizes corners sweeps folder jobs {header "written by rat
     variable results
     variable runs
     variable boltzmann
+    variable neuron_points
     if {[llength $sizes] == 1} {
         set sizes [sizes::read $sizes]
     }
@@ -613,6 +650,10 @@ proc characterise::run {sizes corners sweeps folder jobs {header "written by rat
         foreach {pd current} $gates {
             lappend second [RateJob $context $corner [incr index] $pd $current]
         }
+        set index 0
+        foreach fraction $neuron_points {
+            lappend second [NeuronJob $context $corner [incr index] [expr {$fraction * [dict get $sweeps full_scale]}]]
+        }
     }
     execute $second $jobs
 
@@ -639,6 +680,10 @@ proc characterise::run {sizes corners sweeps folder jobs {header "written by rat
         dict set results corners $corner rates $list
     }
     dict unset results points
+    dict for {corner points} [dict get $results neuron] {
+        dict set results corners $corner neuron [lmap index [lsort -integer [dict keys $points]] {dict get $points $index}]
+    }
+    dict unset results neuron
     dict set results caps_source "coupling capacitors on MEM in signoff extract of a probe of lif_neuron"
 
     Write $output [Format $results $header]
@@ -662,8 +707,8 @@ proc characterise::Format {results header} {
                     append text "                $n [list [dict get $value $n]]\n"
                 }
                 append text "            }\n"
-            } elseif {$key eq "rates"} {
-                append text "            rates {\n"
+            } elseif {$key in {rates neuron}} {
+                append text "            $key {\n"
                 foreach point $value {
                     append text "                [list $point]\n"
                 }

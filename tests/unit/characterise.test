@@ -52,7 +52,7 @@ proc case_folder {case name file} {
 test characterise-run-tt {every job at tt runs and the file is written} -body {
     characterise::run $compact {tt {tt 1.8 27}} $sweeps $work 3 "written by rate-sizer characterise test"
     file exists $output
-} -match glob -output {characterise: 12 ngspice runs, 2 other runs, *} -result 1
+} -match glob -output {characterise: 15 ngspice runs, 2 other runs, *} -result 1
 
 test characterise-first-line {the file names the command that wrote it} -body {
     set chan [open $output r]
@@ -65,7 +65,7 @@ test characterise-keys {a safe interpreter reads every key of the format} -body 
     set c [loaded $output]
     list [lsort [dict keys [dict get $c corners tt]]] [lsort [dict keys [dict get $c caps]]] \
         [lsort [dict keys [dict get $c corners tt eta]]]
-} -result {{converter eta k leak leg process rates reset stack temp vdd vt} total {1 2 3 4}}
+} -result {{converter eta k leak leg neuron process rates reset stack temp vdd vt} total {1 2 3 4}}
 
 test characterise-eta-hand {eta of the 3-high stack agrees with two operating points a decade apart within 5%} -body {
     set c [loaded $output]
@@ -96,6 +96,43 @@ test characterise-rates {at least six rate points, rising with V} -body {
     }
     list [expr {[llength $points] >= 6}] $rising
 } -result {1 1}
+
+test characterise-neuron {three whole-neuron points, rising with the input, the fastest near the rate point at its current} -body {
+    set c [loaded $output]
+    set points [dict get $c corners tt neuron]
+    set rising 1
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        if {[dict get $b current] <= [dict get $a current] || [dict get $b rate] <= [dict get $a rate]} {
+            set rising 0
+        }
+    }
+    list [llength $points] $rising [expr {[dict get [lindex $points end] current] == [format %.6g [dict get $sweeps full_scale]]}]
+} -result {3 1 1}
+
+# a neuron run's folder from a case log and waveform
+proc neuron_folder {name log waveform} {
+    set folder [case_folder $log $name run.log]
+    if {$waveform ne ""} {
+        file copy -force [file join $::cases $waveform] [file join $folder rate.txt]
+    }
+    return $folder
+}
+
+test characterise-neuron-few {a whole-neuron run with two complete spikes fails} -body {
+    characterise::NeuronDone tt 1 6.9e-8 [neuron_folder neuron_few neuron_clean.log neuron_two_spikes.txt]
+} -returnCodes error -match glob -result {2 complete spikes in *rate.txt, at least 4 are needed}
+
+test characterise-neuron-garbled {a garbled whole-neuron waveform fails} -body {
+    characterise::NeuronDone tt 1 6.9e-8 [neuron_folder neuron_garbled neuron_clean.log neuron_garbled.txt]
+} -returnCodes error -match glob -result {*line 3: 'nan' is not a finite number}
+
+test characterise-neuron-no-waveform {a whole-neuron run without its waveform fails} -body {
+    characterise::NeuronDone tt 1 6.9e-8 [neuron_folder neuron_no_waveform neuron_clean.log ""]
+} -returnCodes error -match glob -result {no waveform file *rate.txt}
+
+test characterise-neuron-error {an ngspice error in a whole-neuron run fails} -body {
+    characterise::NeuronDone tt 1 6.9e-8 [neuron_folder neuron_error neuron_error.log neuron_two_spikes.txt]
+} -returnCodes error -match glob -result {ngspice reported 'Error: unknown subckt: sizer_lif_neuron'*}
 
 test characterise-deck-error {a deck error fails the runner, naming corner and job} -body {
     run_case broken {}

@@ -234,7 +234,7 @@ test rates-command-bench {the command fails on an unknown bench} -body {
     } text]
     removeDirectory command_point
     list $status $text
-} -result {1 {rates: usage: tclsh benches/rates.tcl rate|linearity|accuracy|energy|mc|range|powerup}}
+} -result {1 {rates: usage: tclsh benches/rates.tcl rate|linearity|accuracy|energy|mc|range|powerup|model}}
 
 test rates-command-energy-missing {the energy command fails on a missing prediction} -body {
     command tests/cases/no_such_prediction.tcl tt energy

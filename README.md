@@ -26,10 +26,10 @@ The same sizes and drawing build `lif_row`, four lif_neuron cells each fed by a 
 
 ## Use
 
-    make          # sizes, netlists, layout and rate prediction of the neuron, from sizer/targets/neuron.tcl into build/
+    make          # sizes, netlists, layout, rate prediction and Verilog-A model of the neuron, from sizer/targets/neuron.tcl into build/
     make test     # the input loop check and the unit tests of the tool and of the project's measurements
 
-`make` runs the tool in five steps, each of which can be run alone:
+`make` runs the tool in six steps, each of which can be run alone, and compiles the Verilog-A model:
 
 | Command | Reads | Writes |
 |---|---|---|
@@ -38,12 +38,27 @@ The same sizes and drawing build `lif_row`, four lif_neuron cells each fed by a 
 | `tclsh sizer/rate-sizer.tcl netlist SIZES -o build/spice` | sizes | SPICE of each leaf cell, of lif_neuron, of the synapse lif_synapse and of the row lif_row |
 | `tclsh sizer/rate-sizer.tcl tile SIZES -o build/magic` | sizes | the Magic script that draws the three bands into build/gds/lif_neuron.gds, or stops where a size makes a band overflow the floor plan's frame |
 | `tclsh sizer/rate-sizer.tcl predict SIZES CHARACTERISATION -o build/sizer` | sizes, characterisation | build/sizer/predict.tcl, the rate at 10%, 50% and 100% of full scale at every corner |
+| `tclsh sizer/rate-sizer.tcl model PREDICTION CHARACTERISATION -o build/models` | prediction, characterisation | build/models/lif_neuron_params.spice, one .model card of the Verilog-A model for each corner |
 
 The target file gives the rate at full scale at the slowest corner, the input range, the supply, the corners, the floor of MEM's capacitance and every device size that the designer fixes. The tool computes the predistortion stack height N, the MIM, the reset fingers, the full-scale current, and the unit current and unit width of the row's synapses. `make netlist layout SIZES=tests/cases/first_cut.tcl` writes the first cut's SPICE, and the layout step stops on it, because its threshold band of 38.8 µm is longer than the 24 µm frame of the three-band floor plan.
 
+## Verilog-A model
+
+models/lif_neuron.va is a behavioural model of lif_neuron with the same ports in the same order. `make model` compiles it with OpenVAF into build/models/lif_neuron.osdi and writes build/models/lif_neuron_params.spice, which holds one card for each corner, lif_neuron_tt to lif_neuron_fs_hot. A deck loads the compiled model with `pre_osdi` in its control block, includes the parameter file and places the model as an N device with the card of its corner:
+
+    .include build/models/lif_neuron_params.spice
+    N1 vdd vdda 0 iin vref vth ibias spike lif_neuron_tt
+    CSPIKE spike 0 100f
+    .control
+    pre_osdi build/models/lif_neuron.osdi
+    tran 1n 10u
+    .endc
+
+The membrane is the instance's internal node, v(n1#mem). The operating point holds it at the top of its swing, so no .ic is needed. The card alone sets the rate. It does not follow the deck's temperature or VDD, nor the voltage on VTH, which moves the threshold and the reset level together. doc/reports/model.md gives the equations, the source of each parameter and the model's agreement with the extracted neuron.
+
 ## Tools
 
-The project needs tclsh 8.6 with tcllib, GNU make, patch, Magic 8.3, Netgen, ngspice, KLayout, the sky130A kit under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command of this machine. `.ci/run` installs the Debian packages that are missing.
+The project needs tclsh 8.6 with tcllib, GNU make, patch, Magic 8.3, Netgen, ngspice 45, OpenVAF, KLayout, the sky130A kit under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command of this machine. `.ci/run` installs the Debian packages that are missing.
 
 The project's own checks run beside signoff: `make check-loop` (phase margin with an ideal source and with the synapse at weight codes 1, 8 and 15, and the input step, part of `make test`), `make check-shield` (the supply cover over every piece of MEM, part of `make test`), `make lifcheck` (hold runs of the extracted neuron at every corner, then the rate bracket from the C_mem and membrane current that they measure, after a signoff run) and `make datasheet`, which writes doc/datasheet.md from the last signoff run and the tool's outputs.
 
@@ -57,6 +72,7 @@ The project's own checks run beside signoff: `make check-loop` (phase margin wit
 | cells/ | the rows of each band and the drawing of its MIM |
 | layout/ | drawing library, row engine, floor plan and the tiling script |
 | benches/ | ngspice decks for signoff and their spike counting |
+| models/ | the Verilog-A model |
 | signoff/ | configurations, copies of the locked limits, pending list |
 | doc/ | design review and reports |
 | tests/ | unit tests, own cases, fixtures and faults |
