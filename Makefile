@@ -4,6 +4,7 @@ JOBS ?= $(shell nproc)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH ?= tclsh
 SIZER = $(TCLSH) sizer/rate-sizer.tcl
+OPENVAF ?= openvaf
 export PDK_ROOT ?= /opt/pdk
 
 CORNERS = tt ss_cold ff_hot fs_cold sf_cold fs_hot
@@ -14,13 +15,14 @@ VIEW_CELLS = lif_neuron lif_row
 VIEWS = $(patsubst %,build/views/%.sym,$(VIEW_CELLS)) $(patsubst %,build/lef/%.lef,$(VIEW_CELLS))
 PROBE_SCRIPTS = layout/draw.tcl layout/rows.tcl layout/floorplan.tcl layout/neuron.tcl
 LAYOUT_SCRIPTS = $(PROBE_SCRIPTS) layout/tile.tcl
+MODEL = build/models/lif_neuron_params.spice build/models/lif_neuron.osdi
 CHARACTERISE = $(TARGET) sizer/rate-sizer.tcl sizer/lib/characterise.tcl sizer/lib/characterisation.tcl sizer/lib/fit.tcl sizer/lib/numbers.tcl \
 	sizer/lib/netlist.tcl sizer/lib/sizes.tcl sizer/lib/target.tcl sizer/lib/corners.tcl $(wildcard sizer/decks/*) \
 	benches/spikes.tcl $(PROBE_SCRIPTS) $(wildcard cells/*.tcl)
 
-.PHONY: all characterise size netlist layout predict views extract check-loop check-shield check-symbol lifcheck datasheet test signoff clean
+.PHONY: all characterise size netlist layout predict views model extract check-loop check-shield check-symbol lifcheck datasheet test signoff clean
 
-all: netlist layout predict views
+all: netlist layout predict views model
 
 characterise: build/sizer/characterisation.tcl
 size: build/sizer/sizes.tcl
@@ -28,6 +30,7 @@ netlist: $(SPICE)
 layout: build/gds/lif_neuron.gds
 predict: build/sizer/predict.tcl
 views: $(VIEWS)
+model: $(MODEL)
 extract: build/extracted/lif_neuron.spice
 
 build/sizer/characterisation.tcl: $(CHARACTERISE)
@@ -60,6 +63,15 @@ build/lef/%.lef: build/gds/%.gds build/spice/%.spice layout/lef.tcl views/views.
 
 build/sizer/predict.tcl: $(SIZES) build/sizer/characterisation.tcl sizer/lib/predict.tcl sizer/lib/size.tcl
 	$(SIZER) predict $(SIZES) build/sizer/characterisation.tcl -o build/sizer
+
+build/models/lif_neuron_params.spice: build/sizer/predict.tcl build/sizer/characterisation.tcl sizer/rate-sizer.tcl \
+		sizer/lib/model.tcl sizer/lib/predict.tcl sizer/lib/size.tcl sizer/lib/characterisation.tcl
+	$(SIZER) model build/sizer/predict.tcl build/sizer/characterisation.tcl -o build/models
+
+# openvaf's default target is the host's own processor
+build/models/lif_neuron.osdi: models/lif_neuron.va
+	mkdir -p build/models
+	$(OPENVAF) --target_cpu generic models/lif_neuron.va -o $@
 
 build/extracted/lif_neuron.spice: build/gds/lif_neuron.gds $(SPICE)
 	signoff extract signoff/neuron.toml lif_neuron
