@@ -24,7 +24,7 @@ namespace eval row {
     variable isolation_start 1.25
 }
 
-# probe name of a neuron's MEM: flat in the extracted netlist, hierarchical in the schematic
+# probe name of a neuron's MEM, flat in the extracted netlist and hierarchical in the schematic
 proc row::mem_node {netlist neuron} {
     if {![file readable $netlist]} {
         error "no netlist $netlist"
