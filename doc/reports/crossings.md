@@ -30,4 +30,4 @@ The row's rowrate bench was run once at the same crossings, outside CI, on the e
 | ss_cold_low_mim | 1.5736 | 1.5734 | 1.5761 | 1.5791 | 1.5734 |
 | ff_hot_high_mim | 1.1084 | 1.1081 | 1.1084 | 1.1080 | 1.1080 |
 
-Every crossing meets row_rate_fs. The slowest is ff_cold_high_vdd at 1.0738 MHz, below the locked fs_hot corner's 1.106 MHz in the row's signoff run, because at 1.98 V the swing is largest and the synapse's full-weight current is about 3% under fifteen units. None of the crossings adds a row or a listed miss.
+Every crossing meets row_rate_fs. The slowest is ff_cold_high_vdd at 1.0738 MHz, below the locked fs_hot corner's 1.106 MHz in the row's signoff run, because at 1.98 V the swing is largest, as for the neuron alone. None of the crossings adds a row or a listed miss.
