@@ -804,6 +804,17 @@ proc datasheet::build {report_folder sizer_folder config_path source} {
     lappend out ""
 
     lappend out {*}[spec_section $report $rows $judged $signoff_run]
+    lappend out {*}[views_section $report $cell $signoff_run]
+    if {[dict exists $values model_agreement]} {
+        lappend out "## Verilog-A model"
+        lappend out ""
+        lappend out "models/lif_neuron.va, compiled by OpenVAF with the parameters that the tool writes from the prediction and the characterisation, against the extracted neuron at five input currents from 10% to 100% of full scale, as the largest difference in % of the neuron's full-scale rate, in the sign-off run ($signoff_run)."
+        lappend out ""
+        lappend out [markdown_table {Corner {model_err_pct (%)}} [lmap entry [dict get $values model_agreement] {
+            list [dict get $entry where] [figure [dict get $entry value]]
+        }]]
+        lappend out ""
+    }
 
     lappend out "## Rate curve"
     lappend out ""
@@ -905,6 +916,74 @@ proc datasheet::main {args} {
     return $output
 }
 
+# pins of an xschem symbol in order, each as {name dir}
+proc datasheet::symbol_pins {path} {
+    set text [slurp $path symbol]
+    set pins {}
+    foreach line [split $text \n] {
+        if {[regexp {^B 5 \S+ \S+ \S+ \S+ \{name=(\S+) dir=([a-z]+)} $line -> name dir]} {
+            lappend pins [list $name $dir]
+        }
+    }
+    if {![llength $pins]} {
+        error "$path holds no pin"
+    }
+    return $pins
+}
+
+# size and pins of a LEF macro, as {width height {pin direction use} ...}
+proc datasheet::lef_macro {path} {
+    set text [slurp $path LEF]
+    if {![regexp -line {^\s*SIZE (\S+) BY (\S+) ;$} $text -> width height]} {
+        error "$path gives no SIZE"
+    }
+    set pins {}
+    set pin {}
+    foreach line [split $text \n] {
+        if {[regexp {^  PIN (\S+)$} $line -> name]} {
+            set pin [list $name {} {}]
+        } elseif {$pin ne {} && [regexp {^    DIRECTION (\S+) ;$} $line -> direction]} {
+            lset pin 1 $direction
+        } elseif {$pin ne {} && [regexp {^    USE (\S+) ;$} $line -> use]} {
+            lset pin 2 $use
+        } elseif {$pin ne {} && [regexp {^  END (\S+)$} $line -> name] && $name eq [lindex $pin 0]} {
+            lappend pins $pin
+            set pin {}
+        }
+    }
+    if {![llength $pins]} {
+        error "$path holds no pin"
+    }
+    return [list $width $height $pins]
+}
+
+# the symbol's pins, the LEF's size and pins and the run's lef and rebuilt checks, as lines
+proc datasheet::views_section {report cell signoff_run} {
+    set symbol [file join views $cell.sym]
+    set lef [file join views $cell.lef]
+    set out {}
+    lappend out "## Views"
+    lappend out ""
+    set checks {}
+    foreach check {lef rebuilt} {
+        set status [expr {[dict exists $report checks $check status] ? [dict get $report checks $check status] : "not run"}]
+        lappend checks "$check $status"
+    }
+    lappend out "$symbol and $lef are the committed symbol and LEF, which the sign-off run ($signoff_run) compared with the ones just built and with the layout ([join $checks {, }])."
+    lappend out ""
+    lappend out [markdown_table {Pin {Symbol direction} {LEF direction} {LEF use}} [lmap pin [symbol_pins $symbol] {
+        lassign $pin name dir
+        set match [lsearch -inline -index 0 [lindex [lef_macro $lef] 2] $name]
+        if {$match eq {}} {error "$lef has no pin $name, which $symbol has"}
+        list $name $dir [lindex $match 1] [lindex $match 2]
+    }]]
+    lassign [lef_macro $lef] width height
+    lappend out ""
+    lappend out "The LEF gives $cell as $width µm by $height µm."
+    lappend out ""
+    return $out
+}
+
 # the row's sheet: its pins, its run and its specification
 proc datasheet::build_row {report_folder sizer_folder config_path source} {
     variable row_ports
@@ -957,6 +1036,7 @@ proc datasheet::build_row {report_folder sizer_folder config_path source} {
     lappend out "Every figure below comes from the sign-off run $signoff_run, verdict [dict get $report verdict], read from [list_words [list $report_path $table_path $values_path]]."
     lappend out ""
     lappend out {*}[spec_section $report $rows $judged $signoff_run]
+    lappend out {*}[views_section $report lif_row $signoff_run]
     lappend out "## Synapse"
     lappend out ""
     lappend out [markdown_table {Device W (µm) L (µm) Count} [list \

@@ -285,4 +285,21 @@ test datasheet-simulated-garbled {a garbled waveform fails} -body {
 } -returnCodes error -match glob -result {*rate.txt line 1102: 'x' is not a finite number}
 
 file delete -force $scratch
+test datasheet-symbol-pins {the symbol's pins are read in order with their directions} -body {
+    lrange [datasheet::symbol_pins views/lif_neuron.sym] 0 2
+} -result {{VDD in} {VDDA in} {VSS in}}
+
+test datasheet-symbol-none {a symbol without pins fails} -body {
+    datasheet::symbol_pins [makeFile "v {xschem version=3.4.7}\n" empty.sym]
+} -returnCodes error -match glob -result {*holds no pin}
+
+test datasheet-lef-size {the LEF's size and its pins with direction and use} -body {
+    lassign [datasheet::lef_macro views/lif_neuron.lef] width height pins
+    list $width $height [llength $pins] [lindex $pins end]
+} -result {23.800 39.170 8 {SPIKE OUTPUT SIGNAL}}
+
+test datasheet-lef-no-size {a LEF without SIZE fails} -body {
+    datasheet::lef_macro [makeFile "MACRO x\n  PIN A\n  END A\nEND x\n" nosize.lef]
+} -returnCodes error -match glob -result {*gives no SIZE}
+
 cleanupTests
