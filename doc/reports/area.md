@@ -15,7 +15,7 @@ The area row asks for at most 400 µm². The first five layouts were one row of 
 
 Attempt 3 cut 12% by height alone. Attempt 4 comes from the signoff run of signoff/neuron.toml on main at ea11197 with the sinks of try 2 below, and attempt 5 from the signoff run on main at 9549c97, the first band of the compact floor plan. Later changes to the threshold chain (an O1 stage of four devices in place of an inverter, a stage-1 load of 8 µm) brought the row back to about 3600 µm², which the pending list carries with the latest run's figure.
 
-Attempt 6 comes from `signoff run signoff/neuron.toml --only drc,lvs,pex` on the working tree that became commit e06f3b2, with a sizes file edited to stack units of 8/0.5 µm. It was never sized, because the size command stops on those units (see Stack units below), so it is no candidate. Attempt 7 comes from `signoff run signoff/neuron.toml --only drc,lvs,pex,spec` on the build of commit 3f03e7b, in which every row met before is still met at all six corners.
+Attempt 6 comes from `signoff run signoff/neuron.toml --only drc,lvs,pex` on the working tree that became commit e06f3b2, with a sizes file edited to stack units of 8/0.5 µm. It was never sized, because the size command stops on those units (see Stack units below), so it is no candidate. Attempt 7 comes from `signoff run signoff/neuron.toml --only drc,lvs,pex,spec` on the build of commit 3f03e7b, in which every row met before is still met at all six corners. Attempt 8 comes from the signoff run in CI of branch i12-layout at commit 9f044df, which also signed off the row, and its lif_row.area_um2 is 4620.5 µm².
 
 ## The first cut's analysis, withdrawn
 
