@@ -26,14 +26,14 @@ Each figure below names the run that made it. A run is named by the signoff vers
 
 | Run | Made by | Files |
 |---|---|---|
-| sign-off | signoff 1.6c, configuration neuron, commit 9f044df3c73d, verdict OPEN | build/signoff/neuron/report.json, build/signoff/neuron/spec/table.md and build/signoff/neuron/spec/values.csv |
+| sign-off | signoff 1.6c, configuration neuron, commit 7e0f140e7148, verdict OPEN | build/signoff/neuron/report.json, build/signoff/neuron/spec/table.md and build/signoff/neuron/spec/values.csv |
 | characterisation | rate-sizer characterise neuron.tcl | build/sizer/characterisation.tcl |
 | sizing | rate-sizer size neuron.tcl characterisation.tcl | build/sizer/sizes.tcl and build/sizer/size.txt |
 | prediction | rate-sizer predict sizes.tcl characterisation.tcl | build/sizer/predict.tcl |
 
 ## Specification
 
-Every row must hold at every corner. The figures are those of the sign-off run (signoff 1.6c, configuration neuron, commit 9f044df3c73d) on the extracted layout. The worst figure is the least of a row's values for a lower limit and the greatest for an upper limit, picked from values.csv and checked against the run's table. A statistic over mismatch samples is taken from the run's table. A stretch row is printed and gates nothing.
+Every row must hold at every corner. The figures are those of the sign-off run (signoff 1.6c, configuration neuron, commit 7e0f140e7148) on the extracted layout. The worst figure is the least of a row's values for a lower limit and the greatest for an upper limit, picked from values.csv and checked against the run's table. A statistic over mismatch samples is taken from the run's table. A stretch row is printed and gates nothing.
 
 | Row | Limit | Worst | Unit | Corner | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Every row must hold at every corner. The figures are those of the sign-off run (
 | converter supply current (converter_current) | at most 2 uA | 0.022125 | uA | ff_hot | 0.020465 | 0.022125 | met (stretch) |
 | input dynamic range (dynamic_range) | at least 40 dB | 20 | dB | tt | 20 | 20 | missed (stretch) |
 | sizing tool's predicted rate against ngspice at three input currents (accuracy) | at most 15 % | 9.607 | % | fs_cold | 0.202 | 9.607 | met |
-| Verilog-A model's rate against the transistor view at five input currents, in % of the full-scale rate (model_agreement) | at most 5 % | none | % | none | none | none | not measured |
+| Verilog-A model's rate against the transistor view at five input currents, in % of the full-scale rate (model_agreement) | at most 5 % | 2.726 | % | fs_cold | 1.31 | 2.726 | met |
 | spikes at zero input, over the idle bench's window (idle_quiet) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | complete spikes after the supplies ramp from 0 V with MEM at 0 V and full-scale input (powerup) | at least 2 | 7 |  | ff_hot | 7 | 47 | met |
 | net current into MEM held at the nominal V_TH with zero input, positive toward VDD (leak_at_threshold) | at least 1 pA | 139.32 | pA | fs_cold | 139.32 | 523.96 | met |
@@ -59,9 +59,9 @@ The run's verdict is OPEN. Its checks and the items of each that did not pass ar
 | drc | pass | none |
 | lvs | pass | none |
 | pex | pass | none |
-| lef | n/a | none |
-| spec | open | area, model_agreement |
-| rebuilt | n/a | none |
+| lef | pass | none |
+| spec | open | area |
+| rebuilt | pass | none |
 | goals | n/a | none |
 | faults | pass | none |
 
@@ -70,12 +70,41 @@ Each item that is not met or not built stands below with its reason.
 | Check | Item | Status | Reason |
 |---|---|---|---|
 | spec | area | fail | 932.2 um2 against 400 um2 (attempt 8 in doc/reports/area.md): the three bands are drawn, 23.8 um by 39.2 um, with the threshold band alone at 362 um2; the count of the compact floor plan (706 um2 of bands) shows that rows of this engine, about 4 um tall beside gate channels, cannot close it, and rows of standard-cell height with routing over the diffusion are not drawn |
-| spec | model_agreement | fail | not built: needs the Verilog-A model |
 | spec | dynamic_range | missed (stretch) | 20 dB (at least 40) at tt; 6 values from 20 to 20, 6 outside |
+
+## Views
+
+views/lif_neuron.sym and views/lif_neuron.lef are the committed symbol and LEF, which the sign-off run (signoff 1.6c, configuration neuron, commit 7e0f140e7148) compared with the ones just built and with the layout (lef pass, rebuilt pass).
+
+| Pin | Symbol direction | LEF direction | LEF use |
+|---|---|---|---|
+| VDD | in | INOUT | POWER |
+| VDDA | in | INOUT | POWER |
+| VSS | in | INOUT | GROUND |
+| IIN | in | INPUT | SIGNAL |
+| VREF | in | INPUT | SIGNAL |
+| VTH | in | INPUT | SIGNAL |
+| IBIAS | in | INPUT | SIGNAL |
+| SPIKE | out | OUTPUT | SIGNAL |
+
+The LEF gives lif_neuron as 23.800 µm by 39.170 µm.
+
+## Verilog-A model
+
+models/lif_neuron.va, compiled by OpenVAF with the parameters that the tool writes from the prediction and the characterisation, against the extracted neuron at five input currents from 10% to 100% of full scale, as the largest difference in % of the neuron's full-scale rate, in the sign-off run (signoff 1.6c, configuration neuron, commit 7e0f140e7148).
+
+| Corner | model_err_pct (%) |
+|---|---|
+| tt | 1.856 |
+| ss_cold | 1.456 |
+| ff_hot | 1.31 |
+| fs_cold | 2.726 |
+| sf_cold | 1.643 |
+| fs_hot | 1.778 |
 
 ## Rate curve
 
-The curve is given at tt and at fs_hot, the slowest corner, where rate_fs has its worst figure. Predicted rates come from the prediction's model f = 1 / (C_mem·ΔV / (I − I_leak) + T_ref) at each corner (rate-sizer predict sizes.tcl characterisation.tcl). Simulated rates are the complete spikes that benches/rates.tcl counts in the waveforms that the sign-off run left (signoff 1.6c, configuration neuron, commit 9f044df3c73d), from its linearity bench. A point that no run simulated reads not simulated.
+The curve is given at tt and at fs_hot, the slowest corner, where rate_fs has its worst figure. Predicted rates come from the prediction's model f = 1 / (C_mem·ΔV / (I − I_leak) + T_ref) at each corner (rate-sizer predict sizes.tcl characterisation.tcl). Simulated rates are the complete spikes that benches/rates.tcl counts in the waveforms that the sign-off run left (signoff 1.6c, configuration neuron, commit 7e0f140e7148), from its linearity bench. A point that no run simulated reads not simulated.
 
 | Input (% of full scale) | Current (nA) | Predicted at tt (MHz) | Simulated at tt (MHz) | Predicted at fs_hot (MHz) | Simulated at fs_hot (MHz) |
 |---|---|---|---|---|---|

@@ -37,11 +37,11 @@ lif_row holds four lif_neuron cells, each fed by a static synapse that sinks a w
 
 ## Run
 
-Every figure below comes from the sign-off run signoff 1.6c, configuration row, commit 9f044df3c73d with 1 changed files (doc/datasheet.md), verdict OPEN, read from build/signoff/row/report.json, build/signoff/row/spec/table.md and build/signoff/row/spec/values.csv.
+Every figure below comes from the sign-off run signoff 1.6c, configuration row, commit 7e0f140e7148 with 1 changed files (doc/datasheet.md), verdict OPEN, read from build/signoff/row/report.json, build/signoff/row/spec/table.md and build/signoff/row/spec/values.csv.
 
 ## Specification
 
-Every row must hold at every corner. The figures are those of the sign-off run (signoff 1.6c, configuration row, commit 9f044df3c73d with 1 changed files (doc/datasheet.md)) on the extracted layout. The worst figure is the least of a row's values for a lower limit and the greatest for an upper limit, picked from values.csv and checked against the run's table. A statistic over mismatch samples is taken from the run's table. A stretch row is printed and gates nothing.
+Every row must hold at every corner. The figures are those of the sign-off run (signoff 1.6c, configuration row, commit 7e0f140e7148 with 1 changed files (doc/datasheet.md)) on the extracted layout. The worst figure is the least of a row's values for a lower limit and the greatest for an upper limit, picked from values.csv and checked against the run's table. A statistic over mismatch samples is taken from the run's table. A stretch row is printed and gates nothing.
 
 | Row | Limit | Worst | Unit | Corner | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -60,9 +60,9 @@ The run's verdict is OPEN. Its checks and the items of each that did not pass ar
 | drc | pass | none |
 | lvs | pass | none |
 | pex | pass | none |
-| lef | n/a | none |
+| lef | pass | none |
 | spec | open | row_area |
-| rebuilt | n/a | none |
+| rebuilt | pass | none |
 | goals | n/a | none |
 | faults | pass | none |
 
@@ -71,6 +71,42 @@ Each item that is not met or not built stands below with its reason.
 | Check | Item | Status | Reason |
 |---|---|---|---|
 | spec | row_area | fail | 4620.5 um2 against 2000 um2, four lif_neuron cells of 932.2 um2 side by side over their synapses (95.20 um by 48.53 um), so the row closes only with the neuron's own area row |
+
+## Views
+
+views/lif_row.sym and views/lif_row.lef are the committed symbol and LEF, which the sign-off run (signoff 1.6c, configuration row, commit 7e0f140e7148 with 1 changed files (doc/datasheet.md)) compared with the ones just built and with the layout (lef pass, rebuilt pass).
+
+| Pin | Symbol direction | LEF direction | LEF use |
+|---|---|---|---|
+| VDD | in | INOUT | POWER |
+| VDDA | in | INOUT | POWER |
+| VSS | in | INOUT | GROUND |
+| VREF | in | INPUT | SIGNAL |
+| VTH | in | INPUT | SIGNAL |
+| IBIAS | in | INPUT | SIGNAL |
+| IUNIT | in | INPUT | SIGNAL |
+| S0W0 | in | INPUT | SIGNAL |
+| S0W1 | in | INPUT | SIGNAL |
+| S0W2 | in | INPUT | SIGNAL |
+| S0W3 | in | INPUT | SIGNAL |
+| S1W0 | in | INPUT | SIGNAL |
+| S1W1 | in | INPUT | SIGNAL |
+| S1W2 | in | INPUT | SIGNAL |
+| S1W3 | in | INPUT | SIGNAL |
+| S2W0 | in | INPUT | SIGNAL |
+| S2W1 | in | INPUT | SIGNAL |
+| S2W2 | in | INPUT | SIGNAL |
+| S2W3 | in | INPUT | SIGNAL |
+| S3W0 | in | INPUT | SIGNAL |
+| S3W1 | in | INPUT | SIGNAL |
+| S3W2 | in | INPUT | SIGNAL |
+| S3W3 | in | INPUT | SIGNAL |
+| SPIKE0 | out | OUTPUT | SIGNAL |
+| SPIKE1 | out | OUTPUT | SIGNAL |
+| SPIKE2 | out | OUTPUT | SIGNAL |
+| SPIKE3 | out | OUTPUT | SIGNAL |
+
+The LEF gives lif_row as 95.200 µm by 48.535 µm.
 
 ## Synapse
 
