@@ -137,7 +137,7 @@ Findings F1 to F3 come from the plan's design review, section "Review of the com
 Review of the three-band layout
 -------------------------------
 
-The three-band layout (branch i10 at 2093ab3) was reviewed by one reviewer who had no part in it, from shared/architecture.md, the locked limits and a description of the change with its code. The reviewer built it, ran the benches, the faults and the crossings, traced MEM with a KLayout script and edited copies of the schematic and layout to probe LVS. Nine findings came back, each with its case. G1 and G2 were mended before the change landed, the others stand as listed misses.
+One reviewer who had no part in the three-band layout (branch i10 at 2093ab3) judged it from shared/architecture.md, the locked limits and a description of the change with its code. The reviewer built it, ran the benches, the faults and the crossings, traced MEM with a KLayout script and edited copies of the schematic and layout to probe LVS. Nine findings came back, each with its case. G1 and G2 were mended before the change landed, the others stand as listed misses.
 
 .. list-table::
    :header-rows: 1
