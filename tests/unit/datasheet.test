@@ -303,7 +303,7 @@ test datasheet-lef-no-size {a LEF without SIZE fails} -body {
 } -returnCodes error -match glob -result {*gives no SIZE}
 
 test datasheet-row-sheet {the row's sheet gives its pins, its run, its rows and the synapse's sizes} -body {
-    set text [datasheet::build_row $cases/row_run $cases/row_sizer $cases/row.toml "commit 0123456789ab"]
+    set text [datasheet::build_row $cases/row_run tests/cases/row $cases/row.toml "commit 0123456789ab"]
     list [string match "<!-- written by tclsh doc/datasheet.tcl from *" $text] [regexp -line {^# lif_row$} $text] \
         [regexp -line {^\| S3W3 \| input \|} $text] [regexp {configuration row, commit 0123456789ab} $text] \
         [regexp -line {^\| row area \(row_area\) \| at most 2000 um2 \| 4620.5 \|} $text]
@@ -311,7 +311,7 @@ test datasheet-row-sheet {the row's sheet gives its pins, its run, its rows and 
 
 test datasheet-row-no-key {a sizes file without the synapse's unit current fails the row's sheet} -body {
     file mkdir [file join $scratch row_sizer]
-    set chan [open $cases/row_sizer/sizes.tcl r]
+    set chan [open tests/cases/row/sizes.tcl r]
     set text [read $chan]
     close $chan
     set chan [open [file join $scratch row_sizer sizes.tcl] w]
@@ -328,7 +328,7 @@ test datasheet-row-ports {a configuration whose row ports differ from the sheet'
     set chan [open $path w]
     puts -nonewline $chan [string map {"SPIKE0 SPIKE1" "SPIKE1 SPIKE0"} $text]
     close $chan
-    datasheet::build_row $cases/row_run $cases/row_sizer $path "commit 0123456789ab"
+    datasheet::build_row $cases/row_run tests/cases/row $path "commit 0123456789ab"
 } -returnCodes error -match glob -result {*gives the ports of lif_row as*}
 
 cleanupTests

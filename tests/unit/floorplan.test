@@ -4,8 +4,21 @@ source layout/floorplan.tcl
 
 set compact [sizes::read tests/cases/compact.tcl]
 
+# tests/cases/compact.tcl with one size changed, as a sizes file of its own
+set variants {long_inside {unit.l 1.01} long_past {unit.l 1.015} tall_inside {unit.w 3.6} tall_past {unit.w 3.65}}
+proc variant {name} {
+    lassign [dict get $::variants $name] key value
+    set chan [open tests/cases/compact.tcl r]
+    set text [read $chan]
+    close $chan
+    if {![regsub -line "^size [string map {. \\.} $key] .*$" $text "size $key $value" text]} {
+        error "tests/cases/compact.tcl has no size $key"
+    }
+    return [makeFile $text $name.tcl]
+}
+
 proc plan_of {name} {
-    return [floorplan::plan [sizes::read tests/cases/floorplan/$name.tcl]]
+    return [floorplan::plan [sizes::read [variant $name]]]
 }
 
 # the tile under Magic, as make runs it; the exit status, the last line of its log and whether it wrote a GDS
@@ -13,7 +26,7 @@ proc tile_with {name} {
     set folder [makeDirectory tile_$name]
     set script [file join $folder tile.tcl]
     set chan [open $script w]
-    puts $chan [list set ::sizes_file [file join [pwd] tests cases floorplan $name.tcl]]
+    puts $chan [list set ::sizes_file [file normalize [variant $name]]]
     puts $chan [list set ::gds_folder [file join $folder gds]]
     puts $chan [list source [file join [pwd] layout tile.tcl]]
     close $chan

@@ -284,8 +284,13 @@ test row-unit-absent {a sizes file without a unit current fails} -body {
 } -returnCodes error -result {sizes file tests/cases/row/sizes_no_unit.tcl gives no unit current}
 
 test row-unit-garbled {a garbled unit current fails} -body {
-    row::unit_current tests/cases/row/sizes_garbled.tcl
-} -returnCodes error -match glob -result {sizes file tests/cases/row/sizes_garbled.tcl: input unit_current 4.1x2e-09*}
+    set chan [open tests/cases/row/sizes.tcl r]
+    set text [string map {"input unit_current 4.12e-09" "input unit_current 4.1x2e-09"} [read $chan]]
+    close $chan
+    set path [makeFile $text sizes_garbled.tcl]
+    catch {row::unit_current $path} message
+    string map [list $path sizes_garbled.tcl] $message
+} -match glob -result {sizes file sizes_garbled.tcl: input unit_current 4.1x2e-09*}
 
 # the command fails on its inputs before it simulates anything
 proc command {bench args} {

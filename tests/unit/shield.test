@@ -142,9 +142,10 @@ test shield-missing-file {a missing layout fails} -body {
 } -result {1 {shield: FAIL the layout tests/cases/shield/missing.gds does not exist}}
 
 test shield-garbled {a layout that is no GDS stream fails} -body {
-    lassign [shield_check tests/cases/shield/garbled.gds lif_neuron] status lines
-    list $status [string map [list [pwd]/ {}] [lindex $lines end]]
-} -result {1 {shield: FAIL the layout tests/cases/shield/garbled.gds has no cell lif_neuron}}
+    set path [makeFile "this is no GDS stream" garbled.gds]
+    lassign [shield_check $path lif_neuron] status lines
+    list $status [string map [list $path garbled.gds] [lindex $lines end]]
+} -result {1 {shield: FAIL the layout garbled.gds has no cell lif_neuron}}
 
 test shield-unknown-layer {a tech without the judged layers fails} -body {
     lindex [shield_check tests/cases/shield/covered.mag covered minimum] 1 end
