@@ -40,9 +40,9 @@ The design review of the plan gave findings R1 to R10. They are kept here with t
    * - R5
      - major
      - Energy at ff_hot and fs_hot exceeds 2 pJ with a weak inverter stage 1 and a 0.45 µA converter.
-     - Stage 1's tail is 1 nA from IBIAS at rest plus two copies of the input current while the neuron integrates, the OTA tail is 5 nA, and stage 1 drives O1 through a pfet against a small sink instead of an inverter (doc/reports/energy.md). The row is still missed at 2.15 pJ at fs_hot.
+     - Stage 1's tail is 1 nA from IBIAS at rest plus two copies of the input current while the neuron integrates, the OTA tail is 5 nA, and stage 1 drives O1 through a pfet against a small sink instead of an inverter (doc/reports/energy.md). The row holds at every corner in the sign-off run of commit 7e0f140 in doc/datasheet.md, at worst 1.9534 pJ at fs_hot.
      - The energy bench at every corner in signoff, tests/unit/rates.test (a synthetic span against a hand figure, and swapped supplies fail), and the tt comparison of the energy study, where the supplies' average currents over the span reproduced the bench's figure.
-     - bench yes, row missed
+     - yes
    * - R6
      - major
      - Idle power measured on one supply pin includes the converter.
@@ -202,4 +202,24 @@ One reviewer who had no part in the three-band layout (branch i10 at 2093ab3) ju
      - The converter nfets stand in a third row of the stack band, not beside the stack rows, each stack row ends in a dummy finger, not a dummy unit, and the mismatch spread at fs_cold rose from 5.70% to 7.88% on 40 seeds (7.46% on 200), near the 8% that the architecture allows for the shrink.
      - Stated in doc/reports/area.md. The mismatch row is judged at tt, where it holds at 6.46%.
      - The mc row of the signoff run.
+     - listed weakness
+
+Findings on the extracted neuron
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 20 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+     - Exists
+   * - H1
+     - minor
+     - After a zero input the neuron stays silent for microseconds, then fires above its steady rate.
+     - None. The datasheet states it.
+     - None. The step check starts from 6 nA.
      - listed weakness

@@ -7,8 +7,8 @@ circuit-rate-sizer sizes a fast leaky integrate-and-fire neuron on SKY130 1.8 V 
 | VDD | supply | integrator, threshold chain, reset and SPIKE buffer, 1.62 V to 1.98 V |
 | VDDA | supply | converter and bias mirrors, same range |
 | VSS | ground | substrate and ground |
-| IIN | input | summing node of the synapse currents, held at VREF, current drawn out of the pin |
-| VREF | input | voltage of the summing node, 0.3 V |
+| IIN | input | summing node of the synapse currents, held a few tens of millivolts below VREF by the input OTA's mirror skew, current drawn out of the pin |
+| VREF | input | reference of the summing node, 0.3 V |
 | VTH | input | threshold of stage 1, 1.2 V |
 | IBIAS | input | bias current sunk into the neuron, 10 nA |
 | SPIKE | output | one rail-to-rail pulse for each spike, into at most 100 fF, at least 0.4 ns wide at half of VDD |

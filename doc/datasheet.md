@@ -1,9 +1,11 @@
 <!-- written by tclsh doc/datasheet.tcl from build/signoff/neuron/report.json, build/signoff/neuron/spec/table.md, build/signoff/neuron/spec/values.csv, the linearity waveforms under build/signoff/neuron/spec, signoff/neuron.toml, signoff/neuron.limits.toml, build/sizer/characterisation.tcl, build/sizer/sizes.tcl, build/sizer/size.txt, build/sizer/predict.tcl and build/sizer/provisional.tcl -->
 # lif_neuron
 
-lif_neuron is a leaky integrate-and-fire neuron on SKY130 1.8 V devices. Its input current is summed at IIN, which a regulated cascode holds at VREF, and a pfet copy carries it into a stack of N = 3 diode-connected nfet_01v8_lvt devices. The stack's voltage drives an integrator stack of M = 3 such devices, so that the two stacks form a translinear loop and the membrane current follows the input at every corner.
+lif_neuron is a leaky integrate-and-fire neuron on SKY130 1.8 V devices. Its input current is summed at IIN, which a regulated cascode holds near VREF, and a pfet copy carries it into a stack of N = 3 diode-connected nfet_01v8_lvt devices. The stack's voltage drives an integrator stack of M = 3 such devices, so that the two stacks form a translinear loop and the membrane current follows the input at every corner.
 
 The membrane MEM falls from VDD until a comparator against VTH fires the threshold chain. A one-shot then resets MEM through a pfet switch and gives one rail-to-rail pulse on SPIKE. The firing rate rises in proportion to the input up to the full scale of 61.8 nA.
+
+After its input has been at zero, the neuron stays silent for several microseconds while the input loop recovers, and then fires above its steady rate for several periods before it settles.
 
 ## Ports
 
@@ -12,8 +14,8 @@ The membrane MEM falls from VDD until a comparator against VTH fires the thresho
 | VDD | supply | integrator, threshold chain, reset and SPIKE buffer, 1.8 V (1.62 V to 1.98 V) |
 | VDDA | supply | converter and bias mirrors, same range as VDD |
 | VSS | ground | substrate and ground |
-| IIN | input | summing node of the synapse currents, held at VREF, current drawn out of the pin |
-| VREF | input | voltage of the summing node, 0.3 V |
+| IIN | input | summing node of the synapse currents, held a few tens of millivolts below VREF by the input OTA's mirror skew, current drawn out of the pin |
+| VREF | input | reference of the summing node, 0.3 V |
 | VTH | input | threshold of stage 1, 1.2 V |
 | IBIAS | input | bias current sunk into the neuron, 10 nA |
 | SPIKE | output | one rail-to-rail pulse for each spike, into at most 100 fF, at least 0.4 ns wide at half of VDD |

@@ -10,7 +10,7 @@ lif_row holds four lif_neuron cells, each fed by a static synapse that sinks a w
 | VDD | supply | the four neurons' integrators, threshold chains, resets and SPIKE buffers, 1.8 V (1.62 V to 1.98 V) |
 | VDDA | supply | the four converters and bias mirrors, same range as VDD |
 | VSS | ground | substrate and ground |
-| VREF | input | voltage of the four summing nodes, 0.3 V |
+| VREF | input | reference of the four summing nodes, 0.3 V |
 | VTH | input | threshold of the four stage-1 comparators, 1.2 V |
 | IBIAS | input | bias current sunk into the row, 10 nA for each neuron, 40 nA in all |
 | IUNIT | input | unit current sunk into the row, one unit for each of the four synapses' diodes |

@@ -61,5 +61,6 @@ At every corner the largest difference is at full scale, where the model is fast
 - MEM's top, V(VTH) + ΔV, lies 0.19 V (ss_cold) to 0.26 V (ff_hot) above VDD, higher than the neuron's reset kick, and MEM climbs to it linearly over the whole spike where the neuron's reset is done in a fraction of a nanosecond.
 - There is no mismatch, so the spread of the mc row is not in the model.
 - No supply current is modelled beyond the input from VDDA and SPIKE's drive from VDD, so energy and idle power cannot be read from it. IBIAS only sinks its current into 50 MΩ.
-- IIN's impedance is a fixed 1 kΩ, not the regulated cascode's.
+- IIN's impedance is a fixed 1 kΩ to VREF, not the regulated cascode's, which holds the node a few tens of millivolts below VREF.
+- The model follows an input step at once. The neuron's dead time and overshoot after a zero input are not modelled.
 - The gain comes from the probe at the provisional sizes, not from the final layout. The bench above is what shows that it carries over, by the margins in the table.

@@ -78,7 +78,7 @@ The unit length and the switch are choices of the target file. size takes the un
 | Unit width | 1.48 µm | the wider of the two |
 | Switch of leg k | 0.42 µm × 2^k by 0.5 µm | target choice |
 
-The IIN row of the headroom table is the drain voltage of the units at full weight, which must stay at 0.1 V or more for a unit in weak inversion to saturate. IIN sits at VREF, so the margin is 0.3 V less the switch's drop less 0.1 V. The switches drop about 30 µV at full weight, which leaves 0.200 V at every corner.
+The IIN row of the headroom table is the drain voltage of the units at full weight, which must stay at 0.1 V or more for a unit in weak inversion to saturate. The table takes IIN at VREF, so the margin is 0.3 V less the switch's drop less 0.1 V. The switches drop about 30 µV at full weight, which leaves 0.200 V at every corner. The input OTA's mirror skew holds IIN a few tens of millivolts below VREF, which the table does not count, so the units' margin in the neuron is smaller by that offset.
 
 | Corner | Unit drain at full weight (V) | Margin (V) | Weight 15 over 15 units | Current at weight 0 (pA) |
 |---|---|---|---|---|
